@@ -1,0 +1,34 @@
+* REFERENCE
+* The 2 uA reference comes from a PMOS mirror, so IREF sees a real compliance up to VDD.
+.subckt bench_reference iref vdd
+iset gate 0 2u
+xdiode gate gate vdd vdd sg13_lv_pmos w=2u l=2u ng=1 m=1
+xcopy iref gate vdd vdd sg13_lv_pmos w=2u l=2u ng=1 m=1
+cref iref 0 0.5p
+.ends
+
+* CODE PINS
+.subckt bench_code code0 code1 code2 vdd code=7
+vb0 b0 0 {vdd * (code - 2 * floor(code / 2))}
+vb1 b1 0 {vdd * (floor(code / 2) - 2 * floor(code / 4))}
+vb2 b2 0 {vdd * floor(code / 4)}
+xbuf0 code0 b0 vdd 0 sg13g2_buf_1
+xbuf1 code1 b1 vdd 0 sg13g2_buf_1
+xbuf2 code2 b2 vdd 0 sg13g2_buf_1
+.ends
+
+* OUTPUT LOAD
+.subckt bench_load out vdd
+xflop q qn clk out reset vdd 0 sg13g2_dfrbp_1
+xinv y out vdd 0 sg13g2_inv_2
+cwire out 0 10f
+vclk clk 0 0
+vreset reset 0 0
+.ends
+
+* CLOCK
+* 50 MHz with rising edges at 10 ns + k 20 ns, through a kit buffer
+.subckt bench_clock clk vdd
+vsource source 0 pulse(0 {vdd} 10n 100p 100p 9.9n 20n)
+xbuf clk source vdd 0 sg13g2_buf_1
+.ends

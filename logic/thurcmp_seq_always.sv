@@ -1,0 +1,114 @@
+// Always-on part of the wake-up sequencer, which stays on VDD while the core is switched off.
+module thurcmp_seq_always (
+  output logic [2:0] CODE_Q,
+  output logic       PDI,
+  output logic       HOLD,
+  output logic       READY,
+  output logic       GCLK,
+  output logic       RUNNING,
+  input  logic       CLK,
+  input  logic       PD,
+  input  logic [2:0] CORE_CODE,
+  input  logic       CORE_READY,
+  input  logic       CORE_SAME     // CODE equals the core CODE_Q
+);
+
+  logic parked_clock;
+  logic clock_enable;
+  logic falling_clock;
+  logic release_b;                 // synchroniser reset, low while PD is high
+  logic awake;                     // first synchroniser stage
+  logic high;
+
+  // CLOCK GATE
+  // CLK is ORed with PD rather than ANDed with its inverse. The gate input is then parked high
+  // in power-down, and a release while CLK is high makes no extra rising edge.
+  sg13g2_or2_1 clock_park (
+    .X(parked_clock),
+    .A(CLK),
+    .B(PD)
+  );
+
+  sg13g2_lgcp_1 clock_gate (
+    .GCLK(GCLK),
+    .CLK (parked_clock),
+    .GATE(clock_enable)
+  );
+
+  // The gate stays open until the core is released and then until it holds READY for the
+  // current code.
+  sg13g2_nand3_1 enable_clamp (
+    .Y(clock_enable),
+    .A(CORE_READY),
+    .B(CORE_SAME),
+    .C(RUNNING)
+  );
+
+  // SYNCHRONISER
+  sg13g2_inv_1 release_invert (
+    .Y(release_b),
+    .A(PD)
+  );
+
+  sg13g2_tiehi awake_tie (
+    .L_HI(high)
+  );
+
+  sg13g2_dfrbp_1 awake_stage (
+    .Q      (awake),
+    .Q_N    (PDI),
+    .CLK    (GCLK),
+    .D      (high),
+    .RESET_B(release_b)
+  );
+
+  // The second stage samples on the falling edge. The core reset is then released in the middle
+  // of the low phase, well clear of its recovery and removal windows, and the first core edge is
+  // the rising edge after PDI falls.
+  sg13g2_inv_1 clock_invert (
+    .Y(falling_clock),
+    .A(GCLK)
+  );
+
+  sg13g2_dfrbpq_1 running_stage (
+    .Q      (RUNNING),
+    .CLK    (falling_clock),
+    .D      (awake),
+    .RESET_B(release_b)
+  );
+
+  // CLAMPS
+  // Every core output enters a NAND stack together with RUNNING. While RUNNING is low its NMOS
+  // blocks the pull-down, so a floating or half-powered core output can neither change an output
+  // nor draw a crowbar current.
+  sg13g2_and2_1 code_clamp0 (
+    .X(CODE_Q[0]),
+    .A(CORE_CODE[0]),
+    .B(RUNNING)
+  );
+
+  sg13g2_and2_1 code_clamp1 (
+    .X(CODE_Q[1]),
+    .A(CORE_CODE[1]),
+    .B(RUNNING)
+  );
+
+  sg13g2_and2_1 code_clamp2 (
+    .X(CODE_Q[2]),
+    .A(CORE_CODE[2]),
+    .B(RUNNING)
+  );
+
+  sg13g2_and2_1 ready_clamp (
+    .X(READY),
+    .A(CORE_READY),
+    .B(RUNNING)
+  );
+
+  sg13g2_nand2_1 hold_clamp (
+    .Y(HOLD),
+    .A(CORE_READY),
+    .B(RUNNING)
+  );
+
+endmodule

@@ -1,0 +1,5 @@
+module garbled(A, Y);
+  input A;
+  output Y;
+  sg13g2_inv_1 first (.A(A) .Y(Y));
+endmodule

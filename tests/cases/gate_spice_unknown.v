@@ -1,0 +1,5 @@
+module unknown(A, Y);
+  input A;
+  output Y;
+  sg13g2_inv_9 first (.A(A), .Y(Y));
+endmodule

@@ -1,0 +1,83 @@
+# thurcmp
+
+thurcmp is a continuous-time voltage comparator hard macro for the analog
+peripheral block of an MCU on IHP SG13G2. It is an open-loop two-stage
+amplifier with a PMOS input pair, a current-limited CMOS inverter and a kit
+buffer. A 3-bit code scales every bias current together, so speed and power
+move over eight steps while the ratio between the stages stays fixed (the
+step-tuned bias of "Dependable Digitally-Assisted Mixed-Signal IPs Based on
+Integrated Self-Test & Self-Calibration", section 6.2). A small sequencer
+counts 50 MHz clock cycles after power-down is released and holds the output
+low until the bias of the selected code has settled, so the wake-up time is
+known to the cycle.
+
+```
+   IREF (2 uA in)            CODE_Q[2:0]
+      |                          |
+   +--v--------------------------v--+        +--------------------------+
+   | IREF switch -> bias:           |        | power-down switches      |
+   |   reference diode NREF,        |<-------|   PDI: IREF, legs, NREF, |
+   |   legs I + 1/2/4 x dI,         |        |   PBIAS, tail, load,     |
+   |   PMOS diode PBIAS             |        |   stage-2 foot, clamps   |
+   +-------+----------------+-------+        |   HOLD: VINV, INV low    |
+           | PBIAS x5       | PBIAS x2       +--------------------------+
+ INP --->  v                v
+ INN ---> PMOS pair -OUT1-> NMOS common -OUT2-> inverter -INV-> sg13g2_buf_2 -> OUT
+          NMOS mirror load  source, PMOS load   (pull-up ~Ib)
+
+ CLK, PD, CODE[2:0] ---> sequencer ---> CODE_Q[2:0], PDI, HOLD, READY
+                         (always-on synchroniser and clock gate,
+                          core behind a PMOS header)
+```
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V, one supply for analog and logic |
+| INP, INN | analog in | common mode 0.1 to 0.35 V, driven through 1 kOhm |
+| IREF | analog in | reference current sunk by the macro, 2 uA nominal |
+| CLK | in | 50 MHz sequencer clock; may run in power-down |
+| PD | in | power-down, asserted high, asynchronous; must be high while VDD ramps |
+| CODE[2:0] | in | speed and power code, 0 slowest, 7 fastest, synchronous to CLK |
+| OUT | out | high when INP is above INN; low in power-down and while READY is low |
+| READY | out | high once the wake count of the current code has expired |
+
+## Results
+
+RESULTS_TABLE
+
+## Use
+
+Set up the tools listed below, then build and test:
+
+    make all
+    make test
+
+`make test` builds the netlists and the sequencer from source, runs the logic
+and measurement tests, prints signoff/pending and runs `signoff run` on every
+configuration in signoff/. Its last line is the verdict of signoff. Only
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
+on the pending list.
+
+| target | what it does |
+|---|---|
+| make netlist | xschem netlists of the five leaf cells into build/netlist |
+| make logic | Yosys synthesis of the sequencer to kit cells and its SPICE gate netlist |
+| make logic-test | Icarus testbench on the RTL and the gate netlist, and the netlist converter's tests |
+| make measure-test | tests of the waveform measurement scripts |
+| make sim CORNER=ss VDD=1.08 TEMP=125 CODE=7 | delay, current and wake-up benches at one corner |
+| make mc CODE=0 | the fixed-seed mismatch offset bench, 40 samples |
+| make headroom | headroom of tail, pair and load at the trip point, four corners |
+| make test | everything above that gates, then `signoff run` |
+
+Not built yet: make layout, drc, lvs, pex, model and sweep (see signoff/pending).
+
+## Tools
+
+- `signoff`, the project's sign-off command. Only its SIGNOFF PASS is a sign-off.
+- ngspice 45 with the kit's OSDI models, xschem, Yosys with read_slang, Icarus Verilog 13, tclsh 8.6.
+- The IHP SG13G2 kit under $PDK_ROOT (default /opt/pdk).
+
+.ci/run installs the Debian packages it needs (make, tcl), checks that the
+tools above are present, and runs `make test` with an empty HOME.
