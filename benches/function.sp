@@ -36,7 +36,7 @@ rinn inn_source inn 1k
 * EXPECTED DECISIONS
 * OUT must follow the input in the valid windows and be low elsewhere: during the wake
 * counts after the release and after the code change, and in power-down.
-vvalid valid 0 pwl(0 0 300n 0 300.1n 1 2011n 1 2011.1n 0 2700n 0 2700.1n 1 3600n 0 3600.1n 0
+vvalid valid 0 pwl(0 0 300n 0 300.1n 1 2011n 1 2011.1n 0 2700n 0 2700.1n 1 3600n 1 3600.1n 0
 + 4500n 0 4500.1n 1)
 bexpect expect 0 v = (v(sign) > 0 && v(valid) > 0.5) ? vdd : 0
 vstrobe strobe 0 pwl(0 0

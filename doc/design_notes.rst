@@ -76,6 +76,13 @@ Testbench: the reference was not connected
   READY, which post_wake reported as a missing decision. The wake and
   function benches now drive IREF from the bench reference.
 
+Testbench: a wrong expected decision
+  The first function run at tt counted one error out of 27 decisions. At
+  3490 ns OUT was high, as the input asked, but the bench's valid-window
+  source ramped from 1 to 0 between 2700 and 3600 ns instead of stepping at
+  3600 ns, so the expected decision read low. The PWL now holds 1 until
+  3600 ns.
+
 Testbench: the trip point was lost on reset
   The first delay bench set the trip source with alter and then ran reset
   before each transient. Reset restored the source, so the steps started
@@ -91,6 +98,16 @@ Current at the trip point
   12.7 uA at the trip at code 0 (15.1 uA peak) and 126 uA at code 7
   (128.8 uA peak). The limited pull-up of the output inverter keeps the
   crowbar current close to one PBIAS unit.
+
+Wake-up count at code 7
+  WAKE_CYCLES is 6 at code 7, so READY rises on the eighth CLK edge after a
+  PD launched from a register. In the wake bench at tt, READY rose 159.6 ns
+  after a release 1 ns after a rising edge, and 149.6 ns after a release
+  1 ns after a falling edge. With the input stepping at READY, OUT rose
+  4.4 ns later, which is the settled delay at this common mode, so the bias
+  has settled within the count at tt. The first correct decision came at
+  most 163.9 ns after the release, with no glitch. The count is to be
+  checked at every corner before the table is final.
 
 Headroom at the trip point, code 7
   From make headroom (operating point at the trip, schematic). The
