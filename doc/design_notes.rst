@@ -70,6 +70,14 @@ Sequencer leakage of 1353 nA at ff_hot
   macro 533 nA (pdcurrent bench, ff_hot). VDDC dips up to 119 mV on clock
   edges at tt.
 
+Operating point lost at ss_cold
+  The first full signoff run could not find the operating point of the
+  whole circuit at ss_cold in the wake and function benches. Gmin and source
+  stepping both failed. In power-down the sequencer core supply VDDC hangs
+  behind its off header, and at -40 C nothing but sub-femtoampere leakage
+  defines it. A 1 TOhm shunt on every node (ngspice option rshunt) settles
+  the operating point. It adds well under 1 nA to the measured currents.
+
 Testbench: the reference was not connected
   The first wake run left IREF floating, because the bench reference drove
   a node of another name. The bias never came up and OUT stayed low after
@@ -106,8 +114,15 @@ Wake-up count at code 7
   1 ns after a falling edge. With the input stepping at READY, OUT rose
   4.4 ns later, which is the settled delay at this common mode, so the bias
   has settled within the count at tt. The first correct decision came at
-  most 163.9 ns after the release, with no glitch. The count is to be
-  checked at every corner before the table is final.
+  most 163.9 ns after the release, with no glitch. The signoff runs give
+  165.2 ns at ss_hot, 164.6 ns at ss_cold and 163.4 ns at ff_hot, all
+  without a glitch. The other codes' counts are still the provisional
+  table (30, 20, 14, 11, 9, 8, 7 at codes 0 to 6).
+
+Offset
+  make mc at tt, 40 samples: sigma 1.42 to 1.57 mV over codes 0 and 7 and
+  both ends of the common mode (schematic mismatch). The mean is about
+  +2 mV, from the systematic offset of the stage-2 trip.
 
 Headroom at the trip point, code 7
   From make headroom (operating point at the trip, schematic). The

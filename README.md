@@ -45,7 +45,29 @@ known to the cycle.
 
 ## Results
 
-RESULTS_TABLE
+Worst case over the four corners of the configuration (tt; ss_cold at 1.08 V,
+-40 C; ss_hot at 1.08 V, 125 C; ff_hot at 1.32 V, 125 C), from `signoff run
+signoff/thurcmp.toml` as `make test` runs it. Every figure comes from the
+schematic (xschem netlists with the kit's wire loads, sequencer as synthesised
+kit cells); no layout is extracted and no model exists yet.
+
+| row | limit | worst | where | source |
+|---|---|---|---|---|
+| delay, code 7, 10 mV overdrive | 6 ns | 5.39 ns | ss_hot, vcm 0.35 V | schematic |
+| delay, code 0, 10 mV overdrive | 60 ns | 41.3 ns | ss_hot, vcm 0.35 V | schematic |
+| smallest delay step between codes | 1 ps | 271 ps | tt, vcm 0.1 V | schematic |
+| delay, code 7, 5 mV overdrive (stretch) | 4 ns | 7.52 ns, missed | ss_hot, vcm 0.35 V | schematic |
+| supply current, code 7 | 150 uA | 118.9 uA | tt | schematic |
+| supply current, code 0 | 12 uA | 10.9 uA | tt | schematic |
+| power-down current | 100 nA | 10.1 nA | tt | schematic |
+| power-down current, 125 C | 1000 nA | 540 nA | ff_hot | schematic |
+| wake-up to first correct decision, code 7 | 200 ns | 165.2 ns | ss_hot | schematic |
+| output glitches after PD release | 0 | 0 | all corners | schematic |
+| offset sigma, 40 samples | 4 mV (stretch 2.5 mV) | 1.57 mV | tt, code 0, vcm 0.1 V | schematic |
+| decision errors, whole circuit | 0 | 0 | all corners | schematic |
+
+The rows of the drawn core, the model, the logic bench and the OpenROAD flow
+are not built yet and stand in signoff/pending.
 
 ## Use
 
