@@ -59,7 +59,7 @@ kit cells); no layout is extracted and no model exists yet.
 | delay, code 7, 5 mV overdrive (stretch) | 4 ns | 7.52 ns, missed | ss_hot, vcm 0.35 V | schematic |
 | supply current, code 7 | 150 uA | 118.9 uA | tt | schematic |
 | supply current, code 0 | 12 uA | 10.9 uA | tt | schematic |
-| power-down current | 100 nA | 10.1 nA | tt | schematic |
+| power-down current | 100 nA | 10.2 nA | tt | schematic |
 | power-down current, 125 C | 1000 nA | 540 nA | ff_hot | schematic |
 | wake-up to first correct decision, code 7 | 200 ns | 165.2 ns | ss_hot | schematic |
 | output glitches after PD release | 0 | 0 | all corners | schematic |
