@@ -4,15 +4,16 @@ K {}
 V {}
 S {}
 E {}
-T {2 units of 1u/2u, 2 uA reference} -60 420 0 0 0.3 0.3 {}
+T {2 units of 1u/2u, 2 uA reference;
+L 2u for matching and low leg CLM} -60 420 0 0 0.3 0.3 {}
 T {base leg 0.8u/2u, I near 1 uA
 at the leg's higher VDS} 420 420 0 0 0.3 0.3 {}
 T {2 units = 1 dI} 660 420 0 0 0.3 0.3 {}
 T {4 units = 2 dI} 900 420 0 0 0.3 0.3 {}
 T {8 units = 4 dI} 1140 420 0 0 0.3 0.3 {}
 T {switches 1u/0.13u in the drains, m as the leg} 420 460 0 0 0.3 0.3 {}
-T {one PMOS unit 8u/1u,
-Ib = 1..15 uA} 560 20 0 0 0.3 0.3 {}
+T {one PMOS unit 8u/1u, Ib = 1..15 uA;
+wide for low tail VDsat at ss_cold} 560 20 0 0 0.3 0.3 {}
 T {wire load} -130 290 0 0 0.3 0.3 {}
 T {wire load} 1300 250 0 0 0.3 0.3 {}
 N -100 0 480 0 {lab=VDD}

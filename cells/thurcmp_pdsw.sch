@@ -9,7 +9,8 @@ T {IREF series switch,
 T {power-down clamps near minimum size, small load on the nodes} 180 400 0 0 0.3 0.3 {}
 T {inverter supply,
 2u for a low drop at Ib} 960 40 0 0 0.3 0.3 {}
-T {INV clamp while HOLD} 960 300 0 0 0.3 0.3 {}
+T {INV clamp while HOLD, 1u;
+VINV is off then, so nothing fights it} 960 300 0 0 0.3 0.3 {}
 N 100 0 440 0 {lab=VDD}
 N 440 0 460 0 {lab=VDD}
 N 460 0 660 0 {lab=VDD}

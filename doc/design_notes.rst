@@ -3,7 +3,9 @@ Design notes
 
 These notes keep what went wrong on the way to the first whole circuit, with
 cause and fix, and the records that the design review asked for. Every figure
-names the run that made it. "Schematic" means the xschem netlists of the leaf
+names the run that made it. Figures from operating-point and DC decks run
+once while sizing are marked "one-off"; those decks are not kept in the
+repository. "Schematic" means the xschem netlists of the leaf
 cells with the kit's cparasitic wire loads; nothing here comes from an
 extracted layout or from the model yet.
 
@@ -14,7 +16,7 @@ Pair in triode at the low end of the common mode
   The first stage-1 load was 3u/1.5u. At tt, code 7 and vcm = 0.1 V its
   gate-source voltage was 0.53 V, which left the pair 85 mV of drain-source
   voltage. The pair ran in triode and stage 1 had a gain of 1.4 (operating
-  point of thurcmp_analog at tt). We widened the load to 12u/1u, which lowers
+  point of thurcmp_analog at tt, one-off). We widened the load to 12u/1u, which lowers
   its VGS to about 0.33 V, and tied the pair's bulk to its common source.
   Stage 1 now has a gain of 9 to 25 over the corners.
 
@@ -23,8 +25,8 @@ Systematic offset of -22 mV
   NMOS (1u/0.5u, later 2u/0.5u) only tripped near 0.49 V. The comparator
   therefore tripped 22 mV off (delay bench, trip_mv, tt). The stage-2 NMOS
   is now 8u/0.25u. Its short channel keeps the OUT1 load small, and its
-  width puts its trip at the balance level. The delay bench now reports
-  trip_mv between -2.5 and +3.8 mV at all four corners.
+  width puts its trip at the balance level. In the final signoff run the
+  delay bench reports trip_mv between -1.7 and +3.8 mV at all four corners.
 
 Code-7 delay of 6.3 ns at ss_hot
   With a 4 Ib tail and a 40u/0.5u pair, the delay bench gave 6.32 ns at
@@ -38,8 +40,8 @@ Code-7 delay of 6.3 ns at ss_hot
   (120 uA at tt, against 150 uA).
 
 Power-down leakage of 1.95 uA at ff_hot
-  The first pdcurrent run at ff_hot gave 1945 nA. An operating-point split
-  showed 567 nA in the analog path and 1353 nA in the sequencer. Of the
+  The first pdcurrent run at ff_hot gave 1945 nA. A one-off operating-point
+  split showed 567 nA in the analog path and 1353 nA in the sequencer. Of the
   analog part, 415 nA went through the stage-2 NMOS, which had VDD across it
   from the OUT2 clamp and nothing in series. A 4u/0.13u foot switch under
   that NMOS, gated by PDIB, stacks two off devices and brings the analog
@@ -66,8 +68,9 @@ Sequencer leakage of 1353 nA at ff_hot
   samples on the falling edge of the gated clock, and every output is forced
   safe until that flop releases. READY still rises exactly 2 + WAKE_CYCLES
   edges after a PD launched from a register. The sequencer alone now leaks
-  351 nA at ff_hot with CLK low and 355 nA with CLK running, and the whole
-  macro 533 nA (pdcurrent bench, ff_hot). VDDC dips up to 119 mV on clock
+  351 nA at ff_hot with CLK low and 355 nA with CLK running (one-off
+  transient of the sequencer), and the whole macro 540 nA (pdcurrent bench,
+  ff_hot, final signoff run). VDDC dips up to 119 mV on clock
   edges at tt.
 
 Operating point lost at ss_cold
@@ -77,6 +80,14 @@ Operating point lost at ss_cold
   behind its off header, and at -40 C nothing but sub-femtoampere leakage
   defines it. A 1 TOhm shunt on every node (ngspice option rshunt) settles
   the operating point. It adds well under 1 nA to the measured currents.
+
+Configuration: the sequencer cells were not found
+  The sequencer was first given to signoff as an included gate netlist.
+  signoff includes such a netlist as it is, so the kit cells it uses were
+  missing, and at the corners other than tt it looked for a schematic of
+  the sequencer parts that did not exist. Those rows did not run. The two
+  parts are now given as schematics, from which signoff adds the kit cells
+  they use, and every corner runs.
 
 Testbench: the reference was not connected
   The first wake run left IREF floating, because the bench reference drove
@@ -96,6 +107,13 @@ Testbench: the trip point was lost on reset
   before each transient. Reset restored the source, so the steps started
   from the common mode instead of the trip point and the falling edge never
   crossed it. The trip level is now a parameter that alterparam changes.
+
+Missed stretch row
+  The 5 mV stretch row (4 ns at code 7) is missed: 7.52 ns at ss_hot and
+  vcm = 0.35 V on the schematic, final signoff run. The sizing steps above
+  aimed at the 10 mV binding row. At ss_hot and vcm = 0.1 V they moved the
+  5 mV figure from 8.52 ns (first sizing) to 6.53 ns. No attempt has been
+  made at the stretch row on its own yet.
 
 Records
 -------

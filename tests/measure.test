@@ -226,12 +226,12 @@ test waves-5.6 {empty average window fails} -body {
 
 # LOG FIGURES
 test waves-6.1 {last occurrence of a figure} -body {
-  set log [file join $cases measure_delay.log]
+  set log [file join $cases measure_delay_runlog.txt]
   rounded [list [waves::log_figure $log tpd_10mv_ns] [waves::log_figure $log tpd_5mv_ns]]
 } -result {4.85 7.3}
 
 test waves-6.2 {meas line with padding} -body {
-  rounded [waves::log_figure [file join $cases measure_delay.log] out_rise]
+  rounded [waves::log_figure [file join $cases measure_delay_runlog.txt] out_rise]
 } -result 6.0485e-08
 
 test waves-6.3 {meas line with trig and targ} -body {
@@ -295,7 +295,7 @@ test waves-8.2 {non-numeric figure fails and prints nothing} -body {
 } -returnCodes error -output {} -result {figure tpd_ns: 'Inf' is not a number}
 
 # DELAY
-set delay_folder [run_folder {run.log measure_delay.log}]
+set delay_folder [run_folder {run.log measure_delay_runlog.txt}]
 
 test post_delay-1.1 {standard overdrive when none is given} -body {
   post post_delay.tcl [list SIGNOFF_DIR $delay_folder SIGNOFF_VDD 1.2]
@@ -347,11 +347,11 @@ test post_delay-2.6 {missing run folder setting fails} -body {
 
 # CODES
 test post_codes-1.1 {delay rises at the first code} -body {
-  post post_codes.tcl [list SIGNOFF_DIR [run_folder {run.log measure_codes_start.log}]]
+  post post_codes.tcl [list SIGNOFF_DIR [run_folder {run.log measure_codes_start_runlog.txt}]]
 } -result [list 0 "min_step_ps = -1000\nratio_code0_code7 = 7.5" {}]
 
 test post_codes-1.2 {delay rises at the last code, last occurrence taken} -body {
-  post post_codes.tcl [list SIGNOFF_DIR [run_folder {run.log measure_codes_end.log}]]
+  post post_codes.tcl [list SIGNOFF_DIR [run_folder {run.log measure_codes_end_runlog.txt}]]
 } -result [list 0 "min_step_ps = -500\nratio_code0_code7 = 6.154" {}]
 
 test post_codes-1.3 {monotonic codes with the smallest step inside} -body {
