@@ -4,7 +4,7 @@ KIT := $(PDK_ROOT)/ihp-sg13g2
 STDCELL := $(KIT)/libs.ref/sg13g2_stdcell
 export TMPDIR := /tmp
 
-.PHONY: all netlist logic logic-test measure-test sim mc headroom test clean
+.PHONY: all netlist logic logic-test measure-test sim mc headroom clamps test clean
 
 all: netlist logic
 
@@ -46,10 +46,12 @@ logic-test: $(LOGIC)/rtl.vvp $(LOGIC)/gate.vvp $(LOGIC)/thurcmp_seq.sp spice/thu
 
 # NETLISTS
 NETLIST := build/netlist
-CELLS := thurcmp_bias thurcmp_stage1 thurcmp_stage2 thurcmp_output thurcmp_pdsw
+CELLS := thurcmp_bias thurcmp_stage1 thurcmp_stage2 thurcmp_core thurcmp_output thurcmp_pdsw
 XSCHEMRC := $(KIT)/libs.tech/xschem/xschemrc
 
 netlist: $(CELLS:%=$(NETLIST)/%.spice)
+
+$(NETLIST)/thurcmp_core.spice: cells/thurcmp_bias.sch cells/thurcmp_stage1.sch cells/thurcmp_stage2.sch
 
 # Xschem can exit 1 without a netlist when $HOME/.xschem is missing, so it is created first.
 # Undo is kept in memory, so no temporary undo directory is made on disk for each run.
@@ -57,7 +59,7 @@ $(NETLIST)/%.spice: cells/%.sch cells/%.sym $(XSCHEMRC)
 	@mkdir -p $(NETLIST) $(HOME)/.xschem
 	@rm -f $@
 	PDK_ROOT=$(PDK_ROOT) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
-	  --tcl 'set top_is_subckt 1; set undo_type memory' -o $(NETLIST) -N $*.spice $< \
+	  --tcl 'set top_is_subckt 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/cells' -o $(NETLIST) -N $*.spice $< \
 	  || { rm -f $@; exit 1; }
 	@test -s $@ || { echo "$@ is missing or empty"; exit 1; }
 	@grep -q '^\.subckt $* ' $@ || { echo "$@ has no .subckt $*"; rm -f $@; exit 1; }
@@ -76,10 +78,75 @@ sim: netlist logic
 	signoff sim $(CONFIG) delay current wake --corner $(SIM_CORNER) $(SIM_AT) -j $(JOBS)
 
 mc: netlist
-	signoff sim $(CONFIG) offset --corner tt --samples 40 $(if $(CODE),--at code=$(CODE)) -j $(JOBS)
+	signoff sim $(CONFIG) offset --corner $(SIM_CORNER) --samples 40 $(if $(CODE),--at code=$(CODE)) -j $(JOBS)
 
 headroom: netlist
 	signoff sim $(CONFIG) headroom --corner tt,ss_cold,ss_hot,ff_hot --schematic --at code=7 -j $(JOBS)
+
+clamps: netlist
+	signoff sim $(CONFIG) clamps --corner tt,ss_cold,ss_hot,ff_hot --schematic --at code=7 -j $(JOBS)
+
+# RECORDS
+# Long runs outside make test, each in its own folder under build/records. Run them without
+# make -j, since every step already runs RECORD_JOBS simulations at once.
+RECORDS := build/records
+RECORD_JOBS ?= 2
+CROSSINGS := $(foreach process,ss ff sf fs,$(foreach vdd,1.08 1.32,$(foreach temp,-40 125,$(process)_$(vdd)_$(temp)))) \
+  tt_1.08_27 tt_1.32_27
+CROSSING_RUNS := $(foreach crossing,$(CROSSINGS),$(foreach bench,delay pdcurrent wake,$(RECORDS)/crossings/$(crossing)/$(bench).done))
+RECORD_INPUTS := $(CELLS:%=$(NETLIST)/%.spice) $(LOGIC)/thurcmp_seq.sp $(wildcard spice/*.spice) benches/common/bench_parts.sp
+RECORD_LABEL = make $(1) at commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- cells spice logic benches || echo ' with local changes')
+
+.PHONY: crossings mcdelay pdpulse ramp
+
+# A crossing is PROCESS_VDD_TEMP. ss, ff and tt run at the configuration's corner of that process
+# with supply and temperature set. sf and fs are no corners of the configuration, so they run on
+# a header of the kit's corner libraries written by scripts/corner_run.tcl. A run is repeated
+# only when its deck, a netlist or the SPICE top level has changed since.
+crossing_process = $(word 1,$(subst _, ,$*))
+crossing_corner = $(if $(filter ss,$(crossing_process)),ss_cold,$(if $(filter ff,$(crossing_process)),ff_hot,tt))
+crossing_sim = signoff sim $(CONFIG) $(1) --corner $(crossing_corner) --at vdd=$(word 2,$(subst _, ,$*)) \
+  --at temp=$(word 3,$(subst _, ,$*)) -j $(RECORD_JOBS) --out $(@D)/$(1)
+crossing_run = tclsh scripts/corner_run.tcl benches/$(1).sp $(@D)/$(1)/$(2) process=$(crossing_process) \
+  vdd=$(word 2,$(subst _, ,$*)) temp=$(word 3,$(subst _, ,$*))
+own_header = $(filter sf fs,$(crossing_process))
+
+crossings: $(CROSSING_RUNS)
+	tclsh scripts/crossings.tcl $(RECORDS)/crossings doc/crossings.rst "$(call RECORD_LABEL,crossings)" $(CROSSINGS)
+
+$(RECORDS)/crossings/%/delay.done: benches/delay.sp $(RECORD_INPUTS)
+	@rm -rf $@ $(@D)/delay
+	$(if $(own_header),for code in 0 7; do for vcm in 0.1 0.35; do \
+	  $(call crossing_run,delay,code$${code}_vcm$${vcm}) code=$$code vcm=$$vcm || exit 1; done; done, \
+	  $(call crossing_sim,delay))
+	@touch $@
+
+$(RECORDS)/crossings/%/pdcurrent.done: benches/pdcurrent.sp $(RECORD_INPUTS)
+	@rm -rf $@ $(@D)/pdcurrent
+	$(if $(own_header),$(call crossing_run,pdcurrent,run),$(call crossing_sim,pdcurrent))
+	@touch $@
+
+$(RECORDS)/crossings/%/wake.done: benches/wake.sp $(RECORD_INPUTS)
+	@rm -rf $@ $(@D)/wake
+	$(if $(own_header),$(call crossing_run,wake,code7) code=7 'post=tclsh scripts/post_wake.tcl', \
+	  $(call crossing_sim,wake))
+	@touch $@
+
+# Code-7 delay with mismatch, each sample at its own trip point, both ends of the common mode.
+mcdelay: netlist
+	signoff sim $(CONFIG) delay --corner ss_hot --samples 20 --at code=7 -j $(RECORD_JOBS) --out $(RECORDS)/mcdelay
+
+# Review records: PD pulses and power-down entries while awake in both decision states, and the
+# supply ramp with PD high. record_check.tcl fails on any run whose figures are over their bound.
+pdpulse: netlist logic
+	signoff sim $(CONFIG) pdpulse --corner ss_cold,ss_hot,ff_hot --at code=7 --at decision=0,1 \
+	  -j $(RECORD_JOBS) --out $(RECORDS)/pdpulse
+	tclsh scripts/record_check.tcl $(RECORDS)/pdpulse pdpulse 6 wake_errors=0 glitches=0 misses=0
+
+ramp: netlist logic
+	signoff sim $(CONFIG) ramp --corner ss_cold,ff_hot --at code=7 --at ramp=1e-6,1e-5 \
+	  -j $(RECORD_JOBS) --out $(RECORDS)/ramp
+	tclsh scripts/record_check.tcl $(RECORDS)/ramp ramp 4 ramp_highs=0 wake_errors=0 glitches=0 misses=0
 
 # TEST
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))

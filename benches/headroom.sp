@@ -40,12 +40,12 @@ foreach level 0.1 0.35
   if level_value < 0.2
     set tag = low
   end
-  let tail_vsd_{$tag} = v(xdut.xstage1.ns) - v(xdut.xstage1.tail)
-  let tail_vdsat_{$tag} = @n.xdut.xstage1.xmt.nsg13_lv_pmos[vdss]
-  let pair_vsd_{$tag} = v(xdut.xstage1.tail) - v(xdut.out1)
-  let pair_vdsat_{$tag} = @n.xdut.xstage1.xmn.nsg13_lv_pmos[vdss]
+  let tail_vsd_{$tag} = v(xdut.xcore.xstage1.ns) - v(xdut.xcore.xstage1.tail)
+  let tail_vdsat_{$tag} = @n.xdut.xcore.xstage1.xmt1.nsg13_lv_pmos[vdss]
+  let pair_vsd_{$tag} = v(xdut.xcore.xstage1.tail) - v(xdut.out1)
+  let pair_vdsat_{$tag} = @n.xdut.xcore.xstage1.xmn.nsg13_lv_pmos[vdss]
   let load_vds_{$tag} = v(xdut.out1)
-  let load_vdsat_{$tag} = @n.xdut.xstage1.xmlo.nsg13_lv_nmos[vdss]
+  let load_vdsat_{$tag} = @n.xdut.xcore.xstage1.xmlo.nsg13_lv_nmos[vdss]
   print tail_vsd_{$tag} tail_vdsat_{$tag} pair_vsd_{$tag} pair_vdsat_{$tag} load_vds_{$tag} load_vdsat_{$tag}
 end
 .endc
