@@ -86,6 +86,42 @@ headroom: netlist
 clamps: netlist
 	signoff sim $(CONFIG) clamps --corner tt,ss_cold,ss_hot,ff_hot --schematic --at code=7 -j $(JOBS)
 
+# LAYOUT
+# The drawn core: Magic builds the GDS, signoff checks it with the kit's decks and extracts it.
+LAYOUT := build/layout
+CORE_CONFIG := signoff/thurcmp_core.toml
+MAGICRC := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+
+.PHONY: layout drc lvs pex layout-png
+
+layout: $(LAYOUT)/thurcmp_core.gds
+
+# A Tcl error leaves Magic at its prompt, where the empty input ends it without a GDS, so the
+# GDS is removed first and checked afterwards.
+$(LAYOUT)/thurcmp_core.gds: layout/thurcmp_core.tcl
+	@mkdir -p $(LAYOUT)
+	@rm -f $@
+	PDK_ROOT=$(PDK_ROOT) magic -dnull -noconsole -rcfile $(MAGICRC) layout/thurcmp_core.tcl \
+	  </dev/null >$(LAYOUT)/magic.log 2>&1 || { cat $(LAYOUT)/magic.log; rm -f $@; exit 1; }
+	@grep -e '^thurcmp_core:' -e '^Magic DRC' $(LAYOUT)/magic.log || true
+	@test -s $@ || { cat $(LAYOUT)/magic.log; echo "$@ was not written"; exit 1; }
+
+drc: layout netlist
+	signoff run $(CORE_CONFIG) --only drc
+
+lvs: layout netlist
+	signoff extract $(CORE_CONFIG) thurcmp_core
+
+pex: layout netlist
+	signoff sim $(CORE_CONFIG) delay --corner $(SIM_CORNER) $(if $(VDD),--at vdd=$(VDD)) \
+	  $(if $(TEMP),--at temp=$(TEMP)) --at code=$(or $(CODE),7) -j $(JOBS)
+
+layout-png: layout
+	$(PYTHON_EXE) scripts/layout_png.py $(LAYOUT)/thurcmp_core.gds doc/thurcmp_core_layout.png \
+	  $(KIT)/libs.tech/klayout/tech/sg13g2.lyp \
+	  "thurcmp_core as drawn by layout/thurcmp_core.tcl, drawing layers and ports, made by make layout-png with scripts/layout_png.py in KLayout"
+
 # RECORDS
 # Long runs outside make test, each in its own folder under build/records. Run them without
 # make -j, since every step already runs RECORD_JOBS simulations at once.
@@ -155,7 +191,7 @@ measure-test:
 	tclsh tests/measure.test
 
 # The pending list is printed first, so that the verdict of signoff is the last line.
-test: netlist logic logic-test measure-test
+test: netlist logic logic-test measure-test $(LAYOUT)/thurcmp_core.gds
 	@echo "signoff/pending:"
 	@cat signoff/pending
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done

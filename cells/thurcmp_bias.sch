@@ -25,14 +25,6 @@ C {lab_pin.sym} 180 0 0 0 {name=l2 sig_type=std_logic lab=PBIAS}
 C {lab_pin.sym} 220 -30 0 0 {name=l3 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 220 0 0 0 {name=l4 sig_type=std_logic lab=VDD}
 T {one PMOS unit 8u/1u, Ib = 1..15 uA, wide for low tail VDsat at ss_cold} 240 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 500 0 0 0 {name=Cpbias
-model=cparasitic
-C=10f
-spiceprefix=X
-}
-C {lab_pin.sym} 500 -30 0 0 {name=l5 sig_type=std_logic lab=PBIAS}
-C {lab_pin.sym} 500 30 0 0 {name=l6 sig_type=std_logic lab=VSS}
-T {wire load} 520 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 140 0 0 {name=Mref1
 l=2u
 w=1u
@@ -59,14 +51,6 @@ C {lab_pin.sym} 480 140 0 0 {name=l12 sig_type=std_logic lab=NREF}
 C {lab_pin.sym} 520 170 0 0 {name=l13 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 520 140 0 0 {name=l14 sig_type=std_logic lab=VSS}
 T {reference unit} 540 130 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 800 140 0 0 {name=Cnref
-model=cparasitic
-C=10f
-spiceprefix=X
-}
-C {lab_pin.sym} 800 110 0 0 {name=l15 sig_type=std_logic lab=NREF}
-C {lab_pin.sym} 800 170 0 0 {name=l16 sig_type=std_logic lab=VSS}
-T {wire load} 820 130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 280 0 0 {name=Msb
 l=0.13u
 w=1u

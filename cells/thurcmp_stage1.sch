@@ -141,14 +141,6 @@ C {lab_pin.sym} 480 400 0 0 {name=l38 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 520 430 0 0 {name=l39 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 520 400 0 0 {name=l40 sig_type=std_logic lab=VSS}
 T {load, OUT1 side} 540 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 800 400 0 0 {name=Cout1
-model=cparasitic
-C=5f
-spiceprefix=X
-}
-C {lab_pin.sym} 800 370 0 0 {name=l41 sig_type=std_logic lab=OUT1}
-C {lab_pin.sym} 800 430 0 0 {name=l42 sig_type=std_logic lab=VSS}
-T {wire load} 820 390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 540 0 0 {name=Mcl
 l=0.13u
 w=10u

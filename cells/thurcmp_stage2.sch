@@ -76,11 +76,3 @@ C {lab_pin.sym} 180 400 0 0 {name=l18 sig_type=std_logic lab=PDIB}
 C {lab_pin.sym} 220 430 0 0 {name=l19 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 220 400 0 0 {name=l20 sig_type=std_logic lab=VSS}
 T {foot switch, stacks the CS leakage in power-down} 240 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 500 260 0 0 {name=Cout2
-model=cparasitic
-C=5f
-spiceprefix=X
-}
-C {lab_pin.sym} 500 230 0 0 {name=l21 sig_type=std_logic lab=OUT2}
-C {lab_pin.sym} 500 290 0 0 {name=l22 sig_type=std_logic lab=VSS}
-T {wire load} 520 250 0 0 0.2 0.2 {}

@@ -1,13 +1,14 @@
 Design notes
 ============
 
-These notes keep what went wrong on the way to the first whole circuit, with
-cause and fix, and the records that the design review asked for. Every figure
-names the run that made it. Figures from operating-point and DC decks run
-once while sizing are marked "one-off"; those decks are not kept in the
-repository. "Schematic" means the xschem netlists of the leaf
-cells with the kit's cparasitic wire loads; nothing here comes from an
-extracted layout or from the model yet.
+These notes keep what went wrong on the way to the whole circuit, with cause
+and fix, and the records that the design review asked for. Every figure names
+the run that made it. Figures from operating-point, DC and delay decks run
+in a scratch folder while sizing are marked "one-off"; those decks are not
+kept in the repository. "Schematic" means the xschem netlists of the leaf
+cells (with the kit's cparasitic wire loads until the core was drawn);
+"extracted" means the core from its layout through signoff's extraction.
+Nothing here comes from the model yet.
 
 Design failures
 ---------------
@@ -108,12 +109,94 @@ Testbench: the trip point was lost on reset
   from the common mode instead of the trip point and the falling edge never
   crossed it. The trip level is now a parameter that alterparam changes.
 
-Missed stretch row
-  The 5 mV stretch row (4 ns at code 7) is missed: 7.52 ns at ss_hot and
-  vcm = 0.35 V on the schematic, final signoff run. The sizing steps above
-  aimed at the 10 mV binding row. At ss_hot and vcm = 0.1 V they moved the
-  5 mV figure from 8.52 ns (first sizing) to 6.53 ns. No attempt has been
-  made at the stretch row on its own yet.
+Missed stretch row, three attempts
+  The 5 mV stretch row (4 ns at code 7) is missed. The first circuit gave
+  7.52 ns at ss_hot and vcm = 0.35 V (final signoff run of the first
+  circuit). Three attempts were made at it, each at ss_hot, code 7,
+  vcm = 0.35 V on the schematic:
+
+  1. The OUT1 clamps as built: 5.46 ns (signoff sim delay at ss_hot).
+  2. dI raised from 2 to 2.4 uA (code-leg units 1.2u/2u), which scales
+     the code-7 current by about 1.18 to an estimated 142 uA at tt:
+     4.82 ns (one-off delay deck). Not kept, because it leaves the code-7
+     supply row 5% of margin.
+  3. A low clamp four times stronger (20u/0.13u, replica mirror 2u/1u):
+     5.11 ns, but the trip moved to -8.7 mV (one-off delay deck). Not kept.
+
+  At 5 mV the stage-1 current near the trip is about gm1 x 5 mV, 1.5 uA at
+  ss_hot, into about 90 fF on OUT1, and stage 2 then sees a slow ramp.
+  Reaching 4 ns needs about 1.6 times the bias current, which the 150 uA
+  code-7 supply limit does not allow. The row stays listed as missed with
+  5.46 ns.
+
+OUT1 travelled rail to rail
+  In the first circuit OUT1 rested at 0.036 V and at up to 0.81 V, and at
+  ss_hot, code 7, vcm = 0.35 V it took 3.56 ns of the 5.39 ns delay to reach
+  the stage-2 trip (delay bench, final signoff run of the first circuit).
+  Stage 1 now has two clamps. A 10u/0.13u NMOS from the tail node sources
+  current into OUT1 when OUT1 falls below the trip, and a 20u/0.3u PMOS sinks
+  OUT1 to VSS when it rises above it. Their gates come from replicas that run
+  from 1/16 of a PBIAS unit each, behind the tail switch. X is a diode copy of
+  the stage-2 NMOS at its trip density, GL sits one clamp VGS above it, and a
+  follower copy of that stack sets GH one PMOS VSG below X. Off copies of both
+  clamps sit on the diode side, and GL and GH are pulled low in power-down.
+  The clamps carry 0.03 to 0.29 uA at the trip and the full imbalance at
+  their bounds, and they help charge OUT1 back towards the trip when the input
+  steps. With the 10 mV step the code-7 delay at ss_hot is now 4.02 and
+  4.20 ns (vcm = 0.1 and 0.35 V) on the schematic.
+
+First clamps: trip moved by -10 mV
+  The first replica used a 0.5u/0.25u copy of the stage-2 NMOS. Its narrow
+  width put X 55 mV above the real trip, so the low clamp carried 4.4 uA at
+  the trip and the comparator tripped 10 mV low (one-off delay deck, ss_hot).
+  The replica diode is now 1.25u/0.25u and the replica mirror 0.5u/1u, which
+  brings both clamp currents under 0.3 uA.
+
+High clamp gate on the ground floor
+  The PMOS clamp needs its gate about one VSG below the trip, which is close
+  to ground at every corner. GH settles at 7 to 21 mV (one-off delay deck),
+  with the replica sink in triode, so the high clamp is weaker than the low
+  one and the falling edge stays the slower one. A 0.3u channel gives the
+  clamp a lower threshold than 0.13u and cut the ss_hot falling edge from
+  4.58 to 4.20 ns (one-off delay decks). A conducting clamp on the diode side,
+  tried to speed up the recovery of the mirror gate, changed the falling edge
+  by only 0.06 ns and was dropped for the off dummy of the plan.
+
+Schematic: xschem exit code 10 without a netlist error
+  The first label-style bias schematic netlisted correctly but xschem exited
+  with code 10, because its NREF port pin was an iopin where the symbol
+  declares an input, and the core schematic because xschem did not search
+  cells/ for the leaf symbols. The pin now matches the symbol, and the
+  Makefile adds cells/ to xschem's library path.
+
+Layout: neighbouring gates joined by the generator
+  In the first extraction the three code switches had one gate net, and so
+  had Mdl and Mcl, and Mdh and Mch (signoff extract of thurcmp_core). The
+  kit's MOS generator joins a device's gate contacts with a metal strap from
+  its first to its last stripe, so two devices that share a stripe, with
+  their gates on the same side, got one strap. The generator now draws each
+  gate contact on its own, and the layout script draws the straps.
+
+Layout: a strap across the wider devices
+  The replica source Mra (0.5u) shares the PBIAS strap with the 4u sources,
+  and the first script put that strap at Mra's own gate edge, inside the 4u
+  units and across their stripes (Magic DRC). A strap now sits outside the
+  widest device of its group, and narrower gates are run out to it.
+
+Layout: OUT1 wiring of 15.5 fF
+  The first layout that matched the schematic carried 15.5 fF of wiring on
+  OUT1 against the budget of 10 fF (build/extracted/thurcmp_core.spice from
+  signoff extract). Most of it came from the d1 and OUT1 trunks, 0.42 um
+  apart over about 20 um, from OUT1 tracks 0.34 um from the tail tracks, and
+  from full-width drain stripes beside the source stripes in the pair and the
+  clamps. The trunks are now 2 um apart, the tracks are spread, and the
+  contacts of the pair, the clamps and their copies on d1 cover 50% of the
+  finger width (60% in the load). OUT1 now carries 9.3 fF.
+
+Layout: floating dummy gates
+  With the shorter contact stripes, the tie of each dummy's gate stopped
+  short of its stripes, so the dummy gates floated and LVS counted the
+  dummies (signoff run --only lvs). The tie now starts at the stripe's end.
 
 Records
 -------
@@ -138,27 +221,121 @@ Wake-up count at code 7
   table (30, 20, 14, 11, 9, 8, 7 at codes 0 to 6).
 
 Offset
-  make mc at tt, 40 samples: sigma 1.42 to 1.57 mV over codes 0 and 7 and
-  both ends of the common mode (schematic mismatch). The mean is about
-  +2 mV, from the systematic offset of the stage-2 trip.
+  signoff sim offset at tt, 40 samples (make mc): sigma 1.58 to 1.74 mV
+  over codes 0 and 7 and both ends of the common mode (schematic mismatch,
+  with the clamps and every mirror unit as its own device). The first
+  circuit gave 1.42 to 1.57 mV.
 
-Headroom at the trip point, code 7
-  From make headroom (operating point at the trip, schematic). The
-  saturation voltage is the model's vdss. The budget is 4 UT + 50 mV for the
-  pair at vcm = 0.1 V hot, and 100 mV over saturation for the tail at
-  vcm = 0.35 V and ss_cold.
+Code-7 delay with the clamps
+  signoff sim delay at code 7, 10 mV overdrive, schematic with wire loads:
+
+  ========  ==================  ==================
+  corner    vcm = 0.1 V         vcm = 0.35 V
+  ========  ==================  ==================
+  tt        2.87 / 3.18 ns      2.65 / 3.61 ns
+  ss_cold   2.91 / 3.26 ns      2.76 / 3.50 ns
+  ss_hot    4.02 / 3.68 ns      3.72 / 4.20 ns
+  ff_hot    3.62 / 3.28 ns      3.36 / 3.96 ns
+  ========  ==================  ==================
+
+  Each cell gives the rising and the falling output edge. Code 0 at ss_hot
+  gives 29.6 and 36.7 ns (first circuit 41.3 ns). The supply current at tt
+  is 11.0 uA at code 0 and 120.0 uA at code 7 (current bench).
+
+OUT1 clamps at the trip
+  From make clamps (DC sweep of INP, code 7, schematic). Gain is
+  dOUT1/dINP at the trip; the bounds are OUT1 90 mV either side of it.
+
+  ========  =========  ==============  ==============  =================
+  corner    OUT1 trip  bounds, 0.1 V   stage-1 gain    clamp currents
+  ========  =========  ==============  ==============  =================
+  tt        363 mV     167 / 554 mV    11.6 and 16.2   0.07 to 0.13 uA
+  ss_cold   451 mV     279 / 614 mV    12.0 and 17.4   0.03 to 0.08 uA
+  ss_hot    349 mV     134 / 524 mV    8.5 and 13.1    0.05 to 0.29 uA
+  ff_hot    257 mV     82 / 452 mV     8.2 and 13.0    0.11 to 0.19 uA
+  ========  =========  ==============  ==============  =================
+
+  The gains are at vcm = 0.1 and 0.35 V. Each clamp stays under the
+  1 uA that the review allowed at the trip.
+
+Systematic offset, three attempts
+  The nominal trip (trip_mv of the delay bench, code 7) lies between
+  -3.6 mV (ff_hot, vcm = 0.1 V) and +2.8 mV (ss_cold, vcm = 0.1 V), against
+  a budget of 2 mV. The first circuit gave -1.7 to +3.8 mV. The spread comes
+  from the mirror: at the trip OUT1 sits at the stage-2 trip voltage and d1
+  at the load's VGS, and these two have different temperature coefficients
+  (d1 is 41 mV below OUT1 at ss_cold and 32 mV above it at ff_hot, one-off
+  delay deck). Attempts, all one-off delay decks at code 7, vcm = 0.1 V:
+
+  1. Clamp currents balanced (replica mirror 1u/1u to 0.5u/1u): -3.6 and
+     +2.8 mV at ff_hot and ss_cold. Kept.
+  2. Stage-2 NMOS 9.6u/0.3u: -6.5 and -5.5 mV.
+  3. Stage-2 NMOS 16u/0.5u: -13.7 and +0.7 mV.
+
+  A longer stage-2 NMOS lowers its threshold and moves the trip the wrong
+  way at the hot corner. Matching the two coefficients would take a stage-2
+  NMOS of the load's channel length, which adds about 20 fF to OUT1. The
+  miss stays recorded; the offset rows see it as a mean shift.
+
+Headroom at the trip point, code 7, three attempts
+  From make headroom (operating point at the trip, schematic with the
+  clamps). The saturation voltage is the model's vdss. The budget is
+  vdss + 50 mV for the pair at vcm = 0.1 V at every corner, and vdss +
+  100 mV for the tail at vcm = 0.35 V and ss_cold.
 
   ========  ========================  ========================  ========================
   corner    tail VSD / vdss, 0.35 V   pair VSD / vdss, 0.1 V    load VDS / vdss
   ========  ========================  ========================  ========================
-  tt        386 / 202 mV              190 / 144 mV              364 / 160 mV
-  ss_cold   197 / 164 mV              171 / 115 mV              452 / 124 mV
-  ss_hot    282 / 240 mV              184 / 174 mV              350 / 204 mV
-  ff_hot    613 / 249 mV              191 / 181 mV              257 / 216 mV
+  tt        386 / 202 mV              190 / 143 mV              364 / 159 mV
+  ss_cold   198 / 164 mV              171 / 115 mV              452 / 123 mV
+  ss_hot    282 / 239 mV              184 / 174 mV              349 / 203 mV
+  ff_hot    613 / 249 mV              191 / 181 mV              257 / 215 mV
   ========  ========================  ========================  ========================
 
-  The tail keeps only 33 mV over saturation at ss_cold, short of the 100 mV
-  budget. The pair's drain-source voltage at ss_hot (184 mV) is at the
-  budget of 186 mV. The delay rows still pass at both ends of the common
-  mode, and the wider tail units that would give the tail more margin cost
-  capacitance at the pair's common source.
+  Both budgets are missed: the tail keeps 34 mV at ss_cold and the pair
+  10 mV at ss_hot. The pair's VSG enters both with opposite signs. With
+  VDD = 1.08 V, the tail needs VSG below about 0.46 V at ss_cold and the
+  pair needs it above about 0.47 V at ss_hot, while VSG falls with
+  temperature, so both cannot be met. Attempts (one-off headroom decks on
+  the full leaf netlists):
+
+  1. Every PBIAS unit 16u/1u instead of 8u/1u: tail 70 mV over vdss at
+     ss_cold, pair unchanged. Costs twice the area and capacitance on PBIAS.
+  2. Pair 30u/0.5u instead of 0.3u: pair 21 mV over at ss_hot, tail 24 mV
+     at ss_cold.
+  3. Both: tail 61 mV at ss_cold, pair 22 mV at ss_hot.
+
+  None meets both budgets, and we kept the 8u/1u units and the 0.3u pair.
+  The shortfall costs little: at ss_hot the code-7 delay is 4.02 ns at
+  vcm = 0.1 V against 4.20 ns at 0.35 V, and the trip moves by 0.1 mV
+  between the two ends; at ss_cold the figures are 3.26 against 3.50 ns and
+  0.9 mV.
+
+Drawn core
+  layout/thurcmp_core.tcl draws the core with the kit's Magic device
+  generators; doc/thurcmp_core_layout.png shows it (make layout-png). It
+  measures 33 x 47.6 um (1573 um^2). The pair is an ABBA over BAAB array of
+  7.5u/0.3u units in its own well tied to tail, the load is ABBA of 6u/1u
+  units, and the PBIAS sources and the bias legs are each one array of one
+  unit, with the base leg between dummies in the leg array. The kit's
+  KLayout decks find no error and LVS matches (signoff run
+  signoff/thurcmp_core.toml --only drc,lvs,pex). The extracted core has
+  187 fF of wiring in all, of which 9.3 fF is on OUT1, 16.9 fF on d1 and
+  9.6 fF on OUT2 (build/extracted/thurcmp_core.spice).
+
+  Code-7 delay of the extracted core, with the output stage and the
+  power-down switches from the schematic (signoff sim
+  signoff/thurcmp_core.toml delay --at code=7, one corner a run):
+
+  ========  =============  ==============
+  corner    vcm = 0.1 V    vcm = 0.35 V
+  ========  =============  ==============
+  tt        2.95 ns        3.44 ns
+  ss_cold   3.03 ns        3.30 ns
+  ss_hot    4.05 ns        4.02 ns
+  ff_hot    3.62 ns        3.82 ns
+  ========  =============  ==============
+
+  With OUT1 folded beside VSS below the cell (tests/faults/out1_beside_vss.patch,
+  141 fF on OUT1) the same run at ss_hot gives 8.03 and 7.86 ns. The other
+  rows of signoff/thurcmp.toml have not been run on the extracted core yet.

@@ -119,3 +119,100 @@ that covers it. "Exists" says whether that run is built today.
      - Icarus test starts the core flops in wrong states; wake bench on
        transistors
      - yes
+
+Review of the first circuit and of the revised plan
+---------------------------------------------------
+
+The first whole circuit on transistors was reviewed (C1 to C6), and then the
+revised plan (P1 to P5). The design notes keep the runs and figures behind
+each fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 16 6
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - exists
+   * - C1
+     - OUT1 travels rail to rail. At ss_hot, code 7, vcm = 0.35 V it climbed
+       from 0.036 V to the stage-2 trip in 3.56 ns of the 5.39 ns delay.
+     - binding
+     - A low clamp from the tail and a high clamp to VSS bound OUT1, biased
+       by replicas of the stage-2 trip (see P1, P2).
+     - delay bench, every corner, both vcm, OUT1 levels printed; make clamps
+     - yes
+   * - C2
+     - The nominal trip moves from -1.7 to +3.8 mV over the corners.
+     - risk
+     - Clamp currents at the trip kept under 0.3 uA. Three attempts at
+       2 mV are recorded; the spread comes from the different temperature
+       coefficients of the load and the stage-2 NMOS.
+     - trip_mv of the delay bench; make clamps
+     - yes
+   * - C3
+     - Tail 33 mV over its saturation voltage at ss_cold, vcm = 0.35 V;
+       pair 10 mV over at ss_hot, vcm = 0.1 V.
+     - risk
+     - Not met. Three attempts are recorded; both budgets depend on the
+       pair's VSG with opposite signs and cannot both be met at 1.08 V.
+       The delay rows pass at both ends of the common mode.
+     - make headroom
+     - yes
+   * - C4
+     - VDDC floats in power-down, and ss_cold converges only with a global
+       rshunt option.
+     - risk
+     - PD-switched discharge device on VDDC; option removed.
+     - every bench at ss_cold; pdcurrent at ff_hot
+     - yes
+   * - C5
+     - The wake counts of codes 0 to 6 are unchecked.
+     - risk
+     - Each count set from its slowest corner plus one cycle.
+     - make wakecounts
+     - yes
+   * - C6
+     - CI time of 23.7 minutes before new rows and faults.
+     - risk
+     - Idle windows of the whole-circuit benches shortened, no case dropped.
+     - CI wall time
+     - yes
+   * - P1
+     - A bound 100 mV from the trip loads OUT1 and cuts stage 1's gain to
+       about 2.
+     - binding
+     - Each clamp carries under 0.3 uA at the trip; the bound sits about
+       150 to 210 mV from the trip. Stage-1 gain at the trip is 8 to 17.
+     - make clamps, four corners
+     - yes
+   * - P2
+     - A low clamp fed from VDD adds stage 1's imbalance to the supply and
+       leaks in power-down.
+     - binding
+     - The low clamp draws from the tail node and the high clamp returns
+       to VSS from OUT1. The replicas run from 1/8 of a PBIAS unit behind
+       the tail switch, and GL and GH are clamped low in power-down.
+     - current bench both states; pdcurrent at ff_hot
+     - yes
+   * - P3
+     - Code 0 has room for one PBIAS unit.
+     - binding
+     - Replica current 1/8 of a unit.
+     - current bench at code 0
+     - yes
+   * - P4
+     - Drawing the base leg from the common unit undoes the code-0 trim.
+     - binding
+     - Base leg drawn as its own 0.8u/2u device between dummies.
+     - LVS of thurcmp_core; current bench on the extracted core
+     - yes
+   * - P5
+     - A fixed stage-2 slew in the model reads 10 to 16% short.
+     - binding
+     - Stage 2 driven by OUT1's ramp in the model.
+     - model bench, not built yet
+     - no
