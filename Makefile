@@ -147,30 +147,30 @@ crossing_run = tclsh scripts/corner_run.tcl benches/$(1).sp $(@D)/$(1)/$(2) proc
   vdd=$(word 2,$(subst _, ,$*)) temp=$(word 3,$(subst _, ,$*))
 own_header = $(filter sf fs,$(crossing_process))
 
+# A run that fails leaves no stamp and does not stop the others. scripts/crossings.tcl then
+# writes the table with that run marked as not run, and fails.
 crossings: $(CROSSING_RUNS)
 	tclsh scripts/crossings.tcl $(RECORDS)/crossings doc/crossings.rst "$(call RECORD_LABEL,crossings)" $(CROSSINGS)
 
 $(RECORDS)/crossings/%/delay.done: benches/delay.sp $(RECORD_INPUTS)
 	@rm -rf $@ $(@D)/delay
-	$(if $(own_header),for code in 0 7; do for vcm in 0.1 0.35; do \
+	-($(if $(own_header),for code in 0 7; do for vcm in 0.1 0.35; do \
 	  $(call crossing_run,delay,code$${code}_vcm$${vcm}) code=$$code vcm=$$vcm || exit 1; done; done, \
-	  $(call crossing_sim,delay))
-	@touch $@
+	  $(call crossing_sim,delay))) && touch $@
 
 $(RECORDS)/crossings/%/pdcurrent.done: benches/pdcurrent.sp $(RECORD_INPUTS)
 	@rm -rf $@ $(@D)/pdcurrent
-	$(if $(own_header),$(call crossing_run,pdcurrent,run),$(call crossing_sim,pdcurrent))
-	@touch $@
+	-($(if $(own_header),$(call crossing_run,pdcurrent,run),$(call crossing_sim,pdcurrent))) && touch $@
 
-$(RECORDS)/crossings/%/wake.done: benches/wake.sp $(RECORD_INPUTS)
+$(RECORDS)/crossings/%/wake.done: benches/wake.sp scripts/post_wake.tcl $(RECORD_INPUTS)
 	@rm -rf $@ $(@D)/wake
-	$(if $(own_header),$(call crossing_run,wake,code7) code=7 'post=tclsh scripts/post_wake.tcl', \
-	  $(call crossing_sim,wake))
-	@touch $@
+	-($(if $(own_header),$(call crossing_run,wake,code7) code=7 'post=tclsh scripts/post_wake.tcl', \
+	  $(call crossing_sim,wake))) && touch $@
 
 # Code-7 delay with mismatch, each sample at its own trip point, both ends of the common mode.
 mcdelay: netlist
-	signoff sim $(CONFIG) delay --corner ss_hot --samples 20 --at code=7 -j $(RECORD_JOBS) --out $(RECORDS)/mcdelay
+	signoff sim $(CONFIG) delay --corner ss_hot --samples 20 --at code=7 --at vcm=0.1,0.35 -j $(RECORD_JOBS) \
+	  --out $(RECORDS)/mcdelay
 
 # Review records: PD pulses and power-down entries while awake in both decision states, and the
 # supply ramp with PD high. record_check.tcl fails on any run whose figures are over their bound.
@@ -183,6 +183,26 @@ ramp: netlist logic
 	signoff sim $(CONFIG) ramp --corner ss_cold,ff_hot --at code=7 --at ramp=1e-6,1e-5 \
 	  -j $(RECORD_JOBS) --out $(RECORDS)/ramp
 	tclsh scripts/record_check.tcl $(RECORDS)/ramp ramp 4 ramp_highs=0 wake_errors=0 glitches=0 misses=0
+
+# WAKE COUNTS
+# The wake bench at every code and corner, and the generated table of the counts that the bias
+# needs. A full run takes an estimated four hours with RECORD_JOBS = 2. WAKE_CODES and
+# WAKE_CORNERS narrow it, and the table then holds only what ran.
+WAKE_CODES ?= 0 1 2 3 4 5 6 7
+WAKE_CORNERS ?= tt ss_cold ss_hot ff_hot
+WAKE_COUNTS := $(RECORDS)/wake_counts
+comma := ,
+list_of = $(subst $(eval) ,$(comma),$(strip $(1)))
+
+.PHONY: wakecounts
+
+# signoff sim fails the wake_time row at the slower codes, although its 200 ns hold at code 7
+# only, so its status is not taken. wake_table.tcl fails on every run that left no figures.
+wakecounts: netlist logic
+	-signoff sim $(CONFIG) wake --corner $(call list_of,$(WAKE_CORNERS)) --at code=$(call list_of,$(WAKE_CODES)) \
+	  --at extra_awake=200e-9 --schematic -j $(RECORD_JOBS) --out $(WAKE_COUNTS)
+	tclsh scripts/wake_table.tcl $(WAKE_COUNTS) logic/thurcmp_seq_pkg.sv doc/wake_counts.rst \
+	  "$(call RECORD_LABEL,wakecounts)" "$(WAKE_CODES)" $(WAKE_CORNERS)
 
 # TEST
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))

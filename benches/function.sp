@@ -11,24 +11,29 @@ vbench vbench 0 {vdd}
 xref iref vbench bench_reference
 
 * CONTROL PINS
-* PD falls 1 ns after a rising CLK edge at 50 ns and at 3810 ns, and rises at 3600 ns while
-* OUT is high. CODE goes from 7 to 0 at 2011 ns while awake.
+* The operating point is found awake with CLK low, in whatever state the flops take, and PD
+* rises at 1 ns. With the core supply discharged, no node of the core has a conductance that
+* the DC solver can use at ss_cold.
+* PD falls 1 ns after a rising CLK edge at 50 ns and at 2170 ns, and rises at 2040 ns while
+* OUT is high. CODE goes from 7 to 0 at 971 ns while awake.
 xclock clk vbench bench_clock
-vpd pd_source 0 pwl(0 {vdd} 51n {vdd} 51.1n 0 3600n 0 3600.1n {vdd} 3811n {vdd} 3811.1n 0)
+vpd pd_source 0 pwl(0 0 1n 0 1.1n {vdd} 51n {vdd} 51.1n 0 2040n 0 2040.1n {vdd} 2171n {vdd}
++ 2171.1n 0)
 xpdbuf pd pd_source vbench 0 sg13g2_buf_1
-vcode code_source 0 pwl(0 {vdd} 2011n {vdd} 2011.1n 0)
+vcode code_source 0 pwl(0 {vdd} 971n {vdd} 971.1n 0)
 xcode0 code0 code_source vbench 0 sg13g2_buf_1
 xcode1 code1 code_source vbench 0 sg13g2_buf_1
 xcode2 code2 code_source vbench 0 sg13g2_buf_1
 
 * INPUTS
-* INN moves from 0.1 V to 0.35 V between 1100 and 1150 ns. INP sits 30 mV above or below it,
-* as the sign source asks.
-vinn inn_source 0 pwl(0 0.1 1100n 0.1 1150n 0.35)
-vsign sign 0 pwl(0 1 400n 1 400.1n -1 500n -1 500.1n 1 700n 1 700.1n -1 900n -1 900.1n 1
-+ 1000n 1 1000.1n -1 1300n -1 1300.1n 1 1400n 1 1400.1n -1 1600n -1 1600.1n 1
-+ 1800n 1 1800.1n -1 1900n -1 1900.1n 1 2900n 1 2900.1n -1 3300n -1 3300.1n 1
-+ 4500n 1 4500.1n -1 4700n -1 4700.1n 1)
+* INN moves from 0.1 V to 0.35 V between 580 and 630 ns. INP sits 30 mV above or below it,
+* as the sign source asks. At code 7 the strobes are 40 ns apart, about ten times the delay,
+* and the sign changes 10 ns after a strobe. At code 0 they are 100 ns or more apart.
+vinn inn_source 0 pwl(0 0.1 580n 0.1 630n 0.35)
+vsign sign 0 pwl(0 1 300n 1 300.1n -1 340n -1 340.1n 1 420n 1 420.1n -1 500n -1 500.1n 1
++ 540n 1 540.1n -1 680n -1 680.1n 1 720n 1 720.1n -1 800n -1 800.1n 1
++ 880n 1 880.1n -1 920n -1 920.1n 1 1710n 1 1710.1n -1 1920n -1 1920.1n 1
++ 2860n 1 2860.1n -1 2960n -1 2960.1n 1)
 binp inp_source 0 v = v(inn_source) + overdrive_level * v(sign)
 rinp inp_source inp 1k
 rinn inn_source inn 1k
@@ -36,24 +41,24 @@ rinn inn_source inn 1k
 * EXPECTED DECISIONS
 * OUT must follow the input in the valid windows and be low elsewhere: during the wake
 * counts after the release and after the code change, and in power-down.
-vvalid valid 0 pwl(0 0 300n 0 300.1n 1 2011n 1 2011.1n 0 2700n 0 2700.1n 1 3600n 1 3600.1n 0
-+ 4500n 0 4500.1n 1)
+vvalid valid 0 pwl(0 0 250n 0 250.1n 1 971n 1 971.1n 0 1660n 0 1660.1n 1 2040n 1 2040.1n 0
++ 2860n 0 2860.1n 1)
 bexpect expect 0 v = (v(sign) > 0 && v(valid) > 0.5) ? vdd : 0
 vstrobe strobe 0 pwl(0 0
-+ 390n 0 390.1n {vdd} 391n {vdd} 391.1n 0 490n 0 490.1n {vdd} 491n {vdd} 491.1n 0
-+ 590n 0 590.1n {vdd} 591n {vdd} 591.1n 0 690n 0 690.1n {vdd} 691n {vdd} 691.1n 0
-+ 790n 0 790.1n {vdd} 791n {vdd} 791.1n 0 890n 0 890.1n {vdd} 891n {vdd} 891.1n 0
-+ 990n 0 990.1n {vdd} 991n {vdd} 991.1n 0 1090n 0 1090.1n {vdd} 1091n {vdd} 1091.1n 0
-+ 1290n 0 1290.1n {vdd} 1291n {vdd} 1291.1n 0 1390n 0 1390.1n {vdd} 1391n {vdd} 1391.1n 0
-+ 1490n 0 1490.1n {vdd} 1491n {vdd} 1491.1n 0 1590n 0 1590.1n {vdd} 1591n {vdd} 1591.1n 0
-+ 1690n 0 1690.1n {vdd} 1691n {vdd} 1691.1n 0 1790n 0 1790.1n {vdd} 1791n {vdd} 1791.1n 0
-+ 1890n 0 1890.1n {vdd} 1891n {vdd} 1891.1n 0 1990n 0 1990.1n {vdd} 1991n {vdd} 1991.1n 0
-+ 2100n 0 2100.1n {vdd} 2101n {vdd} 2101.1n 0 2300n 0 2300.1n {vdd} 2301n {vdd} 2301.1n 0
-+ 2500n 0 2500.1n {vdd} 2501n {vdd} 2501.1n 0 2890n 0 2890.1n {vdd} 2891n {vdd} 2891.1n 0
-+ 3090n 0 3090.1n {vdd} 3091n {vdd} 3091.1n 0 3290n 0 3290.1n {vdd} 3291n {vdd} 3291.1n 0
-+ 3490n 0 3490.1n {vdd} 3491n {vdd} 3491.1n 0 3700n 0 3700.1n {vdd} 3701n {vdd} 3701.1n 0
-+ 4200n 0 4200.1n {vdd} 4201n {vdd} 4201.1n 0 4690n 0 4690.1n {vdd} 4691n {vdd} 4691.1n 0
-+ 4890n 0 4890.1n {vdd} 4891n {vdd} 4891.1n 0)
++ 290n 0 290.1n {vdd} 291n {vdd} 291.1n 0 330n 0 330.1n {vdd} 331n {vdd} 331.1n 0
++ 370n 0 370.1n {vdd} 371n {vdd} 371.1n 0 410n 0 410.1n {vdd} 411n {vdd} 411.1n 0
++ 450n 0 450.1n {vdd} 451n {vdd} 451.1n 0 490n 0 490.1n {vdd} 491n {vdd} 491.1n 0
++ 530n 0 530.1n {vdd} 531n {vdd} 531.1n 0 570n 0 570.1n {vdd} 571n {vdd} 571.1n 0
++ 670n 0 670.1n {vdd} 671n {vdd} 671.1n 0 710n 0 710.1n {vdd} 711n {vdd} 711.1n 0
++ 750n 0 750.1n {vdd} 751n {vdd} 751.1n 0 790n 0 790.1n {vdd} 791n {vdd} 791.1n 0
++ 830n 0 830.1n {vdd} 831n {vdd} 831.1n 0 870n 0 870.1n {vdd} 871n {vdd} 871.1n 0
++ 910n 0 910.1n {vdd} 911n {vdd} 911.1n 0 950n 0 950.1n {vdd} 951n {vdd} 951.1n 0
++ 1060n 0 1060.1n {vdd} 1061n {vdd} 1061.1n 0 1260n 0 1260.1n {vdd} 1261n {vdd} 1261.1n 0
++ 1460n 0 1460.1n {vdd} 1461n {vdd} 1461.1n 0 1700n 0 1700.1n {vdd} 1701n {vdd} 1701.1n 0
++ 1810n 0 1810.1n {vdd} 1811n {vdd} 1811.1n 0 1910n 0 1910.1n {vdd} 1911n {vdd} 1911.1n 0
++ 2020n 0 2020.1n {vdd} 2021n {vdd} 2021.1n 0 2140n 0 2140.1n {vdd} 2141n {vdd} 2141.1n 0
++ 2560n 0 2560.1n {vdd} 2561n {vdd} 2561.1n 0 2950n 0 2950.1n {vdd} 2951n {vdd} 2951.1n 0
++ 3050n 0 3050.1n {vdd} 3051n {vdd} 3051.1n 0)
 
 * DEVICE AND LOAD
 xdut inp inn iref clk pd code0 code1 code2 out ready vdd 0 thurcmp
@@ -63,8 +68,10 @@ xload out vbench bench_load
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(out) v(expect) v(strobe) v(pd) v(ready)
-tran 200p 4900n
+save v(out) v(expect) v(strobe) v(pd)
+* With a maximum step of 1 ns the transient stopped at ff_hot on a time step too small at the
+* gate node of the bench reference.
+tran 100p 3060n 0 500p
 wrdata function.dat v(out) v(expect) v(strobe) v(pd)
 .endc
 .end

@@ -3,34 +3,62 @@
 .include $ROOT/spice/thurcmp_seq.spice
 .include $ROOT/spice/thurcmp.spice
 .include $ROOT/benches/common/bench_parts.sp
-.param vcm_level=0.225 trip_level={vcm_level}
+.param vcm_level=0.225 trip_level={vcm_level} follow=0
 .csparam vcm_level={vcm_level} mid={vdd / 2}
+
+* CASE TIMING
+* Six cases of one period each. PD rises 1 ns into a case and falls 210 ns later, 1 ns after
+* a rising CLK edge, in the first three cases, and 220 ns later, 1 ns after a falling edge, in
+* the last three. The first case has 200 ns more of power-down, so that IREF starts from the
+* rail at every corner, as after a long power-down. The period leaves about 35 ns after the
+* first decision of a count of 7 at code 7 and grows by 4 cycles for each slower code.
+* make wakecounts adds extra_awake, a multiple of 20 ns, so that the bias settles inside
+* every case.
+.param extra_awake=0 extension={extra_awake}
+.param period={440n + (7 - code) * 80n + extension}
+.param case0=200n case1={case0 + period} case2={case0 + 2 * period} case3={case0 + 3 * period}
+.param case4={case0 + 4 * period} case5={case0 + 5 * period}
+.csparam stop={case0 + 6 * period}
 
 * SUPPLIES
 vdd vdd 0 {vdd}
 vbench vbench 0 {vdd}
 xref iref vbench bench_reference
 
+* CLOCK
+* 50 MHz with rising edges at 10 ns + k 20 ns. CLK runs for two cycles after PD rises, stops
+* low and starts again 65 ns before the release. The enable only moves while the pulse is low.
+vpulse pulse 0 pulse(0 {vdd} 10n 100p 100p 9.9n 20n)
+venable enable 0 pwl(0 1 45n 1 45.1n 0 {case0 + 145n} 0 {case0 + 145.1n} 1
++ {case1 + 45n} 1 {case1 + 45.1n} 0 {case1 + 145n} 0 {case1 + 145.1n} 1
++ {case2 + 45n} 1 {case2 + 45.1n} 0 {case2 + 145n} 0 {case2 + 145.1n} 1
++ {case3 + 45n} 1 {case3 + 45.1n} 0 {case3 + 145n} 0 {case3 + 145.1n} 1
++ {case4 + 45n} 1 {case4 + 45.1n} 0 {case4 + 145n} 0 {case4 + 145.1n} 1
++ {case5 + 45n} 1 {case5 + 45.1n} 0 {case5 + 145n} 0 {case5 + 145.1n} 1)
+bclock clock_source 0 v = v(pulse) * v(enable)
+xclkbuf clk clock_source vbench 0 sg13g2_buf_1
+
 * CONTROL PINS
-* Each case lasts 500 ns. PD rises at its start and falls 211 ns later, 1 ns after a rising
-* CLK edge, or 221 ns later, 1 ns after a falling edge.
-xclock clk vbench bench_clock
-vpd pd_source 0 pwl(0 {vdd}
-+ 211n {vdd} 211.1n 0 500n 0 500.1n {vdd}
-+ 711n {vdd} 711.1n 0 1000n 0 1000.1n {vdd}
-+ 1211n {vdd} 1211.1n 0 1500n 0 1500.1n {vdd}
-+ 1721n {vdd} 1721.1n 0 2000n 0 2000.1n {vdd}
-+ 2221n {vdd} 2221.1n 0 2500n 0 2500.1n {vdd}
-+ 2721n {vdd} 2721.1n 0 3000n 0)
+* The operating point is found awake with CLK low, in whatever state the flops take, and PD
+* rises at 1 ns. With the core supply discharged, no node of the core has a conductance that
+* the DC solver can use at ss_cold.
+vpd pd_source 0 pwl(0 0 1n 0 1.1n {vdd} {case0 + 211n} {vdd} {case0 + 211.1n} 0
++ {case1 + 1n} 0 {case1 + 1.1n} {vdd} {case1 + 211n} {vdd} {case1 + 211.1n} 0
++ {case2 + 1n} 0 {case2 + 1.1n} {vdd} {case2 + 211n} {vdd} {case2 + 211.1n} 0
++ {case3 + 1n} 0 {case3 + 1.1n} {vdd} {case3 + 221n} {vdd} {case3 + 221.1n} 0
++ {case4 + 1n} 0 {case4 + 1.1n} {vdd} {case4 + 221n} {vdd} {case4 + 221.1n} 0
++ {case5 + 1n} 0 {case5 + 1.1n} {vdd} {case5 + 221n} {vdd} {case5 + 221.1n} 0)
 xpdbuf pd pd_source vbench 0 sg13g2_buf_1
 xcode code0 code1 code2 vbench bench_code code={code}
 
 * INPUTS
 * Per case, INP rests 10 mV above the trip, 10 mV below, or 90 mV below with a 100 mV step
 * that READY starts. The input only moves while PD is high.
-vbase base 0 pwl(0 0.01 520n 0.01 520.1n -0.01 1020n -0.01 1020.1n -0.09
-+ 1520n -0.09 1520.1n 0.01 2020n 0.01 2020.1n -0.01 2520n -0.01 2520.1n -0.09)
-vstep step 0 pwl(0 0 1020n 0 1020.1n 0.1 1520n 0.1 1520.1n 0 2520n 0 2520.1n 0.1)
+vbase base 0 pwl(0 0.01 {case1 + 20n} 0.01 {case1 + 20.1n} -0.01 {case2 + 20n} -0.01
++ {case2 + 20.1n} -0.09 {case3 + 20n} -0.09 {case3 + 20.1n} 0.01 {case4 + 20n} 0.01
++ {case4 + 20.1n} -0.01 {case5 + 20n} -0.01 {case5 + 20.1n} -0.09)
+vstep step 0 pwl(0 0 {case2 + 20n} 0 {case2 + 20.1n} 0.1 {case3 + 20n} 0.1 {case3 + 20.1n} 0
++ {case5 + 20n} 0 {case5 + 20.1n} 0.1)
 binp inp_source 0 v = trip_level + v(base)
 + + v(step) * min(max((v(ready) - 0.3 * vdd) / (0.4 * vdd), 0), 1)
 rinp inp_source inp 1k
@@ -42,38 +70,51 @@ bexpect expect 0 v = v(inp_source) > trip_level ? vdd : 0
 xdut inp inn iref clk pd code0 code1 code2 out ready vdd 0 thurcmp
 xload out vbench bench_load
 
-* TRIP REFERENCE
-* A second analog path on nominal devices finds the trip point by a DC sweep. It is powered
-* down for the transient.
-vtsupply tsupply 0 {vdd}
-xtref tref_iref tsupply bench_reference
-vtinp tinp 0 {vcm_level}
-vtinn tinn 0 {vcm_level}
-vtpd tpd 0 dc 0 pwl(0 {vdd})
-xtrip tinp tinn tref_iref tc0 tc1 tc2 tpd tpd tout tsupply 0 thurcmp_analog
-xtcode tc0 tc1 tc2 tsupply bench_code code={code}
+* SETTLED REFERENCE
+* A second analog path on nominal devices stays awake throughout. A DC sweep of its input finds
+* the trip point. In the transient it sees the same input as the device, so its PBIAS and its
+* decision delay are the settled values against which the wake-up is judged.
+vreference_supply reference_supply 0 {vdd}
+xreference_iref reference_iref reference_supply bench_reference
+vsweep sweep 0 {vcm_level}
+breference_inp reference_inp_source 0 v = follow > 0.5 ? v(inp_source) : v(sweep)
+rreference_inp reference_inp_source reference_inp 1k
+rreference_inn inn_source reference_inn 1k
+vreference_pd reference_pd 0 0
+xreference reference_inp reference_inn reference_iref reference_code0 reference_code1
++ reference_code2 reference_pd reference_pd reference_out reference_supply 0 thurcmp_analog
+xreference_code reference_code0 reference_code1 reference_code2 reference_supply bench_code
++ code={code}
+xreference_load reference_out reference_supply bench_load
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(pd) v(ready) v(out) v(expect) v(tout)
+save v(pd) v(ready) v(out) v(expect) v(reference_out) v(xdut.xanalog.pbias) v(xreference.pbias)
++ v(xdut.xsequencer.vddc)
 
+* TRIP POINT
 let low = vcm_level - 0.06
 let high = vcm_level + 0.06
-dc vtinp $&low $&high 1m
-meas dc coarse when v(tout)=$&mid
+dc vsweep $&low $&high 1m
+meas dc coarse when v(reference_out)=$&mid
 let low = coarse - 2m
 let high = coarse + 2m
-dc vtinp $&low $&high 50u
-meas dc trip when v(tout)=$&mid
+dc vsweep $&low $&high 50u
+meas dc trip when v(reference_out)=$&mid
 let trip_mv = (trip - vcm_level) * 1000
 print trip_mv
 set trip_text = "$&trip"
 alterparam trip_level = $trip_text
+alterparam follow = 1
 reset
 
-tran 100p 3000n
-wrdata wake.dat v(pd) v(ready) v(out) v(expect)
+* The maximum step only binds while the clock is stopped. With 1 ns the function bench at
+* ff_hot, and with 2 ns this bench at tt, stopped on a time step too small at the gate node of
+* the bench reference.
+tran 100p $&stop 0 500p
+wrdata wake.dat v(pd) v(ready) v(out) v(expect) v(reference_out) v(xdut.xanalog.pbias)
++ v(xreference.pbias) v(xdut.xsequencer.vddc)
 .endc
 .end

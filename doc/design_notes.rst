@@ -79,8 +79,15 @@ Operating point lost at ss_cold
   whole circuit at ss_cold in the wake and function benches. Gmin and source
   stepping both failed. In power-down the sequencer core supply VDDC hangs
   behind its off header, and at -40 C nothing but sub-femtoampere leakage
-  defines it. A 1 TOhm shunt on every node (ngspice option rshunt) settles
-  the operating point. It adds well under 1 nA to the measured currents.
+  defines it. A minimum NMOS from VDDC to VSS, switched by PD, now holds
+  VDDC low in power-down. That alone did not bring the operating point
+  back: with VDDC at 0 V every device of the core sits at zero bias, and
+  at ss_cold no core node has a conductance that the DC solver can use.
+  The wake, function and pdcurrent benches therefore find their operating
+  point awake with CLK low and raise PD at 1 ns, so that the powered-down
+  state comes from the transient. The global 1 TOhm shunt (ngspice option
+  rshunt) is gone. VDDC reaches 90% of VDD 5.6 ns after the release at
+  ss_cold, code 7 (wake bench, schematic), before the core is released.
 
 Configuration: the sequencer cells were not found
   The sequencer was first given to signoff as an included gate netlist.
@@ -198,6 +205,28 @@ Layout: floating dummy gates
   short of its stripes, so the dummy gates floated and LVS counted the
   dummies (signoff run --only lvs). The tie now starts at the stripe's end.
 
+Supply ramp: READY at 0.6 VDD before the gates hold a level
+  With VDD ramped in 1 us and PD high, READY sat at about 0.6 VDD (up to
+  354 mV) while VDD was between 0.46 and 0.51 V at ss_cold (make ramp, first
+  run). In that window RUNNING and the core outputs are not yet defined, and
+  the gates in front of READY pass on the supply through their capacitance.
+  Adding the inverted PD to the READY and HOLD clamps did not help, since
+  those gates hold no level there either. A 4u/0.13u NMOS from READY to VSS,
+  gated by PD itself, now ties READY low (one-off run of the ramp deck to
+  0.6 us at ss_cold: READY never above VDD/2, 221 mV at most). While PD is
+  low the device is off.
+
+Testbench: a 0.1 ns PD pulse swallowed by the kit buffer
+  The first PD-pulse deck drove PD through a kit buffer, which narrowed a
+  0.1 ns pulse to 0.06 ns at tt and swallowed it at ss_hot. PD is driven
+  through 1 kOhm in that deck, and its post script fails if a pulse of the
+  source does not reach the pin.
+
+Post script: a false release during the ramp
+  PD follows VDD as it ramps and can cross VDD/2 on the way up, which the
+  first ramp post script took as a release. Only PD falls after VDD reaches
+  90% of the supply count as releases now.
+
 Records
 -------
 
@@ -220,11 +249,19 @@ Wake-up count at code 7
   without a glitch. The other codes' counts are still the provisional
   table (30, 20, 14, 11, 9, 8, 7 at codes 0 to 6).
 
-Offset
-  signoff sim offset at tt, 40 samples (make mc): sigma 1.58 to 1.74 mV
-  over codes 0 and 7 and both ends of the common mode (schematic mismatch,
-  with the clamps and every mirror unit as its own device). The first
-  circuit gave 1.42 to 1.57 mV.
+Offset at every corner
+  signoff sim offset, 40 samples (make mc CORNER=...), sigma over codes 0
+  and 7 and both ends of the common mode, schematic mismatch with the
+  clamps and every mirror unit as its own device:
+
+  ========  ==================  ===========================
+  corner    this circuit        first circuit (9b3e12c)
+  ========  ==================  ===========================
+  tt        1.58 to 1.74 mV     1.42 to 1.57 mV
+  ss_cold   1.49 to 1.68 mV     1.44 to 1.58 mV
+  ss_hot    1.39 to 1.63 mV     1.37 to 1.55 mV
+  ff_hot    1.36 to 1.63 mV     1.41 to 1.61 mV
+  ========  ==================  ===========================
 
 Code-7 delay with the clamps
   signoff sim delay at code 7, 10 mV overdrive, schematic with wire loads:
@@ -339,3 +376,24 @@ Drawn core
   With OUT1 folded beside VSS below the cell (tests/faults/out1_beside_vss.patch,
   141 fF on OUT1) the same run at ss_hot gives 8.03 and 7.86 ns. The other
   rows of signoff/thurcmp.toml have not been run on the extracted core yet.
+
+PD pulses and power-down entries while awake
+  make pdpulse: PD pulses of 0.1, 0.3, 1 and 5 ns at four CLK phases, and
+  PD entered in both decision states, at ss_cold, ss_hot and ff_hot, whole
+  circuit on transistors. These runs were made on the first circuit
+  (9b3e12c, before the OUT1 clamps, the drawn core and the READY pull-down)
+  and have not been repeated on this one. Every run gave no half reset, no
+  glitch and no missed decision. Each pulse either restarted a full wake,
+  with READY on the eighth CLK edge after the release, or was ignored
+  (0.1 ns at ss_cold and ss_hot).
+
+Supply ramp with PD high
+  make ramp: VDD ramped in 1 and 10 us with PD high at ss_cold and ff_hot,
+  then two wake-ups. READY and OUT are judged from the point where two kit
+  inverters with rail inputs hold their outputs within 10% of a rail. On
+  the first circuit ff_hot was clean and ss_cold failed at both ramp times
+  (READY high, see the design failures above). With the READY pull-down,
+  the 1 us ramp at ss_cold is clean (READY at most 221 mV, OUT at most
+  158 mV, a normal wake of 8 edges after it). The 10 us ramp at ss_cold did
+  not finish within signoff's 30-minute limit on the loaded machine, and
+  ff_hot has not been repeated with the pull-down.

@@ -91,15 +91,17 @@ that covers it. "Exists" says whether that run is built today.
      - OUT2 clamped high; every analog switch driven from PDI, the output of
        the synchroniser flop that PD resets.
      - function bench enters power-down with OUT high and counts OUT edges;
-       the runs with PD pulses of 0.1 to 5 ns and four CLK phases are not
-       built yet
+       make pdpulse (PD pulses of 0.1 to 5 ns, four CLK phases), run on the
+       first circuit only
      - partly
    * - R10
      - VDD ramping with PD low leaves the flops in random states.
      - risk
-     - PD must be high while VDD ramps; the pin table says so.
-     - VDD ramp runs at ss_cold and ff_hot are not built yet
-     - no
+     - PD must be high while VDD ramps; the pin table says so. A PD-gated
+       NMOS holds READY low before the gates in front of it hold a level.
+     - make ramp (1 and 10 us at ss_cold and ff_hot); on this circuit only
+       the 1 us ramp at ss_cold has been run
+     - partly
    * - S1
      - An AND of CLK with PDB makes an extra rising edge when PD falls while
        CLK is high, so the wake count is uncertain by one cycle.

@@ -99,16 +99,20 @@ module thurcmp_seq_always (
     .B(RUNNING)
   );
 
-  sg13g2_and2_1 ready_clamp (
+  // READY and HOLD are also forced by PD itself. While VDD ramps with PD high, RUNNING only
+  // settles low at about 0.58 VDD at ss_cold, and the inverted PD holds them safe earlier.
+  sg13g2_and3_1 ready_clamp (
     .X(READY),
     .A(CORE_READY),
-    .B(RUNNING)
+    .B(RUNNING),
+    .C(release_b)
   );
 
-  sg13g2_nand2_1 hold_clamp (
+  sg13g2_nand3_1 hold_clamp (
     .Y(HOLD),
     .A(CORE_READY),
-    .B(RUNNING)
+    .B(RUNNING),
+    .C(release_b)
   );
 
 endmodule

@@ -2,12 +2,27 @@ source [file join [file dirname [info script]] waves.tcl]
 
 waves::main post_wake {
   set path [file join [waves::setting SIGNOFF_DIR] wake.dat]
-  set threshold [expr {[waves::supply] / 2.0}]
+  set vdd [waves::supply]
+  set threshold [expr {$vdd / 2.0}]
+  set temperature [waves::number [waves::setting SIGNOFF_TEMP] SIGNOFF_TEMP]
   set table [waves::read_table $path]
-  foreach name {v(pd) v(ready) v(out) v(expect)} {
+  set bias v(xdut.xanalog.pbias)
+  set reference_bias v(xreference.pbias)
+  set core_supply v(xdut.xsequencer.vddc)
+  foreach name [list v(pd) v(ready) v(out) v(expect) v(reference_out) $bias $reference_bias $core_supply] {
     waves::column $table $name
   }
   set data_end [lindex [waves::span $table] 1]
+
+  # BIAS ERROR
+  # PBIAS sets every stage current. Since gm/ID never exceeds 1/UT, a PBIAS within UT ln(1.02)
+  # of the awake reference puts every current within 2% of its settled value.
+  set band [expr {8.617333e-5 * ($temperature + 273.15) * log(1.02)}]
+  set errors {}
+  foreach value [waves::column $table $bias] settled [waves::column $table $reference_bias] {
+    lappend errors [expr {abs($value - $settled)}]
+  }
+  dict set table columns bias_error $errors
 
   # CASES
   # A case runs from a PD release to the next PD assertion, or to the end of the data.
@@ -29,7 +44,11 @@ waves::main post_wake {
 
   # WAKE-UP AND GLITCHES PER CASE
   set wakes {}
+  set recoveries {}
+  set margins {}
+  set excesses {}
   set glitches 0
+  set unsettled 0
   set number 0
   foreach case $cases {
     lassign $case release end
@@ -43,8 +62,10 @@ waves::main post_wake {
     }
     set ready [lindex $ready 0]
 
+    # The expected decision is read 1 ns before the case ends, because READY and with it the
+    # input step already fall within picoseconds of the PD edge.
     set edges [llength [waves::crossings $table v(out) $threshold both $release $end]]
-    if {[waves::digital_at $table v(expect) $threshold $end]} {
+    if {[waves::digital_at $table v(expect) $threshold [expr {$end - 1e-9}]]} {
       set rises [waves::crossings $table v(out) $threshold rise $release $end]
       if {[llength $rises] == 0} {
         waves::fail "$path: OUT does not rise in $label, which expects a high decision"
@@ -56,6 +77,46 @@ waves::main post_wake {
       incr glitches $edges
     }
     lappend wakes [expr {($decision - $release) * 1e9}]
+
+    # CORE SUPPLY
+    set recovered [waves::crossings $table $core_supply [expr {0.9 * $vdd}] rise $release $end]
+    if {[llength $recovered] == 0} {
+      waves::fail "$path: VDDC does not reach 90% of VDD in $label"
+    }
+    lappend recoveries [expr {([lindex $recovered 0] - $release) * 1e9}]
+
+    # BIAS SETTLING
+    # The bias has settled where its error last enters the band, looked for up to 1 ns before
+    # READY, or to the end of the case if it is still outside then. HOLD falls a gate ahead of
+    # READY and its release moves PBIAS by several mV, which says nothing about the count.
+    # A negative margin is a short count. Where the bias is still outside at the end, the end
+    # is taken and the case is counted.
+    set before [expr {$ready - 1e-9}]
+    set limit [expr {[waves::value_at $table bias_error $before] <= $band ? $before : $end}]
+    if {[waves::value_at $table bias_error $limit] > $band} {
+      set settled $end
+      incr unsettled
+    } else {
+      set entries [waves::crossings $table bias_error $band both $release $limit]
+      set settled [expr {[llength $entries] > 0 ? [lindex $entries end] : $release}]
+    }
+    lappend margins [expr {($ready - $settled) * 1e9}]
+
+    # FIRST DELAY
+    # Where the input steps at READY, the reference decides on the same step with a settled bias.
+    set reference_rises [waves::crossings $table v(reference_out) $threshold rise $ready $end]
+    if {[llength $reference_rises] > 0} {
+      set rises [waves::crossings $table v(out) $threshold rise $ready $end]
+      if {[llength $rises] == 0} {
+        waves::fail "$path: OUT does not rise after READY in $label, where the input steps"
+      }
+      set first_delay [expr {[lindex $rises 0] - $ready}]
+      set settled_delay [expr {[lindex $reference_rises 0] - $ready}]
+      lappend excesses [expr {100.0 * ($first_delay - $settled_delay) / $settled_delay}]
+    }
+  }
+  if {[llength $excesses] == 0} {
+    waves::fail "$path: the input steps at READY in no case, so no first delay was compared"
   }
 
   # OUTPUT IN POWER-DOWN
@@ -77,4 +138,8 @@ waves::main post_wake {
   waves::figure wake_ns [waves::worst $wakes]
   waves::figure glitches $glitches %d
   waves::figure cases [llength $cases] %d
+  waves::figure vddc_ns [waves::worst $recoveries]
+  waves::figure bias_margin_ns [waves::worst $margins min]
+  waves::figure unsettled_cases $unsettled %d
+  waves::figure delay_excess_pct [waves::worst $excesses]
 }

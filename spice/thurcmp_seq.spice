@@ -16,4 +16,17 @@ xheader_bottom VDDC PD header_mid VDD sg13_lv_pmos w=4u l=0.13u ng=1 m=1
 * about 100 ps. This gate capacitor (about 0.6 pF) halves the dip, and it holds no charge while
 * the header is off.
 xdecap VSS VDDC VSS VSS sg13_lv_nmos w=20u l=4u ng=1 m=1
+
+* DISCHARGE
+* In power-down VDDC is held at VSS rather than left to the leakage of the header and the core,
+* which sets no level at -40 C. The device only has to sink the off current of the header, so it
+* is kept at the minimum width, which also keeps its own leakage while awake and the current
+* through it at the PD edges small.
+xdischarge VDDC PD VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+
+* READY PULL-DOWN
+* While VDD ramps with PD high, the gates in front of READY hold no level below about 0.51 V at
+* ss_cold, and READY floated to 0.6 VDD. This device ties READY low from PD itself. 4u is the
+* width at which READY stays below VDD/2 through the whole 1 us ramp at ss_cold.
+xready_pull READY PD VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 m=1
 .ends thurcmp_seq

@@ -11,19 +11,28 @@ counts 50 MHz clock cycles after power-down is released and holds the output
 low until the bias of the selected code has settled, so the wake-up time is
 known to the cycle.
 
+OUT1, the output of the first stage, is bounded on both sides about 150 to
+210 mV from the stage-2 trip. A low clamp from the tail and a high clamp to
+VSS are biased by replicas of the stage-2 NMOS, so the bound follows the trip
+over corners and codes while each clamp carries under 0.3 uA at the trip.
+The bias, the first and the second stage form the drawn core thurcmp_core,
+with a common-centroid input pair. The output stage and the power-down
+switches stay schematic.
+
 ```
    IREF (2 uA in)            CODE_Q[2:0]
       |                          |
-   +--v--------------------------v--+        +--------------------------+
-   | IREF switch -> bias:           |        | power-down switches      |
-   |   reference diode NREF,        |<-------|   PDI: IREF, legs, NREF, |
-   |   legs I + 1/2/4 x dI,         |        |   PBIAS, tail, load,     |
-   |   PMOS diode PBIAS             |        |   stage-2 foot, clamps   |
-   +-------+----------------+-------+        |   HOLD: VINV, INV low    |
-           | PBIAS x5       | PBIAS x2       +--------------------------+
- INP --->  v                v
- INN ---> PMOS pair -OUT1-> NMOS common -OUT2-> inverter -INV-> sg13g2_buf_2 -> OUT
-          NMOS mirror load  source, PMOS load   (pull-up ~Ib)
+   +==v==========================v==================+   +--------------------------+
+   | thurcmp_core (drawn)                           |   | power-down switches      |
+   |  bias: NREF diode, legs I + 1/2/4 x dI,        |<--|   PDI: IREF, NREF,       |
+   |    PMOS diode PBIAS                            |   |   PBIAS, OUT1 low,       |
+   |  stage 1: PMOS pair, tail 5 Ib, NMOS mirror,   |   |   OUT2 high              |
+   |    OUT1 clamps with replica bias               |   |   HOLD: VINV, INV low    |
+   |  stage 2: NMOS common source, PMOS load 2 Ib   |   +--------------------------+
+   +==========================+=====================+
+                              | OUT2
+                              v
+                  inverter (pull-up ~Ib) -INV-> sg13g2_buf_2 -> OUT
 
  CLK, PD, CODE[2:0] ---> sequencer ---> CODE_Q[2:0], PDI, HOLD, READY
                          (always-on synchroniser and clock gate,
@@ -89,16 +98,32 @@ on the pending list.
 | make logic-test | Icarus testbench on the RTL and the gate netlist, and the netlist converter's tests |
 | make measure-test | tests of the waveform measurement scripts |
 | make sim CORNER=ss VDD=1.08 TEMP=125 CODE=7 | delay, current and wake-up benches at one corner |
-| make mc CODE=0 | the fixed-seed mismatch offset bench, 40 samples |
+| make mc CORNER=tt CODE=0 | the fixed-seed mismatch offset bench, 40 samples, at a corner of the configuration |
 | make headroom | headroom of tail, pair and load at the trip point, four corners |
 | make test | everything above that gates, then `signoff run` |
+| make layout | the drawn core thurcmp_core from layout/thurcmp_core.tcl into build/layout, with Magic's DRC count |
+| make drc | the kit's KLayout DRC decks on the drawn core, through signoff |
+| make lvs | signoff's extraction and LVS of the drawn core, into build/extracted |
+| make pex CORNER=ss_hot | the code-7 delay bench on the extracted core at one corner |
+| make layout-png | doc/thurcmp_core_layout.png from the GDS, in KLayout |
+| make crossings | delay, power-down and wake-up benches at the crossings of process, supply and temperature, into doc/crossings.rst |
+| make mcdelay | the code-7 delay with 20 mismatch samples at ss_hot |
+| make pdpulse | PD pulses of 0.1 to 5 ns and power-down entries at four CLK phases, at ss_cold, ss_hot and ff_hot |
+| make ramp | VDD ramped in 1 and 10 us with PD high, then two wake-ups, at ss_cold and ff_hot |
+| make wakecounts | the wake bench at every code and corner, into the generated doc/wake_counts.rst; WAKE_CODES and WAKE_CORNERS narrow it |
 
-Not built yet: make layout, drc, lvs, pex, model and sweep (see signoff/pending).
+The last five are records outside CI and run two simulations at once. On this machine a full
+run of make crossings takes about five hours, make pdpulse about an hour, make ramp about half an
+hour, make mcdelay about 13 minutes and make wakecounts an estimated four hours (codes 0 and 7
+at ss_hot alone took 20 minutes).
+
+Not built yet: make model and sweep (see signoff/pending).
 
 ## Tools
 
 - `signoff`, the project's sign-off command. Only its SIGNOFF PASS is a sign-off.
 - ngspice 45 with the kit's OSDI models, xschem, Yosys with read_slang, Icarus Verilog 13, tclsh 8.6.
+- Magic and netgen for the layout, its extraction and LVS; KLayout with its Python module for the layout picture.
 - The IHP SG13G2 kit under $PDK_ROOT (default /opt/pdk).
 
 .ci/run installs the Debian packages it needs (make, tcl), checks that the
