@@ -142,7 +142,7 @@ RECORD_LABEL = make $(1) at commit $$(git rev-parse --short HEAD)$$(git diff --q
 crossing_process = $(word 1,$(subst _, ,$*))
 crossing_corner = $(if $(filter ss,$(crossing_process)),ss_cold,$(if $(filter ff,$(crossing_process)),ff_hot,tt))
 crossing_sim = signoff sim $(CONFIG) $(1) --corner $(crossing_corner) --at vdd=$(word 2,$(subst _, ,$*)) \
-  --at temp=$(word 3,$(subst _, ,$*)) -j $(RECORD_JOBS) --out $(@D)/$(1)
+  --at temp=$(word 3,$(subst _, ,$*)) --schematic -j $(RECORD_JOBS) --out $(@D)/$(1)
 crossing_run = tclsh scripts/corner_run.tcl benches/$(1).sp $(@D)/$(1)/$(2) process=$(crossing_process) \
   vdd=$(word 2,$(subst _, ,$*)) temp=$(word 3,$(subst _, ,$*))
 own_header = $(filter sf fs,$(crossing_process))

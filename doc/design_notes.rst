@@ -227,6 +227,33 @@ Post script: a false release during the ramp
   first ramp post script took as a release. Only PD falls after VDD reaches
   90% of the supply count as releases now.
 
+Testbench: timestep too small at the bench reference
+  With a 2 ns maximum step the wake bench at tt, and with 1 ns the function
+  bench at ff_hot, stopped on "timestep too small" at the gate node of the
+  bench reference. Both run with a 500 ps maximum step now.
+
+Post script: a false glitch at the PD edge
+  With READY and HOLD forced by PD as well, READY and the input that follows
+  it fall within picoseconds of the PD edge, and post_wake read a high case
+  as low at ff_hot. The expected decision is now read 1 ns before the case
+  ends.
+
+Bias not settled at READY at code 7
+  make wakecounts judges the bias settled once PBIAS stays within UT ln(1.02)
+  of an awake reference path, so that no stage current is more than 2% off.
+  At code 7 PBIAS is still 1.6 mV (tt), 9.2 mV (ss_cold) and 8 mV (ss_hot)
+  below its settled value at READY, and recovers with a time constant of
+  about 25 ns. The likely cause is the 0.5 pF at IREF, which charges to VDD
+  in power-down and dumps into NREF at the release (PBIAS undershoots by
+  about 180 mV at tt). By that measure code 7 needs 10 to 11 cycles, above
+  the 7 that the wake-up limit allows, so WAKE_CYCLES is unchanged. Every
+  first decision is still correct, on time and without a glitch, and the
+  currents run high, which is the fast side. HOLD's release also moves
+  PBIAS by 3 to 7 mV, so the first decision after READY is 5 to 11% slower
+  than settled whatever the count. Both stay open; a fix in the circuit,
+  for example holding IREF near its operating level in power-down, has not
+  been tried.
+
 Records
 -------
 
@@ -262,6 +289,20 @@ Offset at every corner
   ss_hot    1.39 to 1.63 mV     1.37 to 1.55 mV
   ff_hot    1.36 to 1.63 mV     1.41 to 1.61 mV
   ========  ==================  ===========================
+
+Code-7 delay with mismatch
+  signoff sim delay at ss_hot, code 7, 20 fixed seeds, 10 mV overdrive,
+  each sample at its own trip point, extracted core with the kit's mismatch
+  libraries (the runs of make mcdelay, figures from each sample's log):
+
+  ============  =========  ========  =========
+  vcm           mean       sigma     largest
+  ============  =========  ========  =========
+  0.1 V         4.05 ns    0.08 ns   4.20 ns
+  0.35 V        4.04 ns    0.07 ns   4.16 ns
+  ============  =========  ========  =========
+
+  The first circuit gave 4.98 and 5.39 ns mean (make mcdelay on 9b3e12c).
 
 Code-7 delay with the clamps
   signoff sim delay at code 7, 10 mV overdrive, schematic with wire loads:
@@ -374,8 +415,9 @@ Drawn core
   ========  =============  ==============
 
   With OUT1 folded beside VSS below the cell (tests/faults/out1_beside_vss.patch,
-  141 fF on OUT1) the same run at ss_hot gives 8.03 and 7.86 ns. The other
-  rows of signoff/thurcmp.toml have not been run on the extracted core yet.
+  141 fF on OUT1) the same run at ss_hot gives 8.03 and 7.86 ns. Every row
+  of signoff/thurcmp.toml now simulates the extracted core; the README gives
+  the figures of the last CI run.
 
 PD pulses and power-down entries while awake
   make pdpulse: PD pulses of 0.1, 0.3, 1 and 5 ns at four CLK phases, and

@@ -174,13 +174,19 @@ each fix.
    * - C5
      - The wake counts of codes 0 to 6 are unchecked.
      - risk
-     - Each count set from its slowest corner plus one cycle.
-     - make wakecounts
-     - yes
+     - Open. make wakecounts judges the bias settled within 2% of its
+       current; by that measure code 7 needs 10 to 11 cycles against the 7
+       that the wake-up limit allows, and codes 0 to 6 keep the provisional
+       table. Every first decision is correct and on time.
+     - make wakecounts, run at codes 0 and 7 at ss_hot only
+     - partly
    * - C6
      - CI time of 23.7 minutes before new rows and faults.
      - risk
-     - Idle windows of the whole-circuit benches shortened, no case dropped.
+     - Idle windows of the whole-circuit benches shortened, no case dropped
+       (wake 644 to 393 s, function 738 to 411 s at tt). CI took 34 minutes
+       in a fresh clone with other runs sharing the machine; the function
+       bench at ss_cold, about 14 minutes, is the longest single run.
      - CI wall time
      - yes
    * - P1
@@ -188,7 +194,7 @@ each fix.
        about 2.
      - binding
      - Each clamp carries under 0.3 uA at the trip; the bound sits about
-       150 to 210 mV from the trip. Stage-1 gain at the trip is 8 to 17.
+       160 to 215 mV from the trip. Stage-1 gain at the trip is 8 to 17.
      - make clamps, four corners
      - yes
    * - P2

@@ -301,8 +301,8 @@ proc crossings::document {result label limits} {
   append text [fill "We ran the shortest bench of each row once at the crossings of the\
     specification's ranges: process ss, ff, sf and fs, each at 1.08 and 1.32 V and at -40 and\
     125 C, and typical process at both supply ends at 27 C. These runs are a record outside CI.\
-    Every figure comes from the schematic (xschem netlists with the kit's wire loads, sequencer\
-    as synthesised kit cells). Nothing here comes from an extracted layout or from the model."] \n
+    Every figure comes from the schematic (xschem netlists, sequencer as synthesised kit cells),\
+    also where the core is drawn. Nothing here comes from an extracted layout or from the model."] \n
   append text [fill "The runs are those of $label."] \n
   foreach item {
     "Delay is the delay bench at codes 0 and 7, both ends of the common mode, for a step ending

@@ -11,8 +11,8 @@ counts 50 MHz clock cycles after power-down is released and holds the output
 low until the bias of the selected code has settled, so the wake-up time is
 known to the cycle.
 
-OUT1, the output of the first stage, is bounded on both sides about 150 to
-210 mV from the stage-2 trip. A low clamp from the tail and a high clamp to
+OUT1, the output of the first stage, is bounded on both sides about 160 to
+215 mV from the stage-2 trip. A low clamp from the tail and a high clamp to
 VSS are biased by replicas of the stage-2 NMOS, so the bound follows the trip
 over corners and codes while each clamp carries under 0.3 uA at the trip.
 The bias, the first and the second stage form the drawn core thurcmp_core,
@@ -55,28 +55,35 @@ switches stay schematic.
 ## Results
 
 Worst case over the four corners of the configuration (tt; ss_cold at 1.08 V,
--40 C; ss_hot at 1.08 V, 125 C; ff_hot at 1.32 V, 125 C), from `signoff run
-signoff/thurcmp.toml` as `make test` runs it. Every figure comes from the
-schematic (xschem netlists with the kit's wire loads, sequencer as synthesised
-kit cells); no layout is extracted and no model exists yet.
+-40 C; ss_hot at 1.08 V, 125 C; ff_hot at 1.32 V, 125 C), from `signoff run`
+on both configurations as `make test` ran it in a fresh clone (.ci/run, 34
+minutes on 8 cores with other simulations sharing the machine). In
+signoff/thurcmp.toml the core is the extracted layout and the output stage,
+the power-down switches and the sequencer (as synthesised kit cells) are
+schematics, so signoff labels those rows "met on the schematic". The offset
+rows use schematic mismatch throughout. No model exists yet.
 
 | row | limit | worst | where | source |
 |---|---|---|---|---|
-| delay, code 7, 10 mV overdrive | 6 ns | 5.39 ns | ss_hot, vcm 0.35 V | schematic |
-| delay, code 0, 10 mV overdrive | 60 ns | 41.3 ns | ss_hot, vcm 0.35 V | schematic |
-| smallest delay step between codes | 1 ps | 271 ps | tt, vcm 0.1 V | schematic |
-| delay, code 7, 5 mV overdrive (stretch) | 4 ns | 7.52 ns, missed | ss_hot, vcm 0.35 V | schematic |
-| supply current, code 7 | 150 uA | 118.9 uA | tt | schematic |
-| supply current, code 0 | 12 uA | 10.9 uA | tt | schematic |
-| power-down current | 100 nA | 10.2 nA | tt | schematic |
-| power-down current, 125 C | 1000 nA | 540 nA | ff_hot | schematic |
-| wake-up to first correct decision, code 7 | 200 ns | 165.2 ns | ss_hot | schematic |
-| output glitches after PD release | 0 | 0 | all corners | schematic |
-| offset sigma, 40 samples | 4 mV (stretch 2.5 mV) | 1.57 mV | tt, code 0, vcm 0.1 V | schematic |
-| decision errors, whole circuit | 0 | 0 | all corners | schematic |
+| delay, code 7, 10 mV overdrive | 6 ns | 4.05 ns | ss_hot, vcm 0.1 V | extracted core |
+| delay, code 7, core alone (thurcmp_core) | 6 ns | 4.05 ns | ss_hot, vcm 0.1 V | extracted core |
+| delay, code 0, 10 mV overdrive | 60 ns | 35.3 ns | ss_hot, vcm 0.35 V | extracted core |
+| smallest delay step between codes | 1 ps | 250 ps | tt, vcm 0.1 V | extracted core |
+| delay, code 7, 5 mV overdrive (stretch) | 4 ns | 5.19 ns, missed | ss_hot, vcm 0.1 V | extracted core |
+| supply current, code 7 | 150 uA | 119.9 uA | tt | extracted core |
+| supply current, code 0 | 12 uA | 11.0 uA | tt | extracted core |
+| power-down current | 100 nA | 10.1 nA | tt | extracted core |
+| power-down current, 125 C | 1000 nA | 556 nA | ff_hot | extracted core |
+| wake-up to first correct decision, code 7 | 200 ns | 164 ns | ss_hot | extracted core |
+| output glitches after PD release | 0 | 0 | all corners | extracted core |
+| offset sigma, 40 samples | 4 mV (stretch 2.5 mV) | 1.66 mV | tt, code 0, vcm 0.1 V | schematic |
+| decision errors, whole circuit | 0 | 0 | all corners | extracted core |
 
-The rows of the drawn core, the model, the logic bench and the OpenROAD flow
-are not built yet and stand in signoff/pending.
+The drawn core is 33 x 47.6 um, with 9.3 fF of wiring on OUT1 (signoff's
+extraction). The rows of the model, the logic bench and the OpenROAD flow are
+not built yet and stand in signoff/pending, with the records that are not
+complete. doc/design_notes.rst keeps the per-corner figures, the mismatch
+runs and the three recorded attempts at each missed budget.
 
 ## Use
 
@@ -100,6 +107,7 @@ on the pending list.
 | make sim CORNER=ss VDD=1.08 TEMP=125 CODE=7 | delay, current and wake-up benches at one corner |
 | make mc CORNER=tt CODE=0 | the fixed-seed mismatch offset bench, 40 samples, at a corner of the configuration |
 | make headroom | headroom of tail, pair and load at the trip point, four corners |
+| make clamps | OUT1 against the input at the trip: stage-1 gain, OUT1 bounds and clamp currents, four corners |
 | make test | everything above that gates, then `signoff run` |
 | make layout | the drawn core thurcmp_core from layout/thurcmp_core.tcl into build/layout, with Magic's DRC count |
 | make drc | the kit's KLayout DRC decks on the drawn core, through signoff |
