@@ -15,7 +15,8 @@ xref iref vbench bench_reference
 * rises at 1 ns. With the core supply discharged, no node of the core has a conductance that
 * the DC solver can use at ss_cold.
 * PD falls 1 ns after a rising CLK edge at 50 ns and at 2170 ns, and rises at 2040 ns while
-* OUT is high. CODE goes from 7 to 0 at 971 ns while awake.
+* OUT is high. CODE goes from 7 to 0 at 971 ns while awake. The code-0 count of 10 to 14 cycles
+* ends 250 to 340 ns after the code change and after the second release.
 xclock clk vbench bench_clock
 vpd pd_source 0 pwl(0 0 1n 0 1.1n {vdd} 51n {vdd} 51.1n 0 2040n 0 2040.1n {vdd} 2171n {vdd}
 + 2171.1n 0)
@@ -41,8 +42,8 @@ rinn inn_source inn 1k
 * EXPECTED DECISIONS
 * OUT must follow the input in the valid windows and be low elsewhere: during the wake
 * counts after the release and after the code change, and in power-down.
-vvalid valid 0 pwl(0 0 250n 0 250.1n 1 971n 1 971.1n 0 1660n 0 1660.1n 1 2040n 1 2040.1n 0
-+ 2860n 0 2860.1n 1)
+vvalid valid 0 pwl(0 0 250n 0 250.1n 1 971n 1 971.1n 0 1400n 0 1400.1n 1 2040n 1 2040.1n 0
++ 2600n 0 2600.1n 1)
 bexpect expect 0 v = (v(sign) > 0 && v(valid) > 0.5) ? vdd : 0
 vstrobe strobe 0 pwl(0 0
 + 290n 0 290.1n {vdd} 291n {vdd} 291.1n 0 330n 0 330.1n {vdd} 331n {vdd} 331.1n 0
@@ -53,11 +54,11 @@ vstrobe strobe 0 pwl(0 0
 + 750n 0 750.1n {vdd} 751n {vdd} 751.1n 0 790n 0 790.1n {vdd} 791n {vdd} 791.1n 0
 + 830n 0 830.1n {vdd} 831n {vdd} 831.1n 0 870n 0 870.1n {vdd} 871n {vdd} 871.1n 0
 + 910n 0 910.1n {vdd} 911n {vdd} 911.1n 0 950n 0 950.1n {vdd} 951n {vdd} 951.1n 0
-+ 1060n 0 1060.1n {vdd} 1061n {vdd} 1061.1n 0 1260n 0 1260.1n {vdd} 1261n {vdd} 1261.1n 0
++ 1060n 0 1060.1n {vdd} 1061n {vdd} 1061.1n 0 1160n 0 1160.1n {vdd} 1161n {vdd} 1161.1n 0
 + 1460n 0 1460.1n {vdd} 1461n {vdd} 1461.1n 0 1700n 0 1700.1n {vdd} 1701n {vdd} 1701.1n 0
 + 1810n 0 1810.1n {vdd} 1811n {vdd} 1811.1n 0 1910n 0 1910.1n {vdd} 1911n {vdd} 1911.1n 0
 + 2020n 0 2020.1n {vdd} 2021n {vdd} 2021.1n 0 2140n 0 2140.1n {vdd} 2141n {vdd} 2141.1n 0
-+ 2560n 0 2560.1n {vdd} 2561n {vdd} 2561.1n 0 2950n 0 2950.1n {vdd} 2951n {vdd} 2951.1n 0
++ 2360n 0 2360.1n {vdd} 2361n {vdd} 2361.1n 0 2950n 0 2950.1n {vdd} 2951n {vdd} 2951.1n 0
 + 3050n 0 3050.1n {vdd} 3051n {vdd} 3051.1n 0)
 
 * DEVICE AND LOAD

@@ -18,12 +18,14 @@ vpulse out in pulse(0 {vdd} {start + 50.05n + phase - width / 2 - 25p} 50p 50p {
 .ends
 
 * CONTROL PINS
-* PD is high from the start and falls 1 ns after a rising CLK edge at 51 ns. The pulse sources
+* The operating point is found awake with CLK low, since the discharged core supply of
+* power-down leaves the DC solver nothing to converge on at ss_cold. PD rises at 1 ns, and the
+* data start at 20 ns, with PD high. PD falls 1 ns after a rising CLK edge at 51 ns. The pulse sources
 * are stacked in series, and none overlap. Each entry into power-down lasts 100 ns and has a
 * case of 360 ns, after the sixteen pulse cases. PD is driven through 1 kOhm rather than a kit
 * buffer, which would shorten the 0.1 ns pulse at the pin or swallow it at ss_hot.
 xclock clk vbench bench_clock
-vpd0 pd0 0 pwl(0 {vdd} 51n {vdd} 51.1n 0)
+vpd0 pd0 0 pwl(0 0 1n 0 1.1n {vdd} 51n {vdd} 51.1n 0)
 xpulse1 pd1 pd0 bench_pd_pulse start=300n phase=0 width=0.1n
 xpulse2 pd2 pd1 bench_pd_pulse start=580n phase=5n width=0.1n
 xpulse3 pd3 pd2 bench_pd_pulse start=860n phase=10n width=0.1n
@@ -64,7 +66,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(pd_source) v(pd) v(ready) v(out) v(expect)
-tran 100p 6220n
+tran 100p 6220n 20n
 wrdata pdpulse.dat v(clk) v(pd_source) v(pd) v(ready) v(out) v(expect)
 .endc
 .end

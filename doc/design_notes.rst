@@ -216,6 +216,31 @@ Supply ramp: READY at 0.6 VDD before the gates hold a level
   0.6 us at ss_cold: READY never above VDD/2, 221 mV at most). While PD is
   low the device is off.
 
+PD pulses: READY dipped on a 0.1 ns pulse
+  On the final circuit make pdpulse at ss_cold counted four wake errors in
+  each decision state, and eight missed OUT edges with the decision high.
+  Each 0.1 ns PD pulse pulled READY low for a moment without restarting the
+  count, since the READY pull-down added for the supply ramp took its gate
+  from PD itself, while the synchroniser ignored the pulse. The pull-down
+  now sees PD through an rhigh resistor of about 60 kOhm and a 60 fF gate
+  capacitor (about 4 ns). A one-off run of the same deck to 1.3 us at
+  ss_cold, decision high, kept READY at 1.079 V or above through the four
+  0.1 ns pulses. make pdpulse and make ramp were then repeated in full (see
+  the records below).
+
+PD pulses: a READY runt on a 0.3 ns pulse at ss_hot
+  With the filter in place, make pdpulse at ss_hot, decision low, counted
+  two wake errors: after the 0.3 ns pulses on a rising and on a falling CLK
+  edge READY fell, rose to 0.54 V for about 0.1 ns and fell again, and then
+  rose after the full count. The READY clamp was an AND3 of CORE_READY,
+  RUNNING and the inverted PD, added for the supply ramp. The inverted PD
+  returned high while RUNNING was still being reset, so the gate passed a
+  runt. The READY clamp is back to an AND2 of CORE_READY and RUNNING, since
+  the filtered pull-down on the READY pin already holds it low while VDD
+  ramps. HOLD keeps the inverted PD, because a runt there can only release
+  the hold while the power-down switches hold OUT low. make pdpulse and
+  make ramp were repeated on this logic.
+
 Testbench: a 0.1 ns PD pulse swallowed by the kit buffer
   The first PD-pulse deck drove PD through a kit buffer, which narrowed a
   0.1 ns pulse to 0.06 ns at tt and swallowed it at ss_hot. PD is driven
@@ -232,6 +257,30 @@ Testbench: timestep too small at the bench reference
   bench at ff_hot, stopped on "timestep too small" at the gate node of the
   bench reference. Both run with a 500 ps maximum step now.
 
+Testbench: PD-pulse deck lost its operating point at ss_cold
+  Once the rshunt option was gone, the PD-pulse deck, which started in
+  power-down, stopped at ss_cold on "timestep too small" at the operating
+  point (make pdpulse, first run on the final circuit). The discharged core
+  supply gives the DC solver no conductance at its nodes. The deck now finds
+  its operating point awake with CLK low, as the wake deck does, raises PD
+  at 1 ns and writes its data from 20 ns, with PD high.
+
+Testbench: wake deck failed in ngspice at codes 0 and 1, ss_cold
+  make wakecounts ran the wake deck at every code. At code 0 and ss_cold
+  ngspice found no operating point for the trip search (gmin and source
+  stepping failed, then "timestep too small" at the gate of the bench
+  reference, with every node NaN), while codes 2 to 7 at ss_cold and code 0
+  at the other corners run through. One-off runs of the same deck did not help:
+  more Newton iterations and gmin steps (itl1 500, itl6 200, gminsteps 40), a
+  global rshunt of 1e12, the KLU solver (a singular matrix in the
+  sequencer's core), and the device's VDD held at 0 V during the trip search
+  with PD high, which converged at the first point with KLU and failed 11 mV
+  into the sweep. As a diagnosis only, an ideal 2 uA source in place of the
+  device's bench reference failed the same way. At code 1 the operating point was found, and the
+  transient stopped 40 ns after the second release on "timestep too small"
+  at the same node. Both cases stay in the record as runs that failed, and
+  the counts of codes 0 and 1 are set from the other three corners.
+
 Post script: a false glitch at the PD edge
   With READY and HOLD forced by PD as well, READY and the input that follows
   it fall within picoseconds of the PD edge, and post_wake read a high case
@@ -241,18 +290,21 @@ Post script: a false glitch at the PD edge
 Bias not settled at READY at code 7
   make wakecounts judges the bias settled once PBIAS stays within UT ln(1.02)
   of an awake reference path, so that no stage current is more than 2% off.
-  At code 7 PBIAS is still 1.6 mV (tt), 9.2 mV (ss_cold) and 8 mV (ss_hot)
-  below its settled value at READY, and recovers with a time constant of
-  about 25 ns. The likely cause is the 0.5 pF at IREF, which charges to VDD
-  in power-down and dumps into NREF at the release (PBIAS undershoots by
-  about 180 mV at tt). By that measure code 7 needs 10 to 11 cycles, above
-  the 7 that the wake-up limit allows, so WAKE_CYCLES is unchanged. Every
-  first decision is still correct, on time and without a glitch, and the
-  currents run high, which is the fast side. HOLD's release also moves
-  PBIAS by 3 to 7 mV, so the first decision after READY is 5 to 11% slower
-  than settled whatever the count. Both stay open; a fix in the circuit,
-  for example holding IREF near its operating level in power-down, has not
-  been tried.
+  At every code the bias takes about 190 to 230 ns from the release to get
+  there (tt 177 to 222 ns, slower at the other corners), because NREF
+  recovers from the charge of the 0.5 pF at IREF, which sits at VDD in
+  power-down, with a time constant of about 25 ns at 2 uA. The settling is
+  set by the reference node, not by the code. Code 7 therefore needs 10
+  cycles at ss_cold, ss_hot and ff_hot (7 at tt), while the first decision
+  must come within 200 ns, which allows at most 7. We keep code 7 at 6.
+  A count of 7 would still leave the bias short of the 2% band, and the
+  first decision does not gain from a longer count: at code 0, with the bias
+  settled 385 ns before READY at ss_hot, the first decision is still 5.7%
+  slower than settled, against 8.6% at code 7. Most of that comes from the
+  release of HOLD, which moves PBIAS by 3 to 7 mV. Every first decision at
+  code 7 is correct, comes within 164 ns and has no glitch. Holding IREF near
+  its operating level in power-down would need the reference current to
+  flow, which the power-down rows do not allow.
 
 Records
 -------
@@ -264,17 +316,20 @@ Current at the trip point
   (128.8 uA peak). The limited pull-up of the output inverter keeps the
   crowbar current close to one PBIAS unit.
 
-Wake-up count at code 7
-  WAKE_CYCLES is 6 at code 7, so READY rises on the eighth CLK edge after a
-  PD launched from a register. In the wake bench at tt, READY rose 159.6 ns
-  after a release 1 ns after a rising edge, and 149.6 ns after a release
-  1 ns after a falling edge. With the input stepping at READY, OUT rose
-  4.4 ns later, which is the settled delay at this common mode, so the bias
-  has settled within the count at tt. The first correct decision came at
-  most 163.9 ns after the release, with no glitch. The signoff runs give
-  165.2 ns at ss_hot, 164.6 ns at ss_cold and 163.4 ns at ff_hot, all
-  without a glitch. The other codes' counts are still the provisional
-  table (30, 20, 14, 11, 9, 8, 7 at codes 0 to 6).
+Wake-up counts
+  make wakecounts ran the wake bench at every code and corner of the
+  configuration (doc/wake_counts.rst, generated). The counts of codes 0 to
+  6 are now the need of the slowest corner plus one cycle: 12, 11, 11, 11,
+  12, 11 and 11, against the provisional 30, 20, 14, 11, 9, 8 and 7. Codes 4,
+  5 and 6 were short before, code 0 now wakes in about 300 ns instead of
+  660 ns. Code 7 stays at 6, so READY rises on the eighth CLK edge after a
+  PD launched from a register and the first correct decision comes at most
+  163.7 ns after the release (ss_hot). At code 0 and 1 the ss_cold runs
+  failed in ngspice (see the design failures), so those two counts rest on
+  tt, ss_hot and ff_hot. At every other code ss_cold needs the same count
+  as ss_hot or less. The runs were made before the PD filter of the READY
+  pull-down and the AND2 READY clamp, which act only within nanoseconds of a
+  PD edge, while the counts follow the bias over hundreds of nanoseconds.
 
 Offset at every corner
   signoff sim offset, 40 samples (make mc CORNER=...), sigma over codes 0
@@ -419,23 +474,82 @@ Drawn core
   of signoff/thurcmp.toml now simulates the extracted core; the README gives
   the figures of the last CI run.
 
+Corner crossings
+  make crossings ran the delay, power-down and wake benches on the schematic
+  at the 18 crossings of process (ss, ff, sf, fs), supply (1.08, 1.32 V)
+  and temperature (-40, 125 C), and at tt at both supply ends
+  (doc/crossings.rst, generated). No binding row is missed at any crossing.
+  The worst figures are a code-7 delay of 4.34 ns (fs, 1.32 V, 125 C), a
+  code-0 delay of 33.7 ns (ss, 1.32 V, 125 C), 557 nA in power-down (ff,
+  1.32 V, 125 C) and a first correct decision 163.7 ns after the release.
+  The nominal trip runs from -3.6 to +3.5 mV, wider than the 2 mV of the
+  configuration's corners (see the systematic offset above). The 5 mV
+  stretch row is missed at 16 of the 18 crossings, up to 5.98 ns. These
+  runs were made before the PD filter and the AND2 READY clamp, which act
+  only within nanoseconds of a PD edge and do not move these figures. At ff and 125 C signoff sim
+  also judged the 100 nA row of typical process and 27 C, so its exit
+  status is no longer taken for the power-down crossings.
+
 PD pulses and power-down entries while awake
   make pdpulse: PD pulses of 0.1, 0.3, 1 and 5 ns at four CLK phases, and
   PD entered in both decision states, at ss_cold, ss_hot and ff_hot, whole
-  circuit on transistors. These runs were made on the first circuit
-  (9b3e12c, before the OUT1 clamps, the drawn core and the READY pull-down)
-  and have not been repeated on this one. Every run gave no half reset, no
-  glitch and no missed decision. Each pulse either restarted a full wake,
-  with READY on the eighth CLK edge after the release, or was ignored
-  (0.1 ns at ss_cold and ss_hot).
+  circuit on transistors with the extracted core. On the first circuit
+  every run was clean. On this circuit the first runs found the READY dip
+  and the READY runt above, and with the PD filter and the AND2 READY clamp
+  the record stands as follows (20 cases a run):
+
+  =======  ========  ========  =======  ======  ========  ======
+  corner   decision  restarts  ignored  errors  glitches  misses
+  =======  ========  ========  =======  ======  ========  ======
+  ss_cold  low       16        4        0       0         0
+  ss_cold  high      16        4        0       0         0
+  ss_hot   low       16        4        0       0         0
+  ss_hot   high      16        4        0       0         0
+  ff_hot   low       17        3        0       0         0
+  ff_hot   high      17        3        0       2         2
+  =======  ========  ========  =======  ======  ========  ======
+
+  Every restart brought READY back after the full count (8 CLK edges, 9
+  when the release met an edge). The 0.1 ns pulses were ignored, except
+  one at ff_hot on the CLK phase of 10 ns. There the pulse restarted the
+  count, READY stayed low for 8 edges, and OUT stayed high through that
+  count instead of falling with READY (one missed fall, and the later
+  fall counted as a glitch). With the decision low OUT was already low.
+  This breaks the rule that OUT is low while READY is
+  low, and it is open.
 
 Supply ramp with PD high
   make ramp: VDD ramped in 1 and 10 us with PD high at ss_cold and ff_hot,
-  then two wake-ups. READY and OUT are judged from the point where two kit
-  inverters with rail inputs hold their outputs within 10% of a rail. On
-  the first circuit ff_hot was clean and ss_cold failed at both ramp times
-  (READY high, see the design failures above). With the READY pull-down,
-  the 1 us ramp at ss_cold is clean (READY at most 221 mV, OUT at most
-  158 mV, a normal wake of 8 edges after it). The 10 us ramp at ss_cold did
-  not finish within signoff's 30-minute limit on the loaded machine, and
-  ff_hot has not been repeated with the pull-down.
+  then two wake-ups, whole circuit on transistors with the extracted core.
+  READY and OUT are judged from the point where two kit inverters with rail
+  inputs hold their outputs within 10% of a rail. On the first circuit
+  ff_hot was clean and ss_cold failed at both ramp times (READY high, see
+  the design failures above). On the final circuit, with the READY
+  pull-down, all four cases are clean:
+
+  =======  =====  ==========  ========  =======  ======
+  corner   ramp   READY peak  OUT peak  wake     errors
+  =======  =====  ==========  ========  =======  ======
+  ss_cold  1 us   221 mV      158 mV    160 ns   none
+  ss_cold  10 us  183 mV      144 mV    160 ns   none
+  ff_hot   1 us   18 mV       58 mV     159 ns   none
+  ff_hot   10 us  8 mV        46 mV     159 ns   none
+  =======  =====  ==========  ========  =======  ======
+
+  Each wake-up after the ramp took 8 CLK edges, as after a normal release,
+  with no glitch and no missed decision. The 10 us ramp at ss_cold ran
+  alone (signoff sim ramp --corner ss_cold --at ramp=1e-5), because it did
+  not finish within signoff's default 30 minutes on the loaded machine. The
+  ramp and PD-pulse benches now allow 120 minutes.
+
+  These four cases ran before the PD filter of the pull-down and the AND2
+  READY clamp. Repeated with both, ff_hot is clean at 1 and 10 us (READY at
+  most 20 mV, OUT at most 58 mV, wakes of 8 edges), and at ss_cold the post script
+  rejects both runs: PD is no longer high through the ramp. The bench
+  drives PD from a kit buffer on the ramping supply, which at 0.41 to
+  0.47 V holds PD at only 0.12 to 0.22 V once the pin also carries the
+  filter's 60 fF gate capacitor. READY stayed at or below 0.17 V there, but
+  the case does not meet the rule that PD is high while VDD ramps, so it
+  stands as a failure. The next step is a filter of resistance alone (about
+  600 kOhm against the 7 fF gate of the pull-down), which loads the pin
+  about as little as the gate did before.

@@ -91,16 +91,18 @@ that covers it. "Exists" says whether that run is built today.
      - OUT2 clamped high; every analog switch driven from PDI, the output of
        the synchroniser flop that PD resets.
      - function bench enters power-down with OUT high and counts OUT edges;
-       make pdpulse (PD pulses of 0.1 to 5 ns, four CLK phases), run on the
-       first circuit only
+       make pdpulse (PD pulses of 0.1 to 5 ns, four CLK phases). On the final
+       circuit one 0.1 ns pulse at ff_hot restarts the count while OUT stays
+       high; open
      - partly
    * - R10
      - VDD ramping with PD low leaves the flops in random states.
      - risk
      - PD must be high while VDD ramps; the pin table says so. A PD-gated
        NMOS holds READY low before the gates in front of it hold a level.
-     - make ramp (1 and 10 us at ss_cold and ff_hot); on this circuit only
-       the 1 us ramp at ss_cold has been run
+     - make ramp (1 and 10 us at ss_cold and ff_hot). Clean before the PD
+       filter of the pull-down; with it ff_hot is clean and at ss_cold the
+       bench's PD buffer no longer holds PD high through the ramp; open
      - partly
    * - S1
      - An AND of CLK with PDB makes an extra rising edge when PD falls while
@@ -174,12 +176,14 @@ each fix.
    * - C5
      - The wake counts of codes 0 to 6 are unchecked.
      - risk
-     - Open. make wakecounts judges the bias settled within 2% of its
-       current; by that measure code 7 needs 10 to 11 cycles against the 7
-       that the wake-up limit allows, and codes 0 to 6 keep the provisional
-       table. Every first decision is correct and on time.
-     - make wakecounts, run at codes 0 and 7 at ss_hot only
-     - partly
+     - Codes 0 to 6 take the need of their slowest corner plus one cycle
+       (12, 11, 11, 11, 12, 11, 11), judged by the bias settling within 2%
+       of its current. Code 7 stays at 6: it needs 10 by that measure, which
+       the 200 ns wake-up row does not allow, and its first decision is
+       correct within 164 ns. The ss_cold runs of codes 0 and 1 failed in
+       ngspice and are listed in the record.
+     - make wakecounts, every code at tt, ss_cold, ss_hot and ff_hot
+     - yes
    * - C6
      - CI time of 23.7 minutes before new rows and faults.
      - risk

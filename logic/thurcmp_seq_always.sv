@@ -99,15 +99,17 @@ module thurcmp_seq_always (
     .B(RUNNING)
   );
 
-  // READY and HOLD are also forced by PD itself. While VDD ramps with PD high, RUNNING only
-  // settles low at about 0.58 VDD at ss_cold, and the inverted PD holds them safe earlier.
-  sg13g2_and3_1 ready_clamp (
+  // READY follows RUNNING alone. With the inverted PD as a third input, a 0.3 ns PD pulse at
+  // ss_hot let READY rise again for a moment while RUNNING was still being reset. While VDD
+  // ramps, the PD-driven pull-down on the READY pin holds it low instead.
+  sg13g2_and2_1 ready_clamp (
     .X(READY),
     .A(CORE_READY),
-    .B(RUNNING),
-    .C(release_b)
+    .B(RUNNING)
   );
 
+  // HOLD is also forced by PD itself. While VDD ramps with PD high, RUNNING only settles low at
+  // about 0.58 VDD at ss_cold, and the inverted PD holds it safe earlier.
   sg13g2_nand3_1 hold_clamp (
     .Y(HOLD),
     .A(CORE_READY),

@@ -48,18 +48,6 @@ proc crossings::limits {path names} {
 }
 
 # RUNS
-# Returns every folder below folder that holds a run.sp, in sorted order.
-proc crossings::run_folders {folder} {
-  set found {}
-  if {[file isfile [file join $folder run.sp]]} {
-    lappend found $folder
-  }
-  foreach child [lsort [glob -nocomplain -types d -directory $folder *]] {
-    lappend found {*}[run_folders $child]
-  }
-  return $found
-}
-
 # Returns the settings of a run deck: process, temp, and every single .param NAME=NUMBER line.
 # A name given twice with different values fails.
 proc crossings::run_settings {path} {
@@ -92,7 +80,7 @@ proc crossings::run_settings {path} {
 proc crossings::bench_runs {folder crossing bench} {
   lassign [split $crossing _] process vdd temp
   set runs {}
-  foreach run [run_folders [file join $folder $crossing $bench]] {
+  foreach run [waves::run_folders [file join $folder $crossing $bench]] {
     set settings [run_settings [file join $run run.sp]]
     if {[dict get $settings process] ne $process || abs([dict get $settings vdd] - $vdd) > 1e-9
         || abs([dict get $settings temp] - $temp) > 1e-9} {

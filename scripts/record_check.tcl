@@ -5,17 +5,6 @@
 
 source [file join [file dirname [info script]] waves.tcl]
 
-proc run_folders {folder} {
-  set found {}
-  if {[file isfile [file join $folder run.sp]]} {
-    lappend found $folder
-  }
-  foreach child [lsort [glob -nocomplain -types d -directory $folder *]] {
-    lappend found {*}[run_folders $child]
-  }
-  return $found
-}
-
 waves::main record_check {
   if {[llength $argv] < 4} {
     waves::fail "usage: tclsh scripts/record_check.tcl FOLDER BENCH RUNS NAME=MAX..."
@@ -30,7 +19,7 @@ waves::main record_check {
     lappend limits $name [waves::number $max "bound of $name"]
   }
 
-  set runs [run_folders [file join $folder spec $bench]]
+  set runs [waves::run_folders [file join $folder spec $bench]]
   if {[llength $runs] != $expected} {
     waves::fail "[file join $folder spec $bench] holds [llength $runs] runs, expected [format %g $expected]"
   }

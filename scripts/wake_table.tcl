@@ -40,6 +40,9 @@ proc wake_table::figures {runs corner code} {
     waves::fail "[file join $runs spec wake]: [llength $folders] runs of code $code at $corner"
   }
   set log [file join [lindex [concat $folders [list [file join $runs spec wake ${corner}_code_$code]]] 0] post.log]
+  if {![file isfile $log]} {
+    return [dict create missing "cannot read $log"]
+  }
   set figures [dict create]
   foreach name {wake_ns glitches bias_margin_ns unsettled_cases delay_excess_pct} {
     dict set figures $name [waves::log_figure $log $name]
@@ -104,6 +107,8 @@ proc wake_table::main {arguments} {
   set count_rows {}
   set excess_rows {}
   set short {}
+  set failed {}
+  set reasons {}
   foreach code [lsort -integer -unique $codes] {
     set count [lindex $counts $code]
     set wakes [list $code]
@@ -113,6 +118,14 @@ proc wake_table::main {arguments} {
     set most 0
     foreach corner $corners {
       set figures [figures $runs $corner $code]
+      if {[dict exists $figures missing]} {
+        lappend failed "code $code at $corner"
+        lappend reasons [dict get $figures missing]
+        lappend wakes failed
+        lappend needs failed
+        lappend excesses failed
+        continue
+      }
       set need [needed $count [dict get $figures bias_margin_ns]]
       set unsettled [expr {[dict get $figures unsettled_cases] > 0}]
       set excess [dict get $figures delay_excess_pct]
@@ -127,6 +140,13 @@ proc wake_table::main {arguments} {
       if {$need > $count || $unsettled || $glitches > 0} {
         lappend short "code $code at $corner"
       }
+    }
+    if {$slowest eq ""} {
+      lappend needs - - ""
+      lappend wake_rows $wakes
+      lappend count_rows $needs
+      lappend excess_rows $excesses
+      continue
     }
     set proposed [expr {min(max($most, 1) + 1, 31)}]
     set note ""
@@ -153,6 +173,10 @@ proc wake_table::main {arguments} {
   append text "Cycles needed\n-------------\n\n"
   append text [table [concat code count $corners {slowest proposed note}] $count_rows]
   append text "\nCounts short at a corner: [expr {[llength $short] == 0 ? "none" : [join $short {, }]}].\n"
+  if {[llength $failed] > 0} {
+    append text "\nRuns that left no figures, so that a proposed count rests on the other corners:\n"
+    append text "[join $failed {, }].\n"
+  }
   append text "\nWake-up from PD release to the first correct decision (ns)\n"
   append text "----------------------------------------------------------\n\n"
   append text [table [concat code $corners] $wake_rows]
@@ -168,6 +192,9 @@ proc wake_table::main {arguments} {
   puts "wrote $output"
   if {[llength $short] > 0} {
     puts "short counts: [join $short {, }]"
+  }
+  if {[llength $failed] > 0} {
+    waves::fail "runs without figures: [join $reasons {, }]"
   }
 }
 

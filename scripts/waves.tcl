@@ -262,6 +262,19 @@ proc waves::log_figure {path name} {
   return [number $text "$path figure $name"]
 }
 
+# RUN FOLDERS
+# Returns every folder below folder that holds a run.sp, in sorted order.
+proc waves::run_folders {folder} {
+  set found {}
+  if {[file isfile [file join $folder run.sp]]} {
+    lappend found $folder
+  }
+  foreach child [lsort [glob -nocomplain -types d -directory $folder *]] {
+    lappend found {*}[run_folders $child]
+  }
+  return $found
+}
+
 # RESULTS
 
 # Returns the largest (direction max) or smallest (direction min) of a list of numbers.

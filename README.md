@@ -8,8 +8,8 @@ move over eight steps while the ratio between the stages stays fixed (the
 step-tuned bias of "Dependable Digitally-Assisted Mixed-Signal IPs Based on
 Integrated Self-Test & Self-Calibration", section 6.2). A small sequencer
 counts 50 MHz clock cycles after power-down is released and holds the output
-low until the bias of the selected code has settled, so the wake-up time is
-known to the cycle.
+low for a count set per code (11 or 12 cycles at codes 0 to 6, 6 at code 7),
+so the wake-up time is known to the cycle.
 
 OUT1, the output of the first stage, is bounded on both sides about 160 to
 215 mV from the stage-2 trip. A low clamp from the tail and a high clamp to
@@ -120,10 +120,12 @@ on the pending list.
 | make ramp | VDD ramped in 1 and 10 us with PD high, then two wake-ups, at ss_cold and ff_hot |
 | make wakecounts | the wake bench at every code and corner, into the generated doc/wake_counts.rst; WAKE_CODES and WAKE_CORNERS narrow it |
 
-The last five are records outside CI and run two simulations at once. On this machine a full
-run of make crossings takes about five hours, make pdpulse about an hour, make ramp about half an
-hour, make mcdelay about 13 minutes and make wakecounts an estimated four hours (codes 0 and 7
-at ss_hot alone took 20 minutes).
+The last five are records outside CI. Each runs RECORD_JOBS simulations at once (two unless
+set). On this machine, sharing its eight cores with other runs, make crossings took about two and
+a half hours with make -j 3, make pdpulse about an hour with RECORD_JOBS=6, make ramp about 40
+minutes and make mcdelay about 13 minutes. make wakecounts needs several hours, and its slowest
+cases need the wake bench's 60-minute limit. doc/crossings.rst and doc/wake_counts.rst are the
+generated tables of the last runs.
 
 Not built yet: make model and sweep (see signoff/pending).
 
