@@ -20,8 +20,8 @@ vpulse out in pulse(0 {vdd} {start + 50.05n + phase - width / 2 - 25p} 50p 50p {
 * CONTROL PINS
 * The operating point is found awake with CLK low, since the discharged core supply of
 * power-down leaves the DC solver nothing to converge on at ss_cold. PD rises at 1 ns, and the
-* data start at 20 ns, with PD high. PD falls 1 ns after a rising CLK edge at 51 ns. The pulse sources
-* are stacked in series, and none overlap. Each entry into power-down lasts 100 ns and has a
+* data start at 20 ns, with PD high. PD falls 1 ns after a rising CLK edge at 51 ns. The pulse
+* sources are stacked in series, and none overlap. Each entry into power-down lasts 100 ns and has a
 * case of 360 ns, after the sixteen pulse cases. PD is driven through 1 kOhm rather than a kit
 * buffer, which would shorten the 0.1 ns pulse at the pin or swallow it at ss_hot.
 xclock clk vbench bench_clock

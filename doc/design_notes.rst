@@ -228,6 +228,14 @@ PD pulses: READY dipped on a 0.1 ns pulse
   0.1 ns pulses. make pdpulse and make ramp were then repeated in full (see
   the records below).
 
+Supply ramp: PD not held high with the PD filter
+  After the PD filter was added, make ramp at ss_cold failed at both ramp
+  times: the bench's kit buffer on the ramping supply held PD at only 0.12
+  to 0.22 V while VDD was 0.41 to 0.47 V, once the pin also carried the
+  filter's 60 fF gate capacitor. ff_hot stayed clean. Not fixed yet. A
+  filter of resistance alone (about 600 kOhm against the 7 fF gate of the
+  pull-down) would load the pin about as little as the gate did before.
+
 PD pulses: a READY runt on a 0.3 ns pulse at ss_hot
   With the filter in place, make pdpulse at ss_hot, decision low, counted
   two wake errors: after the 0.3 ns pulses on a rising and on a falling CLK
