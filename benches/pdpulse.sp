@@ -5,6 +5,13 @@
 .include $ROOT/benches/common/bench_parts.sp
 .param vcm_level=0.225 overdrive_level=0.03
 
+* LENGTH
+* cases, set by the caller, is how many of the 20 cases below are run: 20 in make pdpulse, the
+* first five (the 0.1 ns pulses at four phases and a 0.3 ns pulse on a rising edge) in the rows
+* of the configuration. Each pulse case lasts 280 ns and each power-down entry 360 ns.
+.param stop_time={cases > 16 ? 300n + 16 * 280n + (cases - 16) * 360n : 300n + cases * 280n}
+.csparam stop_time={stop_time}
+
 * SUPPLIES
 vdd vdd 0 {vdd}
 vbench vbench 0 {vdd}
@@ -66,7 +73,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(pd_source) v(pd) v(ready) v(out) v(expect)
-tran 100p 6220n 20n
+tran 100p $&stop_time 20n
 wrdata pdpulse.dat v(clk) v(pd_source) v(pd) v(ready) v(out) v(expect)
 .endc
 .end

@@ -223,7 +223,7 @@ PD pulses: READY dipped on a 0.1 ns pulse
   count, since the READY pull-down added for the supply ramp took its gate
   from PD itself, while the synchroniser ignored the pulse. The pull-down
   now sees PD through an rhigh resistor of about 60 kOhm and a 60 fF gate
-  capacitor (about 4 ns). A one-off run of the same deck to 1.3 us at
+  capacitor (about 4 ns; later a resistor alone, see below). A one-off run of the same deck to 1.3 us at
   ss_cold, decision high, kept READY at 1.079 V or above through the four
   0.1 ns pulses. make pdpulse and make ramp were then repeated in full (see
   the records below).
@@ -232,9 +232,46 @@ Supply ramp: PD not held high with the PD filter
   After the PD filter was added, make ramp at ss_cold failed at both ramp
   times: the bench's kit buffer on the ramping supply held PD at only 0.12
   to 0.22 V while VDD was 0.41 to 0.47 V, once the pin also carried the
-  filter's 60 fF gate capacitor. ff_hot stayed clean. Not fixed yet. A
-  filter of resistance alone (about 600 kOhm against the 7 fF gate of the
-  pull-down) would load the pin about as little as the gate did before.
+  filter's 60 fF gate capacitor. ff_hot stayed clean. The filter is now a
+  resistor alone, with the gate of the pull-down as its capacitor. The
+  body capacitance of the resistor loads the pin too, so its length was
+  chosen from one-off runs of the ramp deck at ss_cold, 1 us, which give
+  the lowest PD over VDD where the reference inverters hold a level (at
+  VDD = 0.46 V):
+
+  ==============================  ============  =========================
+  filter                          lowest PD     ramp post script
+  ==============================  ============  =========================
+  none (gate on the pin)          0.66 VDD      clean
+  rhigh 0.5 x 25 um (75 kOhm)     0.58 VDD      clean
+  rhigh 0.5 x 50 um               0.52 VDD      clean
+  rhigh 0.5 x 100 um              0.43 VDD      PD not high
+  rhigh 0.5 x 200 um (540 kOhm)   0.34 VDD      PD not high
+  ==============================  ============  =========================
+
+  With 25 um the time constant is about 0.8 ns. One-off runs of the
+  PD-pulse deck to its eighth case (the 0.1 and 0.3 ns pulses at four CLK
+  phases, decision high) lifted the pull-down gate by 0.13 V on a 0.1 ns
+  pulse and 0.35 V on a 0.3 ns pulse at ss_cold, 0.45 V on a 0.3 ns pulse
+  at ss_hot, and at ss_cold, ss_hot and ff_hot READY and OUT made only the
+  edges that the pulses ask for. make pdpulse and make ramp were repeated
+  on this filter (see the records below). Most of the remaining pin load is
+  the gates of the two header devices.
+
+PD pulses: the synchroniser half reset at ff_hot
+  make pdpulse at ff_hot, decision high, counted two glitches and two
+  misses. A one-off run of the same deck to 1.6 us, saving the
+  synchroniser's nodes, showed the cause: a 0.1 ns PD pulse reset the first
+  synchroniser stage but not the second. RUNNING and READY stayed high, and
+  the clock gate, shut since READY, gave the first stage no edge to set
+  again, so PDI stayed high and OUT low until the next PD pulse restarted
+  the count. With the decision low OUT was low anyway. The second stage is
+  now reset by the first stage's output rather than by PD, so a PD pulse
+  that reaches the first stage restarts the whole count. In the same
+  one-off run every 0.1 ns pulse at ff_hot then restarted the count with
+  READY back after 8 edges and OUT low while READY was low. An earlier
+  reading of this failure, made from pulse data without internal nodes,
+  took it for OUT staying high through a restart of the count.
 
 PD pulses: a READY runt on a 0.3 ns pulse at ss_hot
   With the filter in place, make pdpulse at ss_hot, decision low, counted
@@ -502,9 +539,10 @@ PD pulses and power-down entries while awake
   make pdpulse: PD pulses of 0.1, 0.3, 1 and 5 ns at four CLK phases, and
   PD entered in both decision states, at ss_cold, ss_hot and ff_hot, whole
   circuit on transistors with the extracted core. On the first circuit
-  every run was clean. On this circuit the first runs found the READY dip
-  and the READY runt above, and with the PD filter and the AND2 READY clamp
-  the record stands as follows (20 cases a run):
+  every run was clean. On this circuit the runs found, in turn, the READY
+  dip, the READY runt and the half reset above. With the 25 um PD filter,
+  the AND2 READY clamp and the second synchroniser stage reset by the
+  first, the record stands as follows (20 cases a run):
 
   =======  ========  ========  =======  ======  ========  ======
   corner   decision  restarts  ignored  errors  glitches  misses
@@ -513,18 +551,19 @@ PD pulses and power-down entries while awake
   ss_cold  high      16        4        0       0         0
   ss_hot   low       16        4        0       0         0
   ss_hot   high      16        4        0       0         0
-  ff_hot   low       17        3        0       0         0
-  ff_hot   high      17        3        0       2         2
+  ff_hot   low       20        0        0       0         0
+  ff_hot   high      20        0        0       0         0
   =======  ========  ========  =======  ======  ========  ======
 
   Every restart brought READY back after the full count (8 CLK edges, 9
-  when the release met an edge). The 0.1 ns pulses were ignored, except
-  one at ff_hot on the CLK phase of 10 ns. There the pulse restarted the
-  count, READY stayed low for 8 edges, and OUT stayed high through that
-  count instead of falling with READY (one missed fall, and the later
-  fall counted as a glitch). With the decision low OUT was already low.
-  This breaks the rule that OUT is low while READY is
-  low, and it is open.
+  when the release met an edge), and OUT made exactly the edges that READY
+  and the input ask for (41 with the decision high at ff_hot). The 0.1 ns
+  pulses were ignored at ss_cold and ss_hot and restarted the count at
+  ff_hot. The runs took 28 to 49 minutes each, six at once.
+
+  The first five cases at ss_cold, ss_hot and ff_hot with the decision high
+  are rows of the configuration (pd_pulse_wake, pd_pulse_glitches and
+  pd_pulse_misses), run in CI.
 
 Supply ramp with PD high
   make ramp: VDD ramped in 1 and 10 us with PD high at ss_cold and ff_hot,
@@ -532,32 +571,23 @@ Supply ramp with PD high
   READY and OUT are judged from the point where two kit inverters with rail
   inputs hold their outputs within 10% of a rail. On the first circuit
   ff_hot was clean and ss_cold failed at both ramp times (READY high, see
-  the design failures above). On the final circuit, with the READY
-  pull-down, all four cases are clean:
+  the design failures above). With the READY pull-down and its 60 fF PD
+  filter, ss_cold failed again (PD not held high). On the final circuit,
+  with the 25 um resistor as the filter, all four cases are clean:
 
   =======  =====  ==========  ========  =======  ======
   corner   ramp   READY peak  OUT peak  wake     errors
   =======  =====  ==========  ========  =======  ======
-  ss_cold  1 us   221 mV      158 mV    160 ns   none
-  ss_cold  10 us  183 mV      144 mV    160 ns   none
-  ff_hot   1 us   18 mV       58 mV     159 ns   none
-  ff_hot   10 us  8 mV        46 mV     159 ns   none
+  ss_cold  1 us   224 mV      157 mV    160 ns   none
+  ss_cold  10 us  186 mV      143 mV    160 ns   none
+  ff_hot   1 us   19 mV       58 mV     159 ns   none
+  ff_hot   10 us  9 mV        46 mV     159 ns   none
   =======  =====  ==========  ========  =======  ======
 
   Each wake-up after the ramp took 8 CLK edges, as after a normal release,
-  with no glitch and no missed decision. The 10 us ramp at ss_cold ran
-  alone (signoff sim ramp --corner ss_cold --at ramp=1e-5), because it did
-  not finish within signoff's default 30 minutes on the loaded machine. The
-  ramp and PD-pulse benches now allow 120 minutes.
+  with no glitch and no missed decision. The runs took 7 to 41 minutes,
+  two at once beside the PD-pulse runs; the ramp and PD-pulse benches allow
+  120 minutes.
 
-  These four cases ran before the PD filter of the pull-down and the AND2
-  READY clamp. Repeated with both, ff_hot is clean at 1 and 10 us (READY at
-  most 20 mV, OUT at most 58 mV, wakes of 8 edges), and at ss_cold the post script
-  rejects both runs: PD is no longer high through the ramp. The bench
-  drives PD from a kit buffer on the ramping supply, which at 0.41 to
-  0.47 V holds PD at only 0.12 to 0.22 V once the pin also carries the
-  filter's 60 fF gate capacitor. READY stayed at or below 0.17 V there, but
-  the case does not meet the rule that PD is high while VDD ramps, so it
-  stands as a failure. The next step is a filter of resistance alone (about
-  600 kOhm against the 7 fF gate of the pull-down), which loads the pin
-  about as little as the gate did before.
+  The 1 us case at ss_cold is a row set of the configuration (ramp_high,
+  ramp_wake, ramp_output and ramp_misses), run in CI.

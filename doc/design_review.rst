@@ -89,21 +89,22 @@ that covers it. "Exists" says whether that run is built today.
        the flop's reset width could half reset the sequencer.
      - risk
      - OUT2 clamped high; every analog switch driven from PDI, the output of
-       the synchroniser flop that PD resets.
+       the synchroniser flop that PD resets. The second synchroniser stage
+       is reset by the first, so a pulse that resets the first restarts the
+       whole count; the READY pull-down sees PD through a 0.8 ns filter.
      - function bench enters power-down with OUT high and counts OUT edges;
-       make pdpulse (PD pulses of 0.1 to 5 ns, four CLK phases). On the final
-       circuit one 0.1 ns pulse at ff_hot restarts the count while OUT stays
-       high; open
-     - partly
+       make pdpulse (PD pulses of 0.1 to 5 ns, four CLK phases, 120 cases):
+       clean; rows pd_pulse_wake, pd_pulse_glitches and pd_pulse_misses
+     - yes
    * - R10
      - VDD ramping with PD low leaves the flops in random states.
      - risk
      - PD must be high while VDD ramps; the pin table says so. A PD-gated
-       NMOS holds READY low before the gates in front of it hold a level.
-     - make ramp (1 and 10 us at ss_cold and ff_hot). Clean before the PD
-       filter of the pull-down; with it ff_hot is clean and at ss_cold the
-       bench's PD buffer no longer holds PD high through the ramp; open
-     - partly
+       NMOS holds READY low before the gates in front of it hold a level;
+       its filter is a resistor alone, so the PD pin stays lightly loaded.
+     - make ramp (1 and 10 us at ss_cold and ff_hot): clean; rows
+       ramp_high, ramp_wake, ramp_output and ramp_misses
+     - yes
    * - S1
      - An AND of CLK with PDB makes an extra rising edge when PD falls while
        CLK is high, so the wake count is uncertain by one cycle.

@@ -16,7 +16,7 @@ module thurcmp_seq_always (
   logic parked_clock;
   logic clock_enable;
   logic falling_clock;
-  logic release_b;                 // synchroniser reset, low while PD is high
+  logic release_b;                 // first synchroniser stage reset, low while PD is high
   logic awake;                     // first synchroniser stage
   logic high;
 
@@ -65,6 +65,9 @@ module thurcmp_seq_always (
   // The second stage samples on the falling edge. The core reset is then released in the middle
   // of the low phase, well clear of its recovery and removal windows, and the first core edge is
   // the rising edge after PDI falls.
+  // The second stage is reset by the first rather than by PD. A PD pulse of 0.1 ns at a rising
+  // CLK edge at ff_hot reset the first stage alone while the clock was gated: PDI stayed high and
+  // the analog part off with READY still high. Now the pair always restarts together.
   sg13g2_inv_1 clock_invert (
     .Y(falling_clock),
     .A(GCLK)
@@ -74,7 +77,7 @@ module thurcmp_seq_always (
     .Q      (RUNNING),
     .CLK    (falling_clock),
     .D      (awake),
-    .RESET_B(release_b)
+    .RESET_B(awake)
   );
 
   // CLAMPS

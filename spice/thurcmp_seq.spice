@@ -28,11 +28,12 @@ xdischarge VDDC PD VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
 * While VDD ramps with PD high, the gates in front of READY hold no level below about 0.51 V at
 * ss_cold, and READY floated to 0.6 VDD. This device ties READY low from PD itself. 4u is the
 * width at which READY stays below VDD/2 through the whole 1 us ramp at ss_cold.
-* Its gate sees PD through a filter of about 4 ns. Driven by PD directly, a 0.1 ns PD pulse that
-* the synchroniser ignores pulled READY low for a moment without a restart. The filter's
-* capacitor also loads the PD pin, and at ss_cold a kit buffer on the ramping supply then no
-* longer held PD high through the supply ramp.
-xpd_filter PD pd_slow VSS rhigh w=0.5e-6 l=20e-6                 ; about 60 kOhm, 43 squares of rhigh
-xpd_cap VSS pd_slow VSS VSS sg13_lv_nmos w=2u l=2u ng=1 m=1     ; about 60 fF inverted, 4 ns with the resistor
+* Its gate sees PD through a filter of about 0.8 ns. Driven by PD directly, a 0.1 ns PD pulse
+* that the synchroniser ignores pulled READY low for a moment without a restart. The filter is a
+* resistor alone, with the pull-down's own gate as its capacitor, since every femtofarad here
+* loads the PD pin, and at ss_cold a kit buffer on the ramping supply then holds PD lower: with a
+* 60 fF capacitor, or with a 200 um resistor and its body capacitance, PD was no longer high
+* through the supply ramp.
+xpd_filter PD pd_slow VSS rhigh w=0.5e-6 l=25e-6    ; about 75 kOhm, 54 squares: 0.13 V on the gate from a 0.1 ns pulse at ss_cold
 xready_pull READY pd_slow VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 m=1
 .ends thurcmp_seq

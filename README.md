@@ -122,7 +122,7 @@ on the pending list.
 
 The last five are records outside CI. Each runs RECORD_JOBS simulations at once (two unless
 set). On this machine, sharing its eight cores with other runs, make crossings took about two and
-a half hours with make -j 3, make pdpulse about an hour with RECORD_JOBS=6, make ramp about 40
+a half hours with make -j 3, make pdpulse about 50 minutes with RECORD_JOBS=6, make ramp about 40
 minutes and make mcdelay about 13 minutes. make wakecounts needs several hours, and its slowest
 cases need the wake bench's 60-minute limit. doc/crossings.rst and doc/wake_counts.rst are the
 generated tables of the last runs.
