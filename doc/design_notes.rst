@@ -590,4 +590,8 @@ Supply ramp with PD high
   120 minutes.
 
   The 1 us case at ss_cold is a row set of the configuration (ramp_high,
-  ramp_wake, ramp_output and ramp_misses), run in CI.
+  ramp_wake, ramp_output and ramp_misses), run in CI. signoff notes on this
+  bench that its operating point converged only by ngspice's transient
+  fallback: at time 0 every supply and source of the deck is at 0 V, so
+  there is no level for the DC solver to settle, and the ramp itself sets
+  every node from there.

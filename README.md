@@ -56,7 +56,7 @@ switches stay schematic.
 
 Worst case over the four corners of the configuration (tt; ss_cold at 1.08 V,
 -40 C; ss_hot at 1.08 V, 125 C; ff_hot at 1.32 V, 125 C), from `signoff run`
-on both configurations as `make test` ran it in a fresh clone (.ci/run, 31
+on both configurations as `make test` ran it in a fresh clone (.ci/run, 26
 minutes on 8 cores with the machine otherwise idle). In
 signoff/thurcmp.toml the core is the extracted layout and the output stage,
 the power-down switches and the sequencer (as synthesised kit cells) are
@@ -72,12 +72,14 @@ rows use schematic mismatch throughout. No model exists yet.
 | delay, code 7, 5 mV overdrive (stretch) | 4 ns | 5.19 ns, missed | ss_hot, vcm 0.1 V | extracted core |
 | supply current, code 7 | 150 uA | 119.9 uA | tt | extracted core |
 | supply current, code 0 | 12 uA | 11.0 uA | tt | extracted core |
-| power-down current | 100 nA | 10.1 nA | tt | extracted core |
+| power-down current | 100 nA | 10.0 nA | tt | extracted core |
 | power-down current, 125 C | 1000 nA | 556 nA | ff_hot | extracted core |
 | wake-up to first correct decision, code 7 | 200 ns | 164 ns | ss_hot | extracted core |
 | output glitches after PD release | 0 | 0 | all corners | extracted core |
 | offset sigma, 40 samples | 4 mV (stretch 2.5 mV) | 1.66 mV | tt, code 0, vcm 0.1 V | schematic |
 | decision errors, whole circuit | 0 | 0 | all corners | extracted core |
+| own rows: READY errors, OUT glitches and missed OUT edges around PD pulses of 0.1 and 0.3 ns while awake | 0 | 0 | ss_cold, ss_hot, ff_hot | extracted core |
+| own rows: READY or OUT high, wake errors, OUT glitches and misses with VDD ramped in 1 us, PD high | 0 | 0 | ss_cold | extracted core |
 
 The drawn core is 33 x 47.6 um, with 9.3 fF of wiring on OUT1 (signoff's
 extraction). The rows of the model, the logic bench and the OpenROAD flow are
