@@ -223,9 +223,9 @@ PD pulses: READY dipped on a 0.1 ns pulse
   count, since the READY pull-down added for the supply ramp took its gate
   from PD itself, while the synchroniser ignored the pulse. The pull-down
   now sees PD through an rhigh resistor of about 60 kOhm and a 60 fF gate
-  capacitor (about 4 ns; later a resistor alone, see below). A one-off run of the same deck to 1.3 us at
-  ss_cold, decision high, kept READY at 1.079 V or above through the four
-  0.1 ns pulses. make pdpulse and make ramp were then repeated in full (see
+  capacitor (about 4 ns; later a resistor alone, see below). A one-off run
+  of the same deck to 1.3 us at ss_cold, decision high, kept READY at
+  1.079 V or above through the four 0.1 ns pulses. make pdpulse and make ramp were then repeated in full (see
   the records below).
 
 Supply ramp: PD not held high with the PD filter
@@ -374,7 +374,10 @@ Wake-up counts
   tt, ss_hot and ff_hot. At every other code ss_cold needs the same count
   as ss_hot or less. The runs were made before the PD filter of the READY
   pull-down and the AND2 READY clamp, which act only within nanoseconds of a
-  PD edge, while the counts follow the bias over hundreds of nanoseconds.
+  PD edge, while the counts follow the bias over hundreds of nanoseconds,
+  and before the second synchroniser stage was reset by the first, which
+  leaves the count of a normal release as it was (READY on the eighth CLK
+  edge at code 7 in make pdpulse, make ramp and the CI wake runs since).
 
 Offset at every corner
   signoff sim offset, 40 samples (make mc CORNER=...), sigma over codes 0
@@ -530,9 +533,10 @@ Corner crossings
   The nominal trip runs from -3.6 to +3.5 mV, wider than the 2 mV of the
   configuration's corners (see the systematic offset above). The 5 mV
   stretch row is missed at 16 of the 18 crossings, up to 5.98 ns. These
-  runs were made before the PD filter and the AND2 READY clamp, which act
-  only within nanoseconds of a PD edge and do not move these figures. At ff and 125 C signoff sim
-  also judged the 100 nA row of typical process and 27 C, so its exit
+  runs were made before the PD filter, the AND2 READY clamp and the second
+  synchroniser stage reset by the first. Those act only within nanoseconds
+  of a PD edge or on a PD pulse while awake, and were not rerun at the
+  crossings. At ff and 125 C signoff sim also judged the 100 nA row of typical process and 27 C, so its exit
   status is no longer taken for the power-down crossings.
 
 PD pulses and power-down entries while awake

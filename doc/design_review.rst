@@ -191,8 +191,8 @@ each fix.
      - Idle windows of the whole-circuit benches shortened, no case dropped
        (wake 644 to 393 s, function 738 to 411 s at tt). CI took 26 and 32
        minutes in two runs in a fresh clone on an otherwise idle machine,
-       with the PD-pulse and ramp rows. The wake bench at ss_cold, about 11 minutes, is the longest
-       single run.
+       with the PD-pulse and ramp rows. The wake bench at ss_cold, about 11
+       minutes, is the longest single run.
      - CI wall time
      - yes
    * - P1

@@ -65,9 +65,11 @@ module thurcmp_seq_always (
   // The second stage samples on the falling edge. The core reset is then released in the middle
   // of the low phase, well clear of its recovery and removal windows, and the first core edge is
   // the rising edge after PDI falls.
-  // The second stage is reset by the first rather than by PD. A PD pulse of 0.1 ns at a rising
-  // CLK edge at ff_hot reset the first stage alone while the clock was gated: PDI stayed high and
-  // the analog part off with READY still high. Now the pair always restarts together.
+  // The second stage is reset by the first rather than by PD. At ff_hot, PD pulses of 0.1 ns on a
+  // rising CLK edge and 15 ns after one reset the first stage alone while the clock was gated:
+  // PDI stayed high and the analog part off with READY still high. Now the pair always restarts
+  // together. At a normal release the second stage still first samples on the falling edge after
+  // the first stage sets, so the count is unchanged.
   sg13g2_inv_1 clock_invert (
     .Y(falling_clock),
     .A(GCLK)
