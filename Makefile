@@ -44,6 +44,54 @@ logic-test: $(LOGIC)/rtl.vvp $(LOGIC)/gate.vvp $(LOGIC)/thurcmp_seq.sp spice/thu
 	vvp -n $(LOGIC)/gate.vvp
 	PDK_ROOT=$(PDK_ROOT) tclsh tests/logic/gate_spice.test
 
+# MODEL
+# The analog model with its delay testbench, and the model bench at one corner. At tt the bench's
+# parameter file is kept as tests/cases/model_tt.params for the benches around the model.
+MODEL := build/model
+MODEL_RUN = $(MODEL)/$(SIM_CORNER)/spec/model/$(SIM_CORNER)
+
+.PHONY: model model-test
+
+$(MODEL)/delay_tb.vvp: model/thurcmp_analog_model.sv model/delay_tb.sv
+	@mkdir -p $(MODEL)
+	iverilog -g2012 -o $@ -s delay_tb $^
+
+model: netlist layout $(MODEL)/delay_tb.vvp
+	signoff sim $(CONFIG) model --corner $(SIM_CORNER) -j $(JOBS) --out $(MODEL)/$(SIM_CORNER)
+	$(if $(filter tt,$(SIM_CORNER)),cp $(MODEL_RUN)/thurcmp_model.params tests/cases/model_tt.params)
+
+model-test:
+	tclsh tests/model/model.test
+
+# MACRO MODEL BENCHES
+# The RTL sequencer around the analog model, on the parameters of the model bench at tt.
+MODEL_MACRO := $(LOGIC_RTL) model/thurcmp_analog_model.sv model/thurcmp_model.sv
+MODEL_PARAMS := tests/cases/model_tt.params
+
+.PHONY: logic-bench
+
+$(LOGIC)/model_tb.vvp: $(MODEL_MACRO) tests/logic/thurcmp_model_tb.sv $(LOGIC_MODELS)
+	@mkdir -p $(LOGIC)
+	iverilog -g2012 -o $@ -s thurcmp_model_tb $^
+
+$(LOGIC)/reset_tb.vvp: $(MODEL_MACRO) tests/logic/thurcmp_reset_tb.sv $(LOGIC_MODELS)
+	@mkdir -p $(LOGIC)
+	iverilog -g2012 -o $@ -s thurcmp_reset_tb $^
+
+logic-bench: $(LOGIC)/model_tb.vvp $(LOGIC)/reset_tb.vvp $(MODEL_PARAMS)
+	vvp -n $(LOGIC)/model_tb.vvp +thurcmp_params=$(MODEL_PARAMS)
+	vvp -n $(LOGIC)/reset_tb.vvp +thurcmp_params=$(MODEL_PARAMS)
+
+# FLOW
+# Both parts of the sequencer placed and routed in the stock OpenROAD flow, into build/flow.
+.PHONY: flow flow-test
+
+flow:
+	PDK_ROOT=$(PDK_ROOT) tclsh flow/run.tcl
+
+flow-test:
+	tclsh tests/flow.test
+
 # NETLISTS
 NETLIST := build/netlist
 CELLS := thurcmp_bias thurcmp_stage1 thurcmp_stage2 thurcmp_core thurcmp_output thurcmp_pdsw
@@ -207,17 +255,75 @@ wakecounts: netlist logic
 	tclsh scripts/wake_table.tcl $(WAKE_COUNTS) logic/thurcmp_seq_pkg.sv doc/wake_counts.rst \
 	  "$(call RECORD_LABEL,wakecounts)" "$(WAKE_CODES)" $(WAKE_CORNERS)
 
+# SWEEP AND PLOTS
+# Delay against overdrive at every code, both ends of the common mode and every corner, on the
+# extracted core. SWEEP_CODES and SWEEP_CORNERS narrow it, and the table then holds only what ran.
+SWEEP := $(RECORDS)/sweep
+SWEEP_CODES ?= 0 1 2 3 4 5 6 7
+SWEEP_CORNERS ?= tt ss_cold ss_hot ff_hot
+SWEEP_VCMS := 0.1 0.35
+
+.PHONY: sweep
+
+# A run that fails stays in the table as not run, and sweep_table.tcl fails after writing it.
+sweep: netlist layout
+	@mkdir -p $(RECORDS)
+	-signoff sim $(CONFIG) sweep --corner $(call list_of,$(SWEEP_CORNERS)) --at code=$(call list_of,$(SWEEP_CODES)) \
+	  --at vcm=$(call list_of,$(SWEEP_VCMS)) -j $(RECORD_JOBS) --out $(SWEEP) 2>&1 | tee $(RECORDS)/sweep.log
+	tclsh scripts/sweep_table.tcl $(SWEEP) doc/sweep.rst "$(call RECORD_LABEL,sweep)" \
+	  "$(SWEEP_CODES)" "$(SWEEP_VCMS)" $(SWEEP_CORNERS)
+
+sweep-test:
+	tclsh tests/sweep.test
+
+# The datasheet plots. They read the plot data of make sweep and run the current bench at every
+# code, the power-down bench at four temperatures and the wake bench at code 7, each in its own
+# folder under $(PLOTS). The wake plot shows the first release of the wake bench at code 7,
+# from 380 to 640 ns.
+PLOTS := $(RECORDS)/plots
+PLOT_CODES := 0 1 2 3 4 5 6 7
+PLOT_TEMPS := -40 27 85 125
+PLOT_SWEEP := $(SWEEP)/plot/overdrive_ss_hot.dat $(SWEEP)/plot/overdrive_tt.dat $(SWEEP)/plot/code_tt.dat
+plot = gnuplot -e "$(1); output='doc/$(2).png'; run='$(3)'" plots/$(4).gp
+
+.PHONY: plots sweep-test
+
+# signoff sim judges the rows of these benches as well. It holds the code-0 supply row at every
+# code of --at code, and the typical power-down row at ff_hot and 125 C, where the 1 uA row
+# holds, so its status is not taken. plot_data.tcl fails on every run that left no figures.
+plots: netlist layout logic
+	@for file in $(PLOT_SWEEP); do test -s $$file || { echo "$$file is missing: run make sweep first"; exit 1; }; done
+	command -v gnuplot >/dev/null || { apt-get update -q && DEBIAN_FRONTEND=noninteractive apt-get install -y -q gnuplot-nox; }
+	-signoff sim $(CONFIG) current --corner tt --at code=$(call list_of,$(PLOT_CODES)) -j $(RECORD_JOBS) --out $(PLOTS)/current
+	-signoff sim $(CONFIG) pdcurrent --corner tt,ff_hot --at temp=$(call list_of,$(PLOT_TEMPS)) -j $(RECORD_JOBS) \
+	  --out $(PLOTS)/pdcurrent
+	-signoff sim $(CONFIG) wake --corner tt --at code=7 -j $(RECORD_JOBS) --out $(PLOTS)/wake
+	tclsh scripts/plot_data.tcl current $(PLOTS)/current $(PLOTS)/current.dat "$(PLOT_CODES)"
+	tclsh scripts/plot_data.tcl pdcurrent $(PLOTS)/pdcurrent $(PLOTS)/pdcurrent.dat "$(PLOT_TEMPS)" tt ff_hot
+	tclsh scripts/plot_data.tcl wake $(PLOTS)/wake $(PLOTS)/wake.dat 380 640
+	$(call plot,data='$(SWEEP)/plot/overdrive_ss_hot.dat',delay_overdrive_ss_hot,make sweep at ss_hot$(comma) plotted by make plots,overdrive)
+	$(call plot,data='$(SWEEP)/plot/overdrive_tt.dat',delay_overdrive_tt,make sweep at tt$(comma) plotted by make plots,overdrive)
+	$(call plot,sweep='$(SWEEP)/plot/code_tt.dat'; current='$(PLOTS)/current.dat',delay_current_code,make sweep and make plots (current bench)$(comma) both at tt,code)
+	$(call plot,data='$(PLOTS)/pdcurrent.dat',pdcurrent_temperature,make plots$(comma) pdcurrent bench at tt and ff_hot,pdcurrent)
+	$(call plot,data='$(PLOTS)/wake.dat',wake_code7,make plots$(comma) wake bench at tt,wake)
+
 # TEST
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 measure-test:
 	tclsh tests/measure.test
 
-# The pending list is printed first, so that the verdict of signoff is the last line.
-test: netlist logic logic-test measure-test $(LAYOUT)/thurcmp_core.gds
+# The pending list is printed first, so that the verdict of signoff is the last line. Both
+# configurations run at once, each into its own file, and are printed in turn.
+test: netlist logic logic-test measure-test model-test flow-test sweep-test $(LAYOUT)/thurcmp_core.gds
 	@echo "signoff/pending:"
 	@cat signoff/pending
-	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@pids=""; for config in $(CONFIGS); do \
+	  signoff run $$config > build/$$(basename $$config .toml).signoff.out 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/$$(basename $$config .toml).signoff.out; done; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -2,7 +2,7 @@
 .include $ROOT/spice/thurcmp_analog.spice
 .include $ROOT/benches/common/bench_parts.sp
 .param step_code=7 trip_level={vcm} od=0.01
-.param settle={60n + (7 - step_code) * 60n} window={40n + (7 - step_code) * 40n}
+.param settle={30n + (7 - step_code) * 30n} window={20n + (7 - step_code) * 20n}
 .csparam vcm_level={vcm} mid={vdd / 2}
 
 * SUPPLY AND REFERENCE
@@ -51,8 +51,8 @@ while code < 8
   * both edges
   alterparam trip_level = $trip_text
   reset
-  let settle = 60n + (7 - code) * 60n
-  let window = 40n + (7 - code) * 40n
+  let settle = 30n + (7 - code) * 30n
+  let window = 20n + (7 - code) * 20n
   let rise_at = settle + 50p
   let fall_at = 3 * settle + window + 50p
   let stop = 4 * settle + 2 * window

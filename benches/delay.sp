@@ -4,6 +4,10 @@
 .param od=0.01 trip_level={vcm} settle={60n + (7 - code) * 60n} window={40n + (7 - code) * 40n}
 .csparam vcm_level={vcm} mid={vdd / 2} settle={settle} window={window} max_step={20p * (8 - code)}
 
+* The model bench sets this to 0, since it compares the 10 mV step alone.
+.param with_5mv=1
+.csparam with_5mv={with_5mv}
+
 * SUPPLY AND REFERENCE
 vdd vdd 0 {vdd}
 xref iref vdd bench_reference
@@ -57,13 +61,15 @@ let before_rise = settle - 1n
 let before_fall = fall_at - 1n
 let stop = 4 * settle + 2 * window
 
-alterparam od = 0.005
-reset
-tran $&max_step $&stop
-meas tran out_rise when v(out)=$&mid rise=1 td=$&rise_at
-meas tran out_fall when v(out)=$&mid fall=1 td=$&fall_at
-let tpd_5mv_ns = 1e9 * max(out_rise - rise_at, out_fall - fall_at)
-set tpd_5mv = "$&tpd_5mv_ns"
+if with_5mv > 0
+  alterparam od = 0.005
+  reset
+  tran $&max_step $&stop
+  meas tran out_rise when v(out)=$&mid rise=1 td=$&rise_at
+  meas tran out_fall when v(out)=$&mid fall=1 td=$&fall_at
+  let tpd_5mv_ns = 1e9 * max(out_rise - rise_at, out_fall - fall_at)
+  set tpd_5mv = "$&tpd_5mv_ns"
+end
 
 alterparam od = 0.01
 reset
@@ -77,10 +83,13 @@ meas tran out1_down when v(xdut.out1)=$out1_level fall=1 td=$&fall_at
 let tpd_rise_ns = 1e9 * (out_rise - rise_at)
 let tpd_fall_ns = 1e9 * (out_fall - fall_at)
 let tpd_10mv_ns = max(tpd_rise_ns, tpd_fall_ns)
-let tpd_5mv_ns = $tpd_5mv
 let out1_rise_ns = 1e9 * (out1_up - rise_at)
 let out1_fall_ns = 1e9 * (out1_down - fall_at)
 print out1_low out1_high out1_rise_ns out1_fall_ns
-print tpd_rise_ns tpd_fall_ns tpd_10mv_ns tpd_5mv_ns
+print tpd_rise_ns tpd_fall_ns tpd_10mv_ns
+if with_5mv > 0
+  let tpd_5mv_ns = $tpd_5mv
+  print tpd_5mv_ns
+end
 .endc
 .end

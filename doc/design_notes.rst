@@ -8,7 +8,7 @@ in a scratch folder while sizing are marked "one-off"; those decks are not
 kept in the repository. "Schematic" means the xschem netlists of the leaf
 cells (with the kit's cparasitic wire loads until the core was drawn);
 "extracted" means the core from its layout through signoff's extraction.
-Nothing here comes from the model yet.
+Figures from the real-number model say so.
 
 Design failures
 ---------------
@@ -351,6 +351,76 @@ Bias not settled at READY at code 7
   its operating level in power-down would need the reference current to
   flow, which the power-down rows do not allow.
 
+Model: stage-2 term 20% slow with one transconductance
+  The first model bench at tt gave 20.0% against the locked 15% (falling
+  edge 3.54 ns against 2.95 ns on transistors, code 7, vcm = 0.1 V). While
+  OUT2 rises, the current into OUT2 saturates at the load current, so one
+  gm2 taken at OUT1's held level underestimates the early current. The model
+  now takes gm2 piece by piece from a DC table of the current into OUT2
+  against OUT1's distance past the trip, and integrates the charge on each
+  piece with OUT1 ramping at S1. The record of the model's agreement below
+  gives the result.
+
+Model: OUT1's capacitance from AC and from a forced ramp
+  OUT1's capacitance read -460 to +120 fF from the imaginary current at
+  10 MHz, because the clamp's conductance, delayed through the tail node,
+  shows as reactance. As charge over swing with OUT1 ramped by a source it
+  read 33 to 44 fF, which gives an OUT1 travel of 0.8 ns against 1.65 ns on
+  transistors at tt, because a forced ramp starts with the mirror gate
+  already settled. C_OUT1 is now taken from a step run of stage 1 at the
+  delay deck's step (78 to 109 fF at tt, code 7), which gives a travel of
+  1.652 ns against 1.651 ns. This is a calibration on a block transient of
+  the same corner, not an independent measurement.
+
+Model: a full delay after HOLD
+  The first model released OUT a full decision delay after HOLD fell, as if
+  the path started deciding then. The bench around the model found OUT
+  still low 2 ns after READY at every code. In the circuit HOLD clamps only
+  the output stage, so the path has decided long before READY. The model now
+  keeps deciding behind HOLD, and OUT follows t_out after HOLD falls. At
+  code 0 t_out is 2.2 ns at tt, because the output stage's pull-up carries
+  about Ib, so the bench allows 5 ns there.
+
+Testbench: Icarus reads a settled control as unknown
+  With $isunknown on a concatenation of PDI, HOLD and the decision, Icarus
+  13 returned true with all three at 0 or 1, so OUT went unknown at READY.
+  The model tests with an XOR reduction against x instead, as the
+  gate-level sequencer testbench already does.
+
+OpenROAD flow of the sequencer
+  The stock core ring of the ihp-sg13g2 platform does not fit a block of
+  this size (PDN-0185), so each part has Metal1 rails strapped on TopMetal1,
+  which also carries the supply pins. Dummy loads that the clock tree added
+  to balance a leaf have no output net, and the flow's final pictures
+  stopped on one (GUI-0111) and never returned, so the tree is built with
+  -dont_use_dummy_load. The hand-instantiated cells of the always-on part
+  are dont_touch, except the two synchroniser stages and the clock inverter,
+  whose clock pins the tree must reconnect (ODB-0370). The inverter comes
+  out cloned and renamed.
+
+Testbench: current deck found no operating point at ss_cold, code 0
+  signoff sim current at ss_cold, code 0 (for the datasheet, outside CI)
+  failed as the wake deck does at that corner and code: gmin and source
+  stepping failed, then the transient operating point stopped on "timestep
+  too small" at the gate of the bench reference. Codes 7 at ss_cold and
+  0 and 7 at the other corners ran. The supply rows are judged at tt only,
+  so no row is open, and the datasheet lists the case as not run.
+
+CI time with the model, the flow and two more faults
+  The model bench at four corners and the faults that swap the code legs
+  rerun the codes bench and the model bench at every corner. From the
+  processor time of the last CI (191 minutes over 27.7 minutes of signoff),
+  a signoff/thurcmp.toml run then needed an estimated 45 minutes, against
+  the 40 allowed. Three changes keep every case. The codes bench waits half
+  as long around each step (settle 30 ns and window 20 ns at code 7, plus
+  30 and 20 ns for each slower code, still over four times the slowest
+  delay of each code). At tt and vcm = 0.1 V every code's delay agreed
+  with the CI run to the digits that it printed (23.33 ns at code 0,
+  2.948 ns at code 7), the smallest step read 250.3 ps against 250.2 ps,
+  and the run took 153 s against about 330 s.
+  The model bench runs the delay deck without its 5 mV step, which it does
+  not compare. The two configurations run at once in make test.
+
 Records
 -------
 
@@ -599,3 +669,47 @@ Supply ramp with PD high
   fallback: at time 0 every supply and source of the deck is at 0 V, so
   there is no level for the DC solver to settle, and the ramp itself sets
   every node from there.
+
+Model against the transistors
+  The model bench at every corner (signoff sim model), code 7, 10 mV
+  overdrive, worse edge, extracted core. The parameters come from block
+  runs of the same corner.
+
+  ========  ===================  ===================  =====
+  corner    model / transistors  model / transistors  error
+            vcm = 0.1 V          vcm = 0.35 V
+  ========  ===================  ===================  =====
+  tt        3.04 / 2.95 ns       3.56 / 3.44 ns       3.4%
+  ss_cold   3.03 / 3.03 ns       3.36 / 3.30 ns       1.9%
+  ss_hot    4.23 / 4.05 ns       4.11 / 4.02 ns       4.3%
+  ff_hot    3.90 / 3.62 ns       3.90 / 3.82 ns       7.9%
+  ========  ===================  ===================  =====
+
+  The first attempt, with one gm2, gave 20.0% at tt (see the design
+  failures). The second, with gm2 piece by piece, is the model as it
+  stands. The model's smallest step between codes is 239 to 281 ps over the
+  corners. Its code-0 delay is 30.5 ns at tt against 29.2 ns on transistors
+  (make sweep). Each corner's bench took 144 to 172 s with three decks at
+  once on a shared machine.
+
+Delay against overdrive
+  make sweep ran all 64 cases (eight codes, both ends of the common mode,
+  four corners, 2 to 50 mV, both edges) with no failed run, in 65 minutes
+  with three runs at once (doc/sweep.rst). The worst code-7 delay is
+  4.05 ns at 10 mV (ss_hot) and 7.54 ns at 2 mV (ff_hot, falling edge,
+  vcm = 0.35 V). At code 0 and 2 mV it is 71.4 ns at ss_hot.
+
+Supply current at the corners
+  signoff sim current at codes 0 and 7, larger of both decision states,
+  extracted core: 102.4, 109.6 and 138.0 uA at code 7 at ss_cold, ss_hot
+  and ff_hot, and 10.3 and 15.0 uA at code 0 at ss_hot and ff_hot, against
+  119.9 and 11.0 uA at tt in CI. The ss_cold case at code 0 did not run
+  (see the design failures). The limits hold at tt only.
+
+Sequencer through the OpenROAD flow
+  make flow, both parts at the flow's slow and fast Liberty corners with a
+  5% derate: worst setup slack 4.145 ns (core, slow corner, the recovery
+  check on RESET_B), worst hold slack 0.144 ns (always-on part, fast
+  corner, PDI), no routing violations. Both parts together take about a
+  minute. The detailed router is not bit-identical between runs; the core's
+  setup slack moved between 4.145 and 4.152 ns over seven runs.

@@ -227,6 +227,9 @@ each fix.
    * - P5
      - A fixed stage-2 slew in the model reads 10 to 16% short.
      - binding
-     - Stage 2 driven by OUT1's ramp in the model.
-     - model bench, not built yet
-     - no
+     - Stage 2 driven by OUT1's ramp in the model, with gm2 taken piece by
+       piece from a DC table of the current into OUT2, so that the early,
+       saturating current is not read from one slope. The model is within
+       7.9% of the transistors at code 7 at every corner.
+     - model bench (rows model_delay7 and model_monotonic), every corner
+     - yes

@@ -1,0 +1,371 @@
+thurcmp datasheet
+=================
+
+thurcmp is a continuous-time voltage comparator hard macro for the analog
+peripheral block of an MCU on IHP SG13G2. OUT is high when INP is above INN.
+A 3-bit code trades speed against supply current in eight steps, from about
+11 uA and 35 ns at code 0 to about 120 uA and 4 ns at code 7, and the
+ratio between the two gain stages holds at every code. PD powers the macro
+down to about 10 nA at 27 C. When PD is released, a sequencer counts cycles
+of the 50 MHz clock and holds OUT low and READY low until the bias of the
+selected code has settled, so the wake-up time is known to the cycle.
+
+The macro contains a PMOS-input first stage with an NMOS mirror load and
+bounded output swing, a common-source second stage, a current-limited
+inverter with a kit buffer (sg13g2_buf_2) on OUT, power-down switches, and
+the wake-up sequencer built from kit standard cells. Every device is
+sg13_lv. The drawn core (bias, first and second stage) measures
+33 x 47.6 um.
+
+.. image:: thurcmp_core_layout.png
+   :width: 320
+
+The drawn core as built by make layout (drawing layers and ports, KLayout,
+made by make layout-png).
+
+Pins
+----
+
+======  =========  ===========================================================
+pin     direction  function
+======  =========  ===========================================================
+VDD     supply     1.08 to 1.32 V, one supply for the analog path and the logic
+VSS     supply     ground
+INP     analog in  non-inverting input
+INN     analog in  inverting input
+IREF    analog in  reference current of 2 uA sunk by the macro
+CLK     in         50 MHz sequencer clock, may run in power-down
+PD      in         power-down, asserted high, asynchronous
+CODE2:0 in         speed and power code, 0 slowest, 7 fastest, synchronous to CLK
+OUT     out        comparator decision, low in power-down and while READY is low
+READY   out        high once the wake count of the present code has expired
+======  =========  ===========================================================
+
+Operating conditions
+--------------------
+
+===========================  =============  =======  ========  =====
+parameter                    min            typical  max       unit
+===========================  =============  =======  ========  =====
+supply VDD                   1.08           1.2      1.32      V
+junction temperature         -40            27       125       C
+input common mode            0.1                     0.35      V
+input source resistance                     1                  kOhm
+reference current IREF                      2                  uA
+clock CLK                                   50                 MHz
+load on OUT                                 17                 fF
+===========================  =============  =======  ========  =====
+
+The figures below were taken with the inputs driven through 1 kOhm with
+100 ps edges, IREF from a PMOS mirror with 0.5 pF on the pin, CLK, PD and
+CODE through kit buffers, and OUT loading an sg13g2_dfrbp_1 D pin, an
+sg13g2_inv_2 input and 10 fF of wire.
+
+Electrical characteristics
+--------------------------
+
+Minimum, typical and maximum are taken over the four corners of the sign-off
+(tt at 1.2 V and 27 C; ss_cold at 1.08 V and -40 C; ss_hot at 1.08 V and
+125 C; ff_hot at 1.32 V and 125 C) and, for delays, over both ends of the
+common-mode range. Typical is tt. Delays are the worse of both output
+edges, for a 100 mV input step ending the overdrive past the trip point.
+Each figure names its run:
+
+- CI: the signoff run of signoff/thurcmp.toml in CI on a fresh clone of
+  commit bb6991e, whose circuit is the one described here.
+- corners: signoff sim of the same bench at the other corners (current at
+  codes 0 and 7, offset with 40 samples), run for this datasheet.
+- sweep and plots: the records of make sweep and make plots
+  (doc/sweep.rst).
+- model: the model bench (make model) at every corner.
+
+"Extracted" means the drawn core from its layout with the output stage,
+the power-down switches and the sequencer as schematics. The offset runs
+apply the kit's mismatch models to the same netlists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 9 9 9 6 9 24
+
+   * - parameter
+     - min
+     - typical
+     - max
+     - unit
+     - limit
+     - run, netlist
+   * - delay, code 7, 10 mV overdrive
+     - 2.95
+     - 3.44
+     - 4.05
+     - ns
+     - 6
+     - CI, extracted
+   * - delay, code 7, 5 mV overdrive
+     - 3.89
+     - 4.58
+     - 5.19
+     - ns
+     - 4 (stretch, missed)
+     - CI, extracted
+   * - delay, code 7, 2 mV overdrive
+     - 5.66
+     - 6.69
+     - 7.54
+     - ns
+     -
+     - sweep, extracted
+   * - delay, code 0, 10 mV overdrive
+     - 22.3
+     - 29.2
+     - 35.3
+     - ns
+     - 60
+     - CI, extracted
+   * - delay, code 0, 2 mV overdrive
+     - 44.4
+     - 61.8
+     - 71.4
+     - ns
+     -
+     - sweep, extracted
+   * - smallest delay step between codes
+     - 250
+     - 250
+     - 379
+     - ps
+     - at least 1
+     - CI, extracted
+   * - supply current, code 7, larger of both decisions
+     - 102.4
+     - 119.9
+     - 138.0
+     - uA
+     - 150 at tt
+     - CI (tt), corners, extracted
+   * - supply current, code 0, larger of both decisions
+     - 10.3
+     - 11.0
+     - 15.0
+     - uA
+     - 12 at tt
+     - CI (tt), corners (ss_cold not run), extracted
+   * - power-down current, 27 C
+     - 10.0
+     - 10.0
+     - 35.0
+     - nA
+     - 100 at tt
+     - CI (tt), plots (ff_hot), extracted
+   * - power-down current, 125 C
+     - 32.8
+     - 131
+     - 557
+     - nA
+     - 1000
+     - CI, extracted
+   * - wake-up, PD release to first correct decision, code 7
+     - 162.6
+     - 162.6
+     - 164.0
+     - ns
+     - 200
+     - CI, extracted
+   * - output glitches after PD release, code 7
+     - 0
+     - 0
+     - 0
+     -
+     - 0
+     - CI, extracted
+   * - nominal trip point less INN, codes 0 and 7
+     - -3.4
+     -
+     - 3.3
+     - mV
+     -
+     - CI (delay bench), extracted
+   * - offset sigma, codes 0 and 7
+     - 1.36
+     - 1.66
+     - 1.68
+     - mV
+     - 4 at tt (stretch 2.5)
+     - CI (tt), corners, extracted
+   * - model's code-7 delay against the transistors
+     - 1.9
+     - 3.4
+     - 7.9
+     - %
+     - 15
+     - model, extracted
+
+The supply current includes IREF and the clocked sequencer. At ss_cold and
+code 0 the current bench found no operating point in ngspice, so that case
+is missing from its minimum. The power-down current is the worse of CLK
+low and CLK running, IREF included. The minimum at 27 C is tt's own
+figure, since only tt and ff_hot were run at that temperature.
+
+Speed and power codes
+---------------------
+
+The code sets every bias current together. Delays are at 10 mV overdrive
+(make sweep, extracted), the supply current is at tt (current bench of
+make plots, extracted), and the model's delay is its code-by-code figure at
+tt (make model).
+
+====  ===========  ===========  =============  ==================  =========  ==========
+code  supply, tt   delay, tt    delay, worst   delay 2 mV, worst   model, tt  wake count
+====  ===========  ===========  =============  ==================  =========  ==========
+0     11.0 uA      29.2 ns      35.3 ns        71.4 ns             30.5 ns    12
+1     28.5 uA      10.6 ns      12.6 ns        24.8 ns             11.0 ns    11
+2     45.1 uA      7.13 ns      8.45 ns        16.3 ns             7.47 ns    11
+3     61.0 uA      5.62 ns      6.63 ns        12.8 ns             5.87 ns    12
+4     76.4 uA      4.75 ns      5.58 ns        10.8 ns             4.94 ns    11
+5     91.3 uA      4.17 ns      4.89 ns        9.4 ns              4.33 ns    11
+6     105.8 uA     3.75 ns      4.39 ns        8.3 ns              3.90 ns    11
+7     119.9 uA     3.44 ns      4.05 ns        7.5 ns              3.56 ns    6
+====  ===========  ===========  =============  ==================  =========  ==========
+
+The worst delay at 10 mV is at ss_hot for every code. At 2 mV it is at
+ss_hot for codes 0 and 1 and at ff_hot for the others.
+
+Offset
+------
+
+The offset is untrimmed. Its sigma comes from 40 fixed-seed mismatch samples
+(the kit's mismatch models on the extracted core and the schematic cells),
+at codes 0 and 7 and at both ends of the common-mode range.
+
+Each cell gives the mean and the sigma of the 40 samples in mV. The mean
+holds the systematic offset of the nominal design.
+
+========  ==============  ==============  ==============  ==============
+corner    code 0, 0.1 V   code 0, 0.35 V  code 7, 0.1 V   code 7, 0.35 V
+========  ==============  ==============  ==============  ==============
+tt        1.65 / 1.66     1.32 / 1.64     1.00 / 1.49     0.64 / 1.44
+ss_cold   2.15 / 1.68     1.78 / 1.65     3.21 / 1.54     2.16 / 1.49
+ss_hot    2.15 / 1.63     1.66 / 1.62     0.92 / 1.45     0.95 / 1.39
+ff_hot    1.13 / 1.63     0.74 / 1.61     -3.53 / 1.46    -1.44 / 1.36
+========  ==============  ==============  ==============  ==============
+
+The tt samples are those of the offset rows in CI (signoff run of
+signoff/thurcmp.toml in a fresh clone of commit bb6991e). The other corners
+come from signoff sim offset with 40 fixed-seed samples (as make mc runs it)
+at each corner on the same circuit. The specification limits the sigma to
+4 mV at tt (stretch 2.5 mV); the largest sigma at any corner is 1.68 mV.
+
+Wake-up
+-------
+
+PD resets the synchroniser asynchronously. After PD falls, the first rising
+CLK edge sets the first synchroniser stage, which releases the analog path
+(PDI low). The second stage releases the counter on the next falling edge.
+READY rises, and OUT is released, exactly 2 + N rising edges after a PD
+release launched from a register on the rising edge, where N is the wake
+count of the code. An asynchronous release adds at most one edge. A change
+of CODE while awake drops READY and OUT at the next rising edge and restarts
+the count for the new code, so READY returns 1 + N edges after the change.
+
+====  ============  ===========================  ===================
+code  wake count N  READY after release (edges)  at 50 MHz (ns)
+====  ============  ===========================  ===================
+0     12            14                           280
+1     11            13                           260
+2     11            13                           260
+3     12            14                           280
+4     11            13                           260
+5     11            13                           260
+6     11            13                           260
+7     6             8                            160
+====  ============  ===========================  ===================
+
+The counts of codes 0 to 6 are the need of their slowest corner plus one
+cycle (make wakecounts, doc/wake_counts.rst). Code 7 keeps a count of 6, so
+that its first correct decision comes within 200 ns of an asynchronous
+release, with no output glitch, at every corner (164 ns worst). Its bias is
+then still settling: the first decision at code 7 is up to 8.6% slower than
+a settled one (make wakecounts).
+
+.. image:: wake_code7.png
+   :width: 480
+
+PD release to READY and OUT at code 7, first release of the wake bench at
+tt, extracted core (make plots).
+
+Model
+-----
+
+model/thurcmp_analog_model.sv is a real-number SystemVerilog model of the
+analog path, and model/thurcmp_model.sv joins it to the RTL sequencer as a
+model of the whole macro. It decides when INP - INN crosses the trip point
+and moves OUT after
+
+    t = C_OUT1 dV_OUT1 / I_1(Vod) + t_2 + t_out
+
+where stage 2 is driven by OUT1's ramp of slope S1 = I_1 / C_OUT1 until
+OUT1 is held A1 Vod past the stage-2 trip, and t_2 integrates the current
+into OUT2 from a DC table against OUT1's distance past the trip. It
+reports the supply current per code. Its parameters come from block runs
+of the same corner (make model), written to a parameter file that the
+model reads at start (+thurcmp_params=FILE).
+
+===========  ==================  ==================  =====
+corner       model, vcm 0.1 V    model, vcm 0.35 V   error
+===========  ==================  ==================  =====
+tt           3.04 (2.95) ns      3.56 (3.44) ns      3.4%
+ss_cold      3.03 (3.03) ns      3.36 (3.30) ns      1.9%
+ss_hot       4.23 (4.05) ns      4.11 (4.02) ns      4.3%
+ff_hot       3.90 (3.62) ns      3.90 (3.82) ns      7.9%
+===========  ==================  ==================  =====
+
+Each cell gives the model's code-7 delay at 10 mV, worse edge, with the
+transistors' in parentheses (model bench, extracted core). The model
+releases OUT t_out after HOLD falls, as the output stage does.
+
+Plots
+-----
+
+.. image:: delay_overdrive_tt.png
+   :width: 480
+
+.. image:: delay_overdrive_ss_hot.png
+   :width: 480
+
+Delay against overdrive at every code, worse edge and common-mode end, at
+tt and at ss_hot (make sweep, extracted core).
+
+.. image:: delay_current_code.png
+   :width: 480
+
+Delay at 10 mV and supply current against code at tt (make sweep and the
+current bench of make plots, extracted core).
+
+.. image:: pdcurrent_temperature.png
+   :width: 480
+
+Power-down current against temperature at tt and at ff_hot process and
+supply (pdcurrent bench of make plots, extracted core).
+
+Integration rules
+-----------------
+
+- PD must be high while VDD ramps. The sequencer holds READY and OUT low
+  through a 1 us ramp at ss_cold only with PD high (make ramp).
+- CODE is sampled on the rising CLK edge and must meet the sequencer's setup
+  and hold to CLK. A change while awake restarts the wake count.
+- PD may be asynchronous. Pulses down to 0.1 ns while awake either are
+  ignored or restart the full count, and OUT makes no edge that READY and
+  the input do not ask for (make pdpulse).
+- IREF must be a current of 2 uA sunk into the macro from a source that
+  holds it down to 0.41 V on the pin. The pin sits at 0.24 to 0.41 V at
+  2 uA over the corners (operating point of the delay bench at code 7,
+  extracted core, one-off). In power-down the series switch opens and the
+  pin rises towards VDD, so the source must tolerate zero current there.
+  The wake counts assume the 0.5 pF of the bench on IREF, which recovers
+  with a time constant of about 25 ns; a larger capacitance on the pin
+  needs longer counts.
+- OUT drives kit standard-cell inputs. The delays above include a load of
+  about 17 fF.
+- The inputs must stay within the common-mode range of 0.1 to 0.35 V for
+  the delays above.

@@ -61,7 +61,10 @@ and 32 minutes in two runs on 8 cores with the machine otherwise idle). In
 signoff/thurcmp.toml the core is the extracted layout and the output stage,
 the power-down switches and the sequencer (as synthesised kit cells) are
 schematics, so signoff labels those rows "met on the schematic". The offset
-rows use schematic mismatch throughout. No model exists yet.
+rows apply the kit's mismatch models to the devices of the extracted core
+and of the schematic cells alike. The model rows compare the
+real-number model with the transistors at the same corner, and the logic
+and flow rows come from Icarus and the stock OpenROAD flow.
 
 | row | limit | worst | where | source |
 |---|---|---|---|---|
@@ -76,16 +79,24 @@ rows use schematic mismatch throughout. No model exists yet.
 | power-down current, 125 C | 1000 nA | 556 nA | ff_hot | extracted core |
 | wake-up to first correct decision, code 7 | 200 ns | 164 ns | ss_hot | extracted core |
 | output glitches after PD release | 0 | 0 | all corners | extracted core |
-| offset sigma, 40 samples | 4 mV (stretch 2.5 mV) | 1.66 mV | tt, code 0, vcm 0.1 V | schematic |
+| offset sigma, 40 samples | 4 mV (stretch 2.5 mV) | 1.66 mV | tt, code 0, vcm 0.1 V | extracted core, mismatch models |
 | decision errors, whole circuit | 0 | 0 | all corners | extracted core |
 | own rows: READY errors, OUT glitches and missed OUT edges around PD pulses of 0.1 and 0.3 ns while awake | 0 | 0 | ss_cold, ss_hot, ff_hot | extracted core |
 | own rows: READY or OUT high, wake errors, OUT glitches and misses with VDD ramped in 1 us, PD high | 0 | 0 | ss_cold | extracted core |
+| model's code-7 delay against the transistors | 15% | 7.9% | ff_hot, vcm 0.1 V, rising edge | model, extracted core |
+| own row: smallest delay step between codes in the model | 1 ps | 239 ps | ss_hot | model |
+| failed checks of the bench around the model | 0 | 0 | RTL and model | model |
+| unknown outputs after reset | 0 | 0 | RTL and model | model |
+| setup slack of the routed sequencer, 5% derate | 0 ns | 4.145 ns | core part, slow corner | OpenROAD |
+| hold slack of the routed sequencer, 5% derate | 0 ns | 0.144 ns | always-on part, fast corner | OpenROAD |
+| routing violations of the sequencer | 0 | 0 | both parts | OpenROAD |
 
 The drawn core is 33 x 47.6 um, with 9.3 fF of wiring on OUT1 (signoff's
-extraction). The rows of the model, the logic bench and the OpenROAD flow are
-not built yet and stand in signoff/pending, with the records that are not
-complete. doc/design_notes.rst keeps the per-corner figures, the mismatch
-runs and the three recorded attempts at each missed budget.
+extraction). signoff/pending lists what is not met: the stretch row at
+5 mV and the two make wakecounts runs that fail in ngspice at ss_cold.
+doc/design_notes.rst keeps the per-corner figures, the mismatch runs and
+the recorded attempts at each missed budget. doc/datasheet.rst is the
+integrator's datasheet.
 
 ## Use
 
@@ -94,9 +105,12 @@ Set up the tools listed below, then build and test:
     make all
     make test
 
-`make test` builds the netlists and the sequencer from source, runs the logic
-and measurement tests, prints signoff/pending and runs `signoff run` on every
-configuration in signoff/. Its last line is the verdict of signoff. Only
+`make test` builds the netlists, the sequencer and the layout from source,
+runs the logic tests and the tests of the measurement, model, flow and sweep
+scripts, prints signoff/pending and runs `signoff run` on every
+configuration in signoff/ (both at once, printed in turn). The model, the
+bench around it and the OpenROAD flow run inside signoff as command
+benches. Its last line is the verdict of signoff. Only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
 on the pending list.
 
@@ -105,7 +119,10 @@ on the pending list.
 | make netlist | xschem netlists of the five leaf cells into build/netlist |
 | make logic | Yosys synthesis of the sequencer to kit cells and its SPICE gate netlist |
 | make logic-test | Icarus testbench on the RTL and the gate netlist, and the netlist converter's tests |
-| make measure-test | tests of the waveform measurement scripts |
+| make model CORNER=tt | the model bench at one corner: block runs, parameter file, model against the delay bench |
+| make logic-bench | the self-checking bench of the RTL sequencer around the model, and the reset test |
+| make flow | both parts of the sequencer placed and routed by the stock OpenROAD flow, with slack and violations |
+| make measure-test, model-test, flow-test, sweep-test | tests of the measurement, model, flow and sweep scripts |
 | make sim CORNER=ss VDD=1.08 TEMP=125 CODE=7 | delay, current and wake-up benches at one corner |
 | make mc CORNER=tt CODE=0 | the fixed-seed mismatch offset bench, 40 samples, at a corner of the configuration |
 | make headroom | headroom of tail, pair and load at the trip point, four corners |
@@ -121,21 +138,23 @@ on the pending list.
 | make pdpulse | PD pulses of 0.1 to 5 ns and power-down entries at four CLK phases, at ss_cold, ss_hot and ff_hot |
 | make ramp | VDD ramped in 1 and 10 us with PD high, then two wake-ups, at ss_cold and ff_hot |
 | make wakecounts | the wake bench at every code and corner, into the generated doc/wake_counts.rst; WAKE_CODES and WAKE_CORNERS narrow it |
+| make sweep | delay against overdrive (2 to 50 mV) at every code, corner and vcm end, both edges, into the generated doc/sweep.rst |
+| make plots | the datasheet's plots in doc/, from make sweep and runs of the current, power-down and wake benches |
 
-The last five are records outside CI. Each runs RECORD_JOBS simulations at once (two unless
+The last seven are records outside CI. Each runs RECORD_JOBS simulations at once (two unless
 set). On this machine, sharing its eight cores with other runs, make crossings took about two and
 a half hours with make -j 3, make pdpulse about 50 minutes with RECORD_JOBS=6, make ramp about 40
 minutes and make mcdelay about 13 minutes. make wakecounts needs several hours, and its slowest
 cases need the wake bench's 60-minute limit. doc/crossings.rst and doc/wake_counts.rst are the
 generated tables of the last runs.
 
-Not built yet: make model and sweep (see signoff/pending).
-
 ## Tools
 
 - `signoff`, the project's sign-off command. Only its SIGNOFF PASS is a sign-off.
 - ngspice 45 with the kit's OSDI models, xschem, Yosys with read_slang, Icarus Verilog 13, tclsh 8.6.
 - Magic and netgen for the layout, its extraction and LVS; KLayout with its Python module for the layout picture.
+- OpenROAD-flow-scripts under $FLOW_HOME (default /opt/orfs/flow), with OpenROAD and its platform ihp-sg13g2.
+- gnuplot from Debian's gnuplot-nox for the plots; make plots installs it when it is missing.
 - The IHP SG13G2 kit under $PDK_ROOT (default /opt/pdk).
 
 .ci/run installs the Debian packages it needs (make, tcl), checks that the
