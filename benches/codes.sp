@@ -2,7 +2,7 @@
 .include $ROOT/spice/thurcmp_analog.spice
 .include $ROOT/benches/common/bench_parts.sp
 .param step_code=7 trip_level={vcm} od=0.01
-.param settle={30n + (7 - step_code) * 30n} window={20n + (7 - step_code) * 20n}
+.param settle={15n + (7 - step_code) * 15n} window={10n + (7 - step_code) * 10n}
 .csparam vcm_level={vcm} mid={vdd / 2}
 
 * SUPPLY AND REFERENCE
@@ -51,8 +51,8 @@ while code < 8
   * both edges
   alterparam trip_level = $trip_text
   reset
-  let settle = 30n + (7 - code) * 30n
-  let window = 20n + (7 - code) * 20n
+  let settle = 15n + (7 - code) * 15n
+  let window = 10n + (7 - code) * 10n
   let rise_at = settle + 50p
   let fall_at = 3 * settle + window + 50p
   let stop = 4 * settle + 2 * window

@@ -411,15 +411,26 @@ CI time with the model, the flow and two more faults
   rerun the codes bench and the model bench at every corner. From the
   processor time of the last CI (191 minutes over 27.7 minutes of signoff),
   a signoff/thurcmp.toml run then needed an estimated 45 minutes, against
-  the 40 allowed. Three changes keep every case. The codes bench waits half
-  as long around each step (settle 30 ns and window 20 ns at code 7, plus
-  30 and 20 ns for each slower code, still over four times the slowest
-  delay of each code). At tt and vcm = 0.1 V every code's delay agreed
-  with the CI run to the digits that it printed (23.33 ns at code 0,
-  2.948 ns at code 7), the smallest step read 250.3 ps against 250.2 ps,
-  and the run took 153 s against about 330 s.
-  The model bench runs the delay deck without its 5 mV step, which it does
-  not compare. The two configurations run at once in make test.
+  the 40 allowed. Three changes keep every case:
+
+  - The codes bench waits half as long around each step (settle 30 ns and
+    window 20 ns at code 7, plus as much for each slower code). At tt and
+    vcm = 0.1 V every code's delay agreed with the CI run to the digits
+    that it printed, and the run took 153 s against about 330 s.
+  - The model bench runs the delay deck without its 5 mV step, which it
+    does not compare.
+  - The two configurations run at once in make test.
+
+  The first fresh-clone CI with these changes passed on both
+  configurations but took 44.3 minutes. signoff gives each fault two runs
+  at a time, so the codes bench of the code-leg fault ran one corner after
+  another and the faults took 704 s after 1947 s of rows. A second halving
+  of the codes bench's waits (settle 15 ns and window 10 ns at code 7, plus
+  as much for each slower code, still over twice the slowest delay of each
+  code) moved no delay at tt and vcm = 0.1 V, and at ss_hot and
+  vcm = 0.35 V moved code 0 by 28 ps (35.325 against 35.297 ns), code 7 by
+  2.3 ps and the smallest step from 379.2 to 376.9 ps. A doubled maximum
+  time step was tried as well and rejected: it moved code 1 by 95 ps.
 
 Records
 -------
