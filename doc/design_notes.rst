@@ -431,6 +431,10 @@ CI time with the model, the flow and two more faults
   vcm = 0.35 V moved code 0 by 28 ps (35.325 against 35.297 ns), code 7 by
   2.3 ps and the smallest step from 379.2 to 376.9 ps. A doubled maximum
   time step was tried as well and rejected: it moved code 1 by 95 ps.
+  The fresh-clone CI of dc9cf8b then passed on both configurations in 37.1
+  minutes: 1788 s of rows and 434 s of faults for signoff/thurcmp.toml,
+  with signoff/thurcmp_core.toml alongside. The smallest code step read
+  250.3 to 376.9 ps over the corners.
 
 Records
 -------

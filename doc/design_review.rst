@@ -188,11 +188,13 @@ each fix.
    * - C6
      - CI time of 23.7 minutes before new rows and faults.
      - risk
-     - Idle windows of the whole-circuit benches shortened, no case dropped
-       (wake 644 to 393 s, function 738 to 411 s at tt). CI took 26 and 32
-       minutes in two runs in a fresh clone on an otherwise idle machine,
-       with the PD-pulse and ramp rows. The wake bench at ss_cold, about 11
-       minutes, is the longest single run.
+     - Idle windows of the whole-circuit benches and of the codes bench
+       shortened, no case dropped (at tt wake 644 to 393 s and function
+       738 to 411 s; codes from about 330 s to 103 to 122 s in CI). With the
+       model, the logic bench, the flow and four faults, CI took 37 minutes
+       in a fresh clone on an otherwise idle machine, over the aim of 30 and
+       within the 40 allowed. signoff runs the faults after the rows, two
+       runs at a time for each fault.
      - CI wall time
      - yes
    * - P1

@@ -56,8 +56,8 @@ switches stay schematic.
 
 Worst case over the four corners of the configuration (tt; ss_cold at 1.08 V,
 -40 C; ss_hot at 1.08 V, 125 C; ff_hot at 1.32 V, 125 C), from `signoff run`
-on both configurations as `make test` ran it in a fresh clone (.ci/run, 26
-and 32 minutes in two runs on 8 cores with the machine otherwise idle). In
+on both configurations as `make test` ran it in a fresh clone (.ci/run, 37
+minutes on 8 cores with the machine otherwise idle, SIGNOFF PASS on both). In
 signoff/thurcmp.toml the core is the extracted layout and the output stage,
 the power-down switches and the sequencer (as synthesised kit cells) are
 schematics, so signoff labels those rows "met on the schematic". The offset
