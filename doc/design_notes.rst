@@ -375,7 +375,7 @@ Model: OUT1's capacitance from AC and from a forced ramp
 Model: a full delay after HOLD
   The first model released OUT a full decision delay after HOLD fell, as if
   the path started deciding then. The bench around the model found OUT
-  still low 2 ns after READY at every code. In the circuit HOLD clamps only
+  still low 2 ns after READY at codes 0 to 4. In the circuit HOLD clamps only
   the output stage, so the path has decided long before READY. The model now
   keeps deciding behind HOLD, and OUT follows t_out after HOLD falls. At
   code 0 t_out is 2.2 ns at tt, because the output stage's pull-up carries
