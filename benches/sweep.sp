@@ -4,7 +4,7 @@
 
 * TIMING
 * A phase lasts 60 ns at code 7 and 60 ns more for each slower code. Each edge must decide
-* within one phase, and code 0 at 2 mV (about 60 ns at ss_hot on the schematic) has 480 ns.
+* within one phase, and code 0 at 2 mV (71 ns at ss_hot in make sweep) has 480 ns.
 .param od=0.01 trip={vcm} phase={60n * (8 - code)}
 .csparam phase={phase} vcm_level={vcm} mid={vdd / 2} max_step={20p * (8 - code)}
 

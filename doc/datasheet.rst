@@ -350,8 +350,10 @@ supply (pdcurrent bench of make plots, extracted core).
 Integration rules
 -----------------
 
-- PD must be high while VDD ramps. The sequencer holds READY and OUT low
-  through a 1 us ramp at ss_cold only with PD high (make ramp).
+- PD must be high while VDD ramps. With PD high, READY and OUT stay low
+  through ramps of 1 and 10 us at ss_cold and ff_hot (make ramp). A ramp
+  with PD low was not simulated, and the READY pull-down acts only with PD
+  high.
 - CODE is sampled on the rising CLK edge and must meet the sequencer's setup
   and hold to CLK. A change while awake restarts the wake count.
 - PD may be asynchronous. Pulses down to 0.1 ns while awake either are

@@ -381,6 +381,12 @@ Model: a full delay after HOLD
   code 0 t_out is 2.2 ns at tt, because the output stage's pull-up carries
   about Ib, so the bench allows 5 ns there.
 
+Testbench: the model bench judged OUT on an input that had moved
+  The first bench around the model took the expected decision 2 ns after
+  READY rose, while its next step had already moved the input 1 ns after
+  the edge, so fast codes read as wrong. The expected decision is now taken
+  at READY's edge, and the next input step waits one more clock edge.
+
 Testbench: Icarus reads a settled control as unknown
   With $isunknown on a concatenation of PDI, HOLD and the decision, Icarus
   13 returned true with all three at 0 or 1, so OUT went unknown at READY.
@@ -427,14 +433,17 @@ CI time with the model, the flow and two more faults
   another and the faults took 704 s after 1947 s of rows. A second halving
   of the codes bench's waits (settle 15 ns and window 10 ns at code 7, plus
   as much for each slower code, still over twice the slowest delay of each
-  code) moved no delay at tt and vcm = 0.1 V, and at ss_hot and
+  code) moved no delay by more than 0.2 ps at tt and vcm = 0.1 V, and at
+  ss_hot and
   vcm = 0.35 V moved code 0 by 28 ps (35.325 against 35.297 ns), code 7 by
   2.3 ps and the smallest step from 379.2 to 376.9 ps. A doubled maximum
   time step was tried as well and rejected: it moved code 1 by 95 ps.
   The fresh-clone CI of dc9cf8b then passed on both configurations in 37.1
   minutes: 1788 s of rows and 434 s of faults for signoff/thurcmp.toml,
   with signoff/thurcmp_core.toml alongside. The smallest code step read
-  250.3 to 376.9 ps over the corners.
+  250.3 to 376.9 ps over the corners, and the model bench gave the errors
+  and steps of the record below (3.4, 1.9, 4.3 and 7.9%; 263, 281, 239 and
+  252 ps).
 
 Records
 -------

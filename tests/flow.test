@@ -59,15 +59,15 @@ test flow-1.7 {missing report fails} -body {
 
 # ROUTING
 test flow-2.1 {count of the last iteration} -body {
-  list [flow_route_violations [case flow_route_clean.log]] [flow_route_violations [case flow_route_left.log]]
+  list [flow_route_violations [case flow_route_clean_excerpt.txt]] [flow_route_violations [case flow_route_left_excerpt.txt]]
 } -result {0 3}
 
 test flow-2.2 {routing that did not complete fails} -body {
-  flow_route_violations [case flow_route_unfinished.log]
+  flow_route_violations [case flow_route_unfinished_excerpt.txt]
 } -returnCodes error -match glob -result {*no completed detailed routing}
 
 test flow-2.3 {garbled count fails} -body {
-  flow_route_violations [case flow_route_garbled.log]
+  flow_route_violations [case flow_route_garbled_excerpt.txt]
 } -returnCodes error -match glob -result {*unparsed line '*Number of violations = one.'}
 
 test flow-2.4 {log without routing fails} -body {
@@ -76,17 +76,17 @@ test flow-2.4 {log without routing fails} -body {
 
 # FIGURES
 test flow-3.1 {worst over the parts in both orders, violations summed} -body {
-  set always [list [case flow_timing_always.rpt] [case flow_route_left.log]]
-  set core [list [case flow_timing_core.rpt] [case flow_route_two.log]]
+  set always [list [case flow_timing_always.rpt] [case flow_route_left_excerpt.txt]]
+  set core [list [case flow_timing_core.rpt] [case flow_route_two_excerpt.txt]]
   list [flow_figures [list $always $core]] [flow_figures [list $core $always]]
 } -result {{setup_slack_ns 4.1522 hold_slack_ns 0.1441 route_violations 5} {setup_slack_ns 4.1522 hold_slack_ns 0.1441 route_violations 5}}
 
 test flow-3.2 {printed as signoff reads them} -body {
-  figures_command flow_timing_reversed.rpt flow_route_clean.log flow_timing_core.rpt flow_route_left.log
+  figures_command flow_timing_reversed.rpt flow_route_clean_excerpt.txt flow_timing_core.rpt flow_route_left_excerpt.txt
 } -result [list 0 "setup_slack_ns = -0.215\nhold_slack_ns = 0.042\nroute_violations = 3" {}]
 
 test flow-3.3 {a failed part prints no figure} -body {
-  lassign [figures_command flow_timing_always.rpt flow_route_clean.log flow_timing_garbled.rpt flow_route_clean.log] \
+  lassign [figures_command flow_timing_always.rpt flow_route_clean_excerpt.txt flow_timing_garbled.rpt flow_route_clean_excerpt.txt] \
     status output message
   list $status $output [string match {*unparsed line*} $message]
 } -result {1 {} 1}

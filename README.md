@@ -93,7 +93,9 @@ and flow rows come from Icarus and the stock OpenROAD flow.
 
 The drawn core is 33 x 47.6 um, with 9.3 fF of wiring on OUT1 (signoff's
 extraction). signoff/pending lists what is not met: the stretch row at
-5 mV and the two make wakecounts runs that fail in ngspice at ss_cold.
+5 mV, the two make wakecounts runs that fail in ngspice at ss_cold, and the
+current bench at ss_cold and code 0, which fails in ngspice the same way
+and leaves that case out of the datasheet.
 doc/design_notes.rst keeps the per-corner figures, the mismatch runs and
 the recorded attempts at each missed budget. doc/datasheet.rst is the
 integrator's datasheet.
@@ -144,8 +146,9 @@ on the pending list.
 The last seven are records outside CI. Each runs RECORD_JOBS simulations at once (two unless
 set). On this machine, sharing its eight cores with other runs, make crossings took about two and
 a half hours with make -j 3, make pdpulse about 50 minutes with RECORD_JOBS=6, make ramp about 40
-minutes and make mcdelay about 13 minutes. make wakecounts needs several hours, and its slowest
-cases need the wake bench's 60-minute limit. doc/crossings.rst and doc/wake_counts.rst are the
+minutes, make mcdelay about 13 minutes, make sweep about 65 minutes with RECORD_JOBS=3 and make
+plots about 26 minutes. make wakecounts needs several hours, and its slowest cases need the wake
+bench's 60-minute limit. doc/crossings.rst and doc/wake_counts.rst are the
 generated tables of the last runs.
 
 ## Tools
