@@ -1,7 +1,9 @@
 * REFERENCE
-* The 2 uA reference comes from a PMOS mirror, so IREF sees a real compliance up to VDD.
+* The 2 uA reference comes from a PMOS mirror, so IREF sees a real compliance up to VDD. The IREF
+* record sets iref_current 20% low and high.
+.param iref_current=2u
 .subckt bench_reference iref vdd
-iset gate 0 2u
+iset gate 0 {iref_current}
 xdiode gate gate vdd vdd sg13_lv_pmos w=2u l=2u ng=1 m=1
 xcopy iref gate vdd vdd sg13_lv_pmos w=2u l=2u ng=1 m=1
 cref iref 0 0.5p
