@@ -313,13 +313,20 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 measure-test:
 	tclsh tests/measure.test
 
-# The pending list is printed first, so that the verdict of signoff is the last line. Both
-# configurations run at once, each into its own file, and are printed in turn.
+# The pending list is printed first, so that the verdict of signoff is the last line. The
+# configurations run at once, each into its own file, and are printed in turn. They share the
+# machine's cores rather than each taking all of them, so that no simulation waits on another:
+# signoff/thurcmp_core.toml, with its few delay runs, gets two and signoff/thurcmp.toml the rest.
+CORES := $(shell nproc)
+CORE_JOBS := $(if $(filter 1 2 3,$(CORES)),1,2)
+MAIN_JOBS := $(shell echo $$(( $(CORES) > 2 ? $(CORES) - $(CORE_JOBS) : 1 )))
+
 test: netlist logic logic-test measure-test model-test flow-test sweep-test $(LAYOUT)/thurcmp_core.gds
 	@echo "signoff/pending:"
 	@cat signoff/pending
 	@pids=""; for config in $(CONFIGS); do \
-	  signoff run $$config > build/$$(basename $$config .toml).signoff.out 2>&1 & pids="$$pids $$!"; \
+	  case $$config in *_core.toml) jobs=$(CORE_JOBS);; *) jobs=$(MAIN_JOBS);; esac; \
+	  signoff run $$config -j $$jobs > build/$$(basename $$config .toml).signoff.out 2>&1 & pids="$$pids $$!"; \
 	done; \
 	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
 	for config in $(CONFIGS); do cat build/$$(basename $$config .toml).signoff.out; done; \
