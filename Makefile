@@ -314,12 +314,12 @@ measure-test:
 	tclsh tests/measure.test
 
 # The pending list is printed first, so that the verdict of signoff is the last line. The
-# configurations run at once, each into its own file, and are printed in turn. They share the
-# machine's cores rather than each taking all of them, so that no simulation waits on another:
-# signoff/thurcmp_core.toml, with its few delay runs, gets two and signoff/thurcmp.toml the rest.
+# configurations run at once, each into its own file, and are printed in turn. Each taking every
+# core would run twice as many simulations as cores while both are busy, so
+# signoff/thurcmp_core.toml, with its few delay runs, takes two and signoff/thurcmp.toml all.
 CORES := $(shell nproc)
 CORE_JOBS := $(if $(filter 1 2 3,$(CORES)),1,2)
-MAIN_JOBS := $(shell echo $$(( $(CORES) > 2 ? $(CORES) - $(CORE_JOBS) : 1 )))
+MAIN_JOBS := $(CORES)
 
 test: netlist logic logic-test measure-test model-test flow-test sweep-test $(LAYOUT)/thurcmp_core.gds
 	@echo "signoff/pending:"
