@@ -1,12 +1,9 @@
-* thurcmp delay at one code and common mode, both output edges
+* thurcmp delay at one code, common mode and overdrive, both output edges
 .include $ROOT/spice/thurcmp_analog.spice
 .include $ROOT/benches/common/bench_parts.sp
-.param od=0.01 trip_level={vcm} settle={60n + (7 - code) * 60n} window={40n + (7 - code) * 40n}
+.param overdrive=0.01
+.param trip_level={vcm} settle={60n + (7 - code) * 60n} window={40n + (7 - code) * 40n}
 .csparam vcm_level={vcm} mid={vdd / 2} settle={settle} window={window} max_step={20p * (8 - code)}
-
-* The model bench sets this to 0, since it compares the 10 mV step alone.
-.param with_5mv=1
-.csparam with_5mv={with_5mv}
 
 * SUPPLY AND REFERENCE
 vdd vdd 0 {vdd}
@@ -19,11 +16,12 @@ xpdbuf pdi pd_s vdd 0 sg13g2_buf_1
 xholdbuf hold pd_s vdd 0 sg13g2_buf_1
 
 * INPUTS
-* INP is the trip level plus a step source. Each step lasts 100 ps and ends od past the trip.
+* INP is the trip level plus a step source. Each step lasts 100 ps and ends the overdrive past
+* the trip.
 vtrip trip 0 {trip_level}
-vstep inp_s trip dc 0 pwl(0 {od - 0.1} {settle} {od - 0.1} {settle + 100p} {od}
-+ {settle + window} {od} {2 * settle + window} {0.1 - od} {3 * settle + window} {0.1 - od}
-+ {3 * settle + window + 100p} {-od})
+vstep inp_s trip dc 0 pwl(0 {overdrive - 0.1} {settle} {overdrive - 0.1} {settle + 100p} {overdrive}
++ {settle + window} {overdrive} {2 * settle + window} {0.1 - overdrive} {3 * settle + window}
++ {0.1 - overdrive} {3 * settle + window + 100p} {-overdrive})
 rinp inp_s inp 1k
 vinn inn_s 0 {vcm}
 rinn inn_s inn 1k
@@ -53,25 +51,13 @@ set out1_level = "$&out1_trip"
 alterparam trip_level = $trip_level
 
 * STEPS
-* Scalars go in the const plot, so that every later analysis sees them.
+* Scalars go in the const plot, so that the transient sees them.
 setplot const
 let rise_at = settle + 50p
 let fall_at = 3 * settle + window + 50p
 let before_rise = settle - 1n
 let before_fall = fall_at - 1n
 let stop = 4 * settle + 2 * window
-
-if with_5mv > 0
-  alterparam od = 0.005
-  reset
-  tran $&max_step $&stop
-  meas tran out_rise when v(out)=$&mid rise=1 td=$&rise_at
-  meas tran out_fall when v(out)=$&mid fall=1 td=$&fall_at
-  let tpd_5mv_ns = 1e9 * max(out_rise - rise_at, out_fall - fall_at)
-  set tpd_5mv = "$&tpd_5mv_ns"
-end
-
-alterparam od = 0.01
 reset
 tran $&max_step $&stop
 meas tran out_rise when v(out)=$&mid rise=1 td=$&rise_at
@@ -82,14 +68,10 @@ meas tran out1_up when v(xdut.out1)=$out1_level rise=1 td=$&rise_at
 meas tran out1_down when v(xdut.out1)=$out1_level fall=1 td=$&fall_at
 let tpd_rise_ns = 1e9 * (out_rise - rise_at)
 let tpd_fall_ns = 1e9 * (out_fall - fall_at)
-let tpd_10mv_ns = max(tpd_rise_ns, tpd_fall_ns)
+let tpd_ns = max(tpd_rise_ns, tpd_fall_ns)
 let out1_rise_ns = 1e9 * (out1_up - rise_at)
 let out1_fall_ns = 1e9 * (out1_down - fall_at)
 print out1_low out1_high out1_rise_ns out1_fall_ns
-print tpd_rise_ns tpd_fall_ns tpd_10mv_ns
-if with_5mv > 0
-  let tpd_5mv_ns = $tpd_5mv
-  print tpd_5mv_ns
-end
+print tpd_rise_ns tpd_fall_ns tpd_ns
 .endc
 .end

@@ -49,7 +49,9 @@ proc crossings::limits {path names} {
 
 # RUNS
 # Returns the settings of a run deck: process, temp, and every single .param NAME=NUMBER line.
-# A name given twice with different values fails.
+# A .param given twice takes the later value, as in ngspice, since signoff appends a row's
+# parameters after the deck's own defaults. Process and temp given twice with different values
+# fail.
 proc crossings::run_settings {path} {
   set settings [dict create]
   foreach line [split [read_text $path] \n] {
@@ -63,7 +65,7 @@ proc crossings::run_settings {path} {
       continue
     }
     lassign $pair name value
-    if {[dict exists $settings $name] && [dict get $settings $name] != $value} {
+    if {$name in {process temp} && [dict exists $settings $name] && [dict get $settings $name] != $value} {
       waves::fail "$path: $name is both [dict get $settings $name] and $value"
     }
     dict set settings $name $value
@@ -103,7 +105,7 @@ proc crossings::delay_figures {folder crossing} {
   set figures [dict create trip_low {} trip_high {}]
   foreach run [bench_runs $folder $crossing delay] {
     lassign $run path settings
-    foreach name {code vcm} {
+    foreach name {code vcm overdrive} {
       if {![dict exists $settings $name]} {
         waves::fail "$path: no $name"
       }
@@ -113,27 +115,38 @@ proc crossings::delay_figures {folder crossing} {
     if {$code ni $codes || $vcm ni $vcms} {
       continue
     }
+    set overdrive [dict get $settings overdrive]
+    if {abs($overdrive - 0.01) < 1e-9} {
+      set name tpd
+    } elseif {abs($overdrive - 0.005) < 1e-9} {
+      set name stretch
+    } else {
+      waves::fail "$path: overdrive [format %g $overdrive] V is neither 10 nor 5 mV"
+    }
     set log [file join $path run.log]
-    foreach {name figure} {tpd tpd_10mv_ns stretch tpd_5mv_ns} {
-      set value [waves::log_figure $log $figure]
-      if {$value <= 0} {
-        waves::fail "$log: $figure = $value is not a positive delay"
-      }
-      set key ${name}_$code
-      if {![dict exists $figures $key] || $value > [lindex [dict get $figures $key] 0]} {
-        dict set figures $key [list $value $vcm]
-      }
+    set value [waves::log_figure $log tpd_ns]
+    if {$value <= 0} {
+      waves::fail "$log: tpd_ns = $value is not a positive delay"
+    }
+    set key ${name}_$code
+    if {![dict exists $figures $key] || $value > [lindex [dict get $figures $key] 0]} {
+      dict set figures $key [list $value $vcm]
     }
     set trip [waves::log_figure $log trip_mv]
     dict set figures trip_low [expr {[dict get $figures trip_low] eq "" ? $trip : min($trip, [dict get $figures trip_low])}]
     dict set figures trip_high [expr {[dict get $figures trip_high] eq "" ? $trip : max($trip, [dict get $figures trip_high])}]
-    dict set figures seen_${code}_$vcm 1
+    dict set figures seen_${name}_${code}_$vcm 1
   }
   foreach code $codes {
     foreach vcm $vcms {
-      if {![dict exists $figures seen_${code}_$vcm]} {
+      if {![dict exists $figures seen_tpd_${code}_$vcm]} {
         waves::fail "no delay run at code $code and vcm = $vcm V for $crossing"
       }
+    }
+  }
+  foreach vcm $vcms {
+    if {![dict exists $figures seen_stretch_7_$vcm]} {
+      waves::fail "no 5 mV delay run at code 7 and vcm = $vcm V for $crossing"
     }
   }
   return $figures

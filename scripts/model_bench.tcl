@@ -51,16 +51,14 @@ proc block_deck {name extra {level ""}} {
   return $path
 }
 
-# The delay testbench with the corner's header and netlist and the row's parameters. Its 5 mV
-# step is switched off, since only the 10 mV step is compared.
+# The delay testbench with the corner's header and netlist and the row's parameters, at its own
+# 10 mV overdrive, since the model is compared on the 10 mV step alone.
 proc delay_deck {vcm} {
   global root directory header netlist
   set lines [split [read_text [file join $root benches delay.sp]] \n]
-  set index [lsearch -exact $lines ".param with_5mv=1"]
-  if {$index < 0} {
-    model::fail "benches/delay.sp has no line .param with_5mv=1"
+  if {[lsearch -exact $lines ".param overdrive=0.01"] < 0} {
+    model::fail "benches/delay.sp has no line .param overdrive=0.01"
   }
-  set lines [lreplace $lines $index $index ".param with_5mv=0"]
   set text [lindex $lines 0]\n
   append text ".include $header\n.param code=7 vcm=$vcm\n.include $netlist\n"
   append text [string map [list {$ROOT} $root] [join [lrange $lines 1 end] \n]]
@@ -232,9 +230,9 @@ model::main_guard end_running {
     set tag [model::vcm_tag $vcm]
     set rise [model::figure $transistors tpd_rise_ns "delay testbench, vcm = $vcm V"]
     set fall [model::figure $transistors tpd_fall_ns "delay testbench, vcm = $vcm V"]
-    set worse [model::figure $transistors tpd_10mv_ns "delay testbench, vcm = $vcm V"]
+    set worse [model::figure $transistors tpd_ns "delay testbench, vcm = $vcm V"]
     if {abs($worse - [model::worst [list $rise $fall] max]) > 1e-6 * $worse} {
-      model::fail "delay testbench, vcm = $vcm V: tpd_10mv_ns = $worse is not the worse edge"
+      model::fail "delay testbench, vcm = $vcm V: tpd_ns = $worse is not the worse edge"
     }
     set model_worse [model::worst [list [dict get $model 7 $tag rise] [dict get $model 7 $tag fall]] max]
     lappend errors [model::error_pct $model_worse $worse]
