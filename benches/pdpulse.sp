@@ -73,7 +73,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(pd_source) v(pd) v(ready) v(out) v(expect)
-tran 100p $&stop_time 20n
+tran 100p $&stop_time 20n 500p
 wrdata pdpulse.dat v(clk) v(pd_source) v(pd) v(ready) v(out) v(expect)
 .endc
 .end

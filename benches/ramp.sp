@@ -61,7 +61,7 @@ set wr_singlescale
 set wr_vecnames
 save v(vdd) v(clk) v(pd) v(ready) v(out) v(expect) v(logic_low) v(logic_high)
 let stop = release + 900n
-tran 100p $&stop
+tran 100p $&stop 0 500p
 wrdata ramp.dat v(vdd) v(clk) v(pd) v(ready) v(out) v(expect) v(logic_low) v(logic_high)
 .endc
 .end
