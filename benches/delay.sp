@@ -2,8 +2,9 @@
 .include $ROOT/spice/thurcmp_analog.spice
 .include $ROOT/benches/common/bench_parts.sp
 .param overdrive=0.01
-* Every wait is over three times the slowest delay of its code at 5 mV. Waits half as long
-* again moved the code-0 fall at ss_hot by 29 ps, because OUT1 is still settling on its high clamp.
+* Every wait is over three times the slowest delay that a row measures at its code. Waits half
+* as long again moved the code-0 fall at ss_hot by 29 ps, because OUT1 still settles on its high
+* clamp.
 .param trip_level={vcm} settle={30n + (7 - code) * 30n} window={20n + (7 - code) * 20n}
 .csparam vcm_level={vcm} mid={vdd / 2} settle={settle} window={window} max_step={20p * (8 - code)}
 
