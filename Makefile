@@ -4,7 +4,7 @@ KIT := $(PDK_ROOT)/ihp-sg13g2
 STDCELL := $(KIT)/libs.ref/sg13g2_stdcell
 export TMPDIR := /tmp
 
-.PHONY: all netlist logic logic-test measure-test sim mc headroom clamps test clean
+.PHONY: all netlist logic logic-test measure-test records-test sim mc headroom clamps test clean
 
 all: netlist logic
 
@@ -114,16 +114,28 @@ $(NETLIST)/%.spice: cells/%.sch cells/%.sym $(XSCHEMRC)
 
 # SIMULATION
 CONFIG := signoff/thurcmp.toml
+RECORDS_CONFIG := records/thurcmp.toml
 CORNER ?= tt
 JOBS ?= 4
 
-# CORNER takes a process (tt, ss, ff) or a corner of the configuration. A process maps to its
-# corner, ss to ss_cold when TEMP is below zero. VDD, TEMP and CODE then override that corner.
+# CORNER takes a process or a corner of the configuration. A process maps to its corner, ss to
+# ss_cold when TEMP is below zero. VDD, TEMP and CODE then override that corner.
 SIM_CORNER = $(if $(filter ss,$(CORNER)),$(if $(filter -%,$(TEMP)),ss_cold,ss_hot),$(if $(filter ff,$(CORNER)),ff_hot,$(CORNER)))
-SIM_AT = $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP)) $(if $(CODE),--at code=$(CODE))
 
-sim: netlist logic
-	signoff sim $(CONFIG) delay current wake --corner $(SIM_CORNER) $(SIM_AT) -j $(JOBS)
+# make sim runs on the records configuration, which holds no rows, so it fails only when a
+# simulation fails. sim_check.tcl stops on arguments outside the specification's ranges and
+# maps a process (sf and fs too) to a corner of that configuration. CODE defaults to 7.
+SIM_ARGUMENTS = $(RECORDS_CONFIG) '$(CORNER)' '$(VDD)' '$(TEMP)' '$(CODE)'
+
+.PHONY: sim-check
+
+sim-check:
+	@tclsh scripts/sim_check.tcl $(SIM_ARGUMENTS) >/dev/null
+
+sim: sim-check netlist logic layout
+	signoff sim $(RECORDS_CONFIG) delay current wake --corner $$(tclsh scripts/sim_check.tcl $(SIM_ARGUMENTS)) \
+	  $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP)) --at code=$(or $(CODE),7) --at vcm=0.1,0.35 \
+	  -j $(JOBS) --out build/sim
 
 mc: netlist
 	signoff sim $(CONFIG) offset --corner $(SIM_CORNER) --samples 40 $(if $(CODE),--at code=$(CODE)) -j $(JOBS)
@@ -175,48 +187,70 @@ layout-png: layout
 # make -j, since every step already runs RECORD_JOBS simulations at once.
 RECORDS := build/records
 RECORD_JOBS ?= 2
-CROSSINGS := $(foreach process,ss ff sf fs,$(foreach vdd,1.08 1.32,$(foreach temp,-40 125,$(process)_$(vdd)_$(temp)))) \
+CROSSINGS ?= $(foreach process,ss ff sf fs,$(foreach vdd,1.08 1.32,$(foreach temp,-40 125,$(process)_$(vdd)_$(temp)))) \
   tt_1.08_27 tt_1.32_27
-CROSSING_RUNS := $(foreach crossing,$(CROSSINGS),$(foreach bench,delay pdcurrent wake,$(RECORDS)/crossings/$(crossing)/$(bench).done))
-RECORD_INPUTS := $(CELLS:%=$(NETLIST)/%.spice) $(LOGIC)/thurcmp_seq.sp $(wildcard spice/*.spice) benches/common/bench_parts.sp
 RECORD_LABEL = make $(1) at commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- cells spice logic benches || echo ' with local changes')
 
 .PHONY: crossings mcdelay pdpulse ramp
 
-# A crossing is PROCESS_VDD_TEMP. ss, ff and tt run at the configuration's corner of that process
-# with supply and temperature set. sf and fs are no corners of the configuration, so they run on
-# a header of the kit's corner libraries written by scripts/corner_run.tcl. A run is repeated
-# only when its deck, a netlist or the SPICE top level has changed since.
-crossing_process = $(word 1,$(subst _, ,$*))
-crossing_corner = $(if $(filter ss,$(crossing_process)),ss_cold,$(if $(filter ff,$(crossing_process)),ff_hot,tt))
-crossing_sim = signoff sim $(CONFIG) $(1) --corner $(crossing_corner) --at vdd=$(word 2,$(subst _, ,$*)) \
-  --at temp=$(word 3,$(subst _, ,$*)) --schematic -j $(RECORD_JOBS) --out $(@D)/$(1)
-crossing_run = tclsh scripts/corner_run.tcl benches/$(1).sp $(@D)/$(1)/$(2) process=$(crossing_process) \
-  vdd=$(word 2,$(subst _, ,$*)) temp=$(word 3,$(subst _, ,$*))
-own_header = $(filter sf fs,$(crossing_process))
+# CROSSINGS
+# A crossing is PROCESS_VDD_TEMP, a corner of the records configuration. Every bench runs on the
+# schematic at every crossing, then each delay row again on the extracted core at its slowest
+# crossing. A run that fails does not stop the others. crossings.tcl then writes the table with
+# that run marked as not run, and fails. CROSSINGS narrows the record.
+CROSSING_RUNS := $(RECORDS)/crossings
+crossing_sim = signoff sim $(RECORDS_CONFIG) $(1) --corner $(call list_of,$(CROSSINGS)) $(2) --schematic \
+  -j $(RECORD_JOBS) --out $(CROSSING_RUNS)/$(3)
 
-# A run that fails leaves no stamp and does not stop the others. scripts/crossings.tcl then
-# writes the table with that run marked as not run, and fails.
-crossings: $(CROSSING_RUNS)
-	tclsh scripts/crossings.tcl $(RECORDS)/crossings doc/crossings.rst "$(call RECORD_LABEL,crossings)" $(CROSSINGS)
+# The 10 mV runs skip the 5 mV step of the delay deck, which the runs at 5 mV make.
+crossings: netlist logic layout
+	rm -rf $(CROSSING_RUNS)
+	-$(call crossing_sim,delay,--at code=0$(comma)7 --at vcm=0.1$(comma)0.35 --at overdrive=0.01 --at with_5mv=0,delay)
+	-$(call crossing_sim,delay,--at code=7 --at vcm=0.1$(comma)0.35 --at overdrive=0.005,delay_5mv)
+	-$(call crossing_sim,pdcurrent,,pdcurrent)
+	-$(call crossing_sim,wake,--at code=7,wake)
+	-tclsh scripts/crossings.tcl worst $(CROSSING_RUNS) $(CROSSINGS) > $(CROSSING_RUNS)/worst.txt
+	-while read code overdrive crossing; do \
+	  signoff sim $(RECORDS_CONFIG) delay --corner $$crossing --at code=$$code --at vcm=0.1,0.35 --at overdrive=$$overdrive \
+	    $$(test $$overdrive = 0.01 && echo --at with_5mv=0) -j $(RECORD_JOBS) \
+	    --out $(CROSSING_RUNS)/extracted_code$${code}_$$overdrive; \
+	done < $(CROSSING_RUNS)/worst.txt
+	tclsh scripts/crossings.tcl table $(CROSSING_RUNS) doc/crossings.rst "$(call RECORD_LABEL,crossings)" $(CROSSINGS)
 
-$(RECORDS)/crossings/%/delay.done: benches/delay.sp $(RECORD_INPUTS)
-	@rm -rf $@ $(@D)/delay
-	-($(if $(own_header),for code in 0 7; do for vcm in 0.1 0.35; do \
-	  $(call crossing_run,delay,code$${code}_vcm$${vcm}) code=$$code vcm=$$vcm || exit 1; done; done, \
-	  $(call crossing_sim,delay))) && touch $@
+# REFERENCE CURRENT
+# The delay, current and wake benches with the bench reference 20% below and above 2 uA, at the
+# corners of the specification, on the extracted core. IREF_CORNERS narrows the record, and the
+# table then holds only what ran.
+IREF_RUNS := $(RECORDS)/iref
+IREF_CORNERS ?= tt ss_cold ss_hot ff_hot
+IREF_CURRENTS := 1.6e-6 2.4e-6
+iref_sim = signoff sim $(RECORDS_CONFIG) $(1) --corner $(call list_of,$(IREF_CORNERS)) \
+  --at iref_current=$(call list_of,$(IREF_CURRENTS)) $(2) -j $(RECORD_JOBS) --out $(IREF_RUNS)/$(3)
 
-# signoff sim judges the 100 nA row of typical process at 27 C at every crossing and fails on it
-# at ff and 125 C, where the 1 uA row holds, so its status is not taken. crossings.tcl fails on a
-# run that left no figures.
-$(RECORDS)/crossings/%/pdcurrent.done: benches/pdcurrent.sp $(RECORD_INPUTS)
-	@rm -rf $@ $(@D)/pdcurrent
-	-$(if $(own_header),$(call crossing_run,pdcurrent,run) && touch $@,$(call crossing_sim,pdcurrent); touch $@)
+.PHONY: iref attrip
 
-$(RECORDS)/crossings/%/wake.done: benches/wake.sp scripts/post_wake.tcl $(RECORD_INPUTS)
-	@rm -rf $@ $(@D)/wake
-	-($(if $(own_header),$(call crossing_run,wake,code7) code=7 'post=tclsh scripts/post_wake.tcl', \
-	  $(call crossing_sim,wake))) && touch $@
+iref: netlist logic layout
+	rm -rf $(IREF_RUNS)
+	-$(call iref_sim,delay,--at code=0$(comma)7 --at vcm=0.1$(comma)0.35 --at overdrive=0.01 --at with_5mv=0,delay)
+	-$(call iref_sim,delay,--at code=7 --at vcm=0.1$(comma)0.35 --at overdrive=0.005,delay_5mv)
+	-$(call iref_sim,current,--at code=0$(comma)7,current)
+	-$(call iref_sim,wake,--at code=7,wake)
+	tclsh scripts/iref_table.tcl $(IREF_RUNS) doc/iref.rst "$(call RECORD_LABEL,iref)" "$(IREF_CURRENTS)" $(IREF_CORNERS)
+
+# CURRENT AT THE TRIP
+# DC sweeps of thurcmp_analog through the trip point at every code, both ends and the middle of
+# the common mode, and the corners of the specification, on the extracted core.
+ATTRIP_RUNS := $(RECORDS)/attrip
+ATTRIP_CORNERS := tt ss_cold ss_hot ff_hot
+ATTRIP_CODES := 0 1 2 3 4 5 6 7
+ATTRIP_VCMS := 0.1 0.225 0.35
+
+attrip: netlist layout
+	rm -rf $(ATTRIP_RUNS)
+	-signoff sim $(RECORDS_CONFIG) attrip --corner $(call list_of,$(ATTRIP_CORNERS)) --at code=$(call list_of,$(ATTRIP_CODES)) \
+	  --at vcm=$(call list_of,$(ATTRIP_VCMS)) -j $(RECORD_JOBS) --out $(ATTRIP_RUNS)
+	tclsh scripts/attrip_table.tcl $(ATTRIP_RUNS) doc/attrip.rst "$(call RECORD_LABEL,attrip)" "$(ATTRIP_CODES)" \
+	  "$(ATTRIP_VCMS)" $(ATTRIP_CORNERS)
 
 # Code-7 delay with mismatch, each sample at its own trip point, both ends of the common mode.
 mcdelay: netlist
@@ -313,9 +347,12 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 measure-test:
 	tclsh tests/measure.test
 
+records-test:
+	tclsh tests/records.test
+
 # The pending list is printed first, so that the verdict of signoff is the last line. Both
 # configurations run at once, each into its own file, and are printed in turn.
-test: netlist logic logic-test measure-test model-test flow-test sweep-test $(LAYOUT)/thurcmp_core.gds
+test: netlist logic logic-test measure-test records-test model-test flow-test sweep-test $(LAYOUT)/thurcmp_core.gds
 	@echo "signoff/pending:"
 	@cat signoff/pending
 	@pids=""; for config in $(CONFIGS); do \

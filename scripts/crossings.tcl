@@ -1,23 +1,21 @@
 #!/usr/bin/env tclsh
-# usage: tclsh scripts/crossings.tcl FOLDER OUTPUT.rst LABEL CROSSING...
-# A crossing is PROCESS_VDD_TEMP (ss_1.08_-40), with its runs in FOLDER/CROSSING/BENCH.
+# usage: tclsh scripts/crossings.tcl table FOLDER OUTPUT.rst LABEL CROSSING...
+#        tclsh scripts/crossings.tcl worst FOLDER CROSSING...
+# A crossing is PROCESS_VDD_TEMP (ss_1.08_-40), a corner of records/thurcmp.toml. FOLDER holds
+# the --out folders of signoff sim for make crossings, in any layout.
 
-source [file join [file dirname [info script]] waves.tcl]
+source [file join [file dirname [info script]] records.tcl]
 
 namespace eval crossings {
   variable root [file normalize [file join [file dirname [info script]] ..]]
-  variable codes {0 7}
   variable vcms {0.1 0.35}
-}
 
-proc crossings::read_text {path} {
-  if {![file isfile $path] || ![file readable $path]} {
-    waves::fail "cannot read $path"
+  # Delay rows: row, code, overdrive, title
+  variable delay_rows {
+    delay_code7 7 0.01 "delay at code 7"
+    delay_code0 0 0.01 "delay at code 0"
+    delay_code7_5mv 7 0.005 "delay at code 7 with 5 mV overdrive"
   }
-  set channel [open $path r]
-  set text [read $channel]
-  close $channel
-  return $text
 }
 
 # LIMITS
@@ -26,7 +24,7 @@ proc crossings::limits {path names} {
   set limits [dict create]
   set block ""
   set name ""
-  foreach line [concat [split [read_text $path] \n] {{[end]}}] {
+  foreach line [concat [split [records::read_text $path] \n] {{[end]}}] {
     if {[regexp {^\s*\[} $line]} {
       if {$block eq "spec" && $name ne "" && [info exists max]} {
         dict set limits $name [waves::number $max "$path row $name"]
@@ -48,114 +46,105 @@ proc crossings::limits {path names} {
 }
 
 # RUNS
-# Returns the settings of a run deck: process, temp, and every single .param NAME=NUMBER line.
-# A name given twice with different values fails.
-proc crossings::run_settings {path} {
-  set settings [dict create]
-  foreach line [split [read_text $path] \n] {
-    if {[regexp {^\.lib\s+\S*cornerMOSlv\.lib\s+mos_(\S+)\s*$} $line -> process]} {
-      set pair [list process $process]
-    } elseif {[regexp {^\.temp\s+(\S+)\s*$} $line -> temp]} {
-      set pair [list temp [waves::number $temp "$path .temp"]]
-    } elseif {[regexp {^\.param\s+([A-Za-z_]\w*)\s*=\s*(\S+)\s*$} $line -> name value]} {
-      set pair [list $name [waves::number $value "$path .param $name"]]
-    } else {
-      continue
-    }
-    lassign $pair name value
-    if {[dict exists $settings $name] && [dict get $settings $name] != $value} {
-      waves::fail "$path: $name is both [dict get $settings $name] and $value"
-    }
-    dict set settings $name $value
+proc crossings::parse {crossing} {
+  if {![regexp {^(tt|ss|ff|sf|fs)_([0-9.]+)_(-?[0-9.]+)$} $crossing -> process vdd temp]} {
+    waves::fail "crossing '$crossing' is not PROCESS_VDD_TEMP"
   }
-  foreach name {process temp vdd} {
-    if {![dict exists $settings $name]} {
-      waves::fail "$path: no $name"
-    }
-  }
-  return $settings
+  return [list $process $vdd $temp]
 }
 
-# Returns the run folders of one bench of a crossing, after checking that each ran there.
-proc crossings::bench_runs {folder crossing bench} {
-  lassign [split $crossing _] process vdd temp
-  set runs {}
-  foreach run [waves::run_folders [file join $folder $crossing $bench]] {
-    set settings [run_settings [file join $run run.sp]]
-    if {[dict get $settings process] ne $process || abs([dict get $settings vdd] - $vdd) > 1e-9
-        || abs([dict get $settings temp] - $temp) > 1e-9} {
-      waves::fail "$run ran at [dict get $settings process], [format %g [dict get $settings vdd]] V,\
-        [format %g [dict get $settings temp]] C, not at $process, $vdd V, $temp C"
+# Returns the crossing whose process, supply and temperature a run's settings match.
+proc crossings::crossing_of {run settings crossings} {
+  foreach crossing $crossings {
+    lassign [parse $crossing] process vdd temp
+    if {[dict get $settings process] eq $process && abs([dict get $settings vdd] - $vdd) < 1e-9
+        && abs([dict get $settings temp] - $temp) < 1e-9} {
+      return $crossing
     }
-    lappend runs [list $run $settings]
   }
-  if {[llength $runs] == 0} {
-    waves::fail "no $bench run in [file join $folder $crossing $bench]"
+  waves::fail "$run ran at [records::where $settings], at none of the crossings asked"
+}
+
+# Sorts the runs of folder into a dict keyed by bench, netlist and crossing, each a list of
+# {run settings}. A run at no crossing asked for fails.
+proc crossings::collect {folder crossings} {
+  set sorted [dict create]
+  foreach entry [records::runs $folder] {
+    lassign $entry run bench netlist settings
+    dict lappend sorted [list $bench $netlist [crossing_of $run $settings $crossings]] [list $run $settings]
   }
-  return $runs
+  return $sorted
+}
+
+proc crossings::runs_of {sorted bench netlist crossing} {
+  set key [list $bench $netlist $crossing]
+  if {![dict exists $sorted $key]} {
+    waves::fail "no $bench run"
+  }
+  return [dict get $sorted $key]
 }
 
 # FIGURES
 # Each returns a dict of figures, failing on a missing, garbled or incomplete run.
-proc crossings::delay_figures {folder crossing} {
-  variable codes
+# Returns row -> {worst vcm} and trip_low, trip_high for the delay runs of one crossing.
+proc crossings::delay_figures {sorted netlist crossing {rows {}}} {
   variable vcms
-  set figures [dict create trip_low {} trip_high {}]
-  foreach run [bench_runs $folder $crossing delay] {
-    lassign $run path settings
-    foreach name {code vcm} {
-      if {![dict exists $settings $name]} {
-        waves::fail "$path: no $name"
+  variable delay_rows
+  set figures [dict create]
+  set seen [dict create]
+  set trips {}
+  foreach entry [runs_of $sorted delay $netlist $crossing] {
+    lassign $entry run settings
+    set code [format %g [records::setting $run $settings code]]
+    set vcm [format %g [records::setting $run $settings vcm]]
+    set overdrive [format %g [records::setting $run $settings overdrive]]
+    foreach {row row_code row_overdrive title} $delay_rows {
+      if {$code ne $row_code || $overdrive ne [format %g $row_overdrive] || $vcm ni $vcms} {
+        continue
+      }
+      set value [records::figure $run post.log tpd_ns]
+      if {$value <= 0} {
+        waves::fail "[file join $run post.log]: tpd_ns = $value is not a positive delay"
+      }
+      if {![dict exists $figures $row] || $value > [lindex [dict get $figures $row] 0]} {
+        dict set figures $row [list $value $vcm]
+      }
+      dict set seen $row,$vcm 1
+      if {$overdrive eq "0.01"} {
+        lappend trips [records::figure $run run.log trip_mv]
       }
     }
-    set code [format %g [dict get $settings code]]
-    set vcm [format %g [dict get $settings vcm]]
-    if {$code ni $codes || $vcm ni $vcms} {
+  }
+  foreach {row code overdrive title} $delay_rows {
+    if {$rows ne "" && $row ni $rows} {
       continue
     }
-    set log [file join $path run.log]
-    foreach {name figure} {tpd tpd_10mv_ns stretch tpd_5mv_ns} {
-      set value [waves::log_figure $log $figure]
-      if {$value <= 0} {
-        waves::fail "$log: $figure = $value is not a positive delay"
-      }
-      set key ${name}_$code
-      if {![dict exists $figures $key] || $value > [lindex [dict get $figures $key] 0]} {
-        dict set figures $key [list $value $vcm]
-      }
-    }
-    set trip [waves::log_figure $log trip_mv]
-    dict set figures trip_low [expr {[dict get $figures trip_low] eq "" ? $trip : min($trip, [dict get $figures trip_low])}]
-    dict set figures trip_high [expr {[dict get $figures trip_high] eq "" ? $trip : max($trip, [dict get $figures trip_high])}]
-    dict set figures seen_${code}_$vcm 1
-  }
-  foreach code $codes {
     foreach vcm $vcms {
-      if {![dict exists $figures seen_${code}_$vcm]} {
-        waves::fail "no delay run at code $code and vcm = $vcm V for $crossing"
+      if {![dict exists $seen $row,$vcm]} {
+        waves::fail "no $title and vcm = $vcm V"
       }
     }
+  }
+  if {[llength $trips] > 0} {
+    dict set figures trip_low [waves::worst $trips min]
+    dict set figures trip_high [waves::worst $trips max]
   }
   return $figures
 }
 
-proc crossings::pdcurrent_figures {folder crossing} {
-  set worst {}
-  foreach run [bench_runs $folder $crossing pdcurrent] {
-    set value [waves::log_figure [file join [lindex $run 0] run.log] ipd_na]
-    if {$worst eq "" || $value > $worst} {
-      set worst $value
-    }
+proc crossings::pdcurrent_figures {sorted crossing} {
+  set values {}
+  foreach entry [runs_of $sorted pdcurrent schematic $crossing] {
+    lappend values [records::figure [lindex $entry 0] run.log ipd_na]
   }
-  return [dict create ipd $worst]
+  return [dict create ipd [waves::worst $values]]
 }
 
-proc crossings::wake_figures {folder crossing} {
+proc crossings::wake_figures {sorted crossing} {
   set figures [dict create]
-  foreach run [bench_runs $folder $crossing wake] {
-    set log [file join [lindex $run 0] post.log]
+  foreach entry [runs_of $sorted wake schematic $crossing] {
     foreach name {wake_ns glitches} {
-      set value [waves::log_figure $log $name]
+      set value [records::figure [lindex $entry 0] post.log $name]
       if {![dict exists $figures $name] || $value > [dict get $figures $name]} {
         dict set figures $name $value
       }
@@ -164,8 +153,29 @@ proc crossings::wake_figures {folder crossing} {
   return $figures
 }
 
+# WORST CROSSINGS
+# Returns row -> {crossing value vcm}, the slowest crossing of each delay row on the schematic
+# among the crossings whose runs are complete.
+proc crossings::worst {sorted crossings} {
+  variable delay_rows
+  set worst [dict create]
+  foreach crossing $crossings {
+    parse $crossing
+    foreach {row code overdrive title} $delay_rows {
+      if {[catch {delay_figures $sorted schematic $crossing [list $row]} figures]} {
+        continue
+      }
+      lassign [dict get $figures $row] value vcm
+      if {![dict exists $worst $row] || $value > [lindex [dict get $worst $row] 1]} {
+        dict set worst $row [list $crossing $value $vcm]
+      }
+    }
+  }
+  return $worst
+}
+
 # TABLE
-proc crossings::cell {value limit pattern unit where {stretch 0}} {
+proc crossings::cell {value limit pattern where {stretch 0}} {
   set text [format $pattern $value]
   if {$where ne ""} {
     append text " ($where)"
@@ -176,45 +186,44 @@ proc crossings::cell {value limit pattern unit where {stretch 0}} {
   return $text
 }
 
-proc crossings::report {folder label crossings limits} {
+proc crossings::report {sorted crossings limits} {
+  variable delay_rows
   set rows {}
   set misses {}
   set stretch_misses {}
   set failures {}
   set absent {}
   foreach crossing $crossings {
-    if {![regexp {^(tt|ss|ff|sf|fs)_([0-9.]+)_(-?[0-9.]+)$} $crossing -> process vdd temp]} {
-      waves::fail "crossing '$crossing' is not PROCESS_VDD_TEMP"
-    }
+    lassign [parse $crossing] process vdd temp
     set where "$process, $vdd V, $temp C"
     set row [list $process $vdd $temp]
     set crossing_failures {}
 
     # DELAY
-    if {[catch {delay_figures $folder $crossing} delay]} {
+    if {[catch {delay_figures $sorted schematic $crossing} delay]} {
       lappend crossing_failures "delay at $where: $delay"
       lappend row "not run" "not run" "not run" "not run"
     } else {
-      foreach code {7 0} row_name {delay_code7 delay_code0} {
-        lassign [dict get $delay tpd_$code] value vcm
-        set limit [dict get $limits $row_name]
-        lappend row [cell $value $limit %.2f ns "$vcm V"]
+      foreach {name code overdrive title} $delay_rows {
+        lassign [dict get $delay $name] value vcm
+        set limit [dict get $limits $name]
+        set stretch [expr {$overdrive < 0.01}]
+        lappend row [cell $value $limit %.2f "$vcm V" $stretch]
         if {$value > $limit} {
-          lappend misses "Delay at code $code, $where: [format %.2f $value] ns at vcm = $vcm V, against at most [format %g $limit] ns."
+          set text "[string toupper $title 0 0], $where: [format %.2f $value] ns at vcm = $vcm V, against at most [format %g $limit] ns."
+          if {$stretch} {
+            lappend stretch_misses $text
+          } else {
+            lappend misses $text
+          }
         }
-      }
-      lassign [dict get $delay stretch_7] value vcm
-      set limit [dict get $limits delay_code7_5mv]
-      lappend row [cell $value $limit %.2f ns "$vcm V" 1]
-      if {$value > $limit} {
-        lappend stretch_misses "Delay at code 7 with 5 mV overdrive, $where: [format %.2f $value] ns at vcm = $vcm V, against at most [format %g $limit] ns."
       }
       lappend row "[format %.2f [dict get $delay trip_low]] to [format %.2f [dict get $delay trip_high]]"
     }
 
     # POWER-DOWN
     # The specification bounds it at typical and 27 C and at 125 C, and states nothing at -40 C.
-    if {[catch {pdcurrent_figures $folder $crossing} pdcurrent]} {
+    if {[catch {pdcurrent_figures $sorted $crossing} pdcurrent]} {
       lappend crossing_failures "power-down current at $where: $pdcurrent"
       lappend row "not run"
     } else {
@@ -226,26 +235,26 @@ proc crossings::report {folder label crossings limits} {
       } else {
         set limit ""
       }
-      lappend row [cell $value $limit %.1f nA ""]
+      lappend row [cell $value $limit %.1f ""]
       if {$limit ne "" && $value > $limit} {
         lappend misses "Power-down current, $where: [format %.1f $value] nA, against at most [format %g $limit] nA."
       }
     }
 
     # WAKE-UP
-    if {[catch {wake_figures $folder $crossing} wake]} {
+    if {[catch {wake_figures $sorted $crossing} wake]} {
       lappend crossing_failures "wake-up at $where: $wake"
       lappend row "not run" "not run"
     } else {
       set limit [dict get $limits wake_time]
       set value [dict get $wake wake_ns]
-      lappend row [cell $value $limit %.1f ns ""]
+      lappend row [cell $value $limit %.1f ""]
       if {$value > $limit} {
         lappend misses "Wake-up at code 7, $where: [format %.1f $value] ns, against at most [format %g $limit] ns."
       }
       set limit [dict get $limits wake_glitch]
       set value [dict get $wake glitches]
-      lappend row [cell $value $limit %g "" ""]
+      lappend row [cell $value $limit %g ""]
       if {$value > $limit} {
         lappend misses "Output glitches after PD release, $where: [format %g $value], against at most [format %g $limit]."
       }
@@ -253,67 +262,91 @@ proc crossings::report {folder label crossings limits} {
     lappend rows $row
 
     # A crossing with no run at all is named once.
-    if {[llength $crossing_failures] == 3 && [llength [lsearch -all -glob $crossing_failures "*: no * run in *"]] == 3} {
+    if {[llength $crossing_failures] == 3 && [llength [lsearch -all -glob $crossing_failures "*: no * run"]] == 3} {
       lappend absent $where
     } else {
       lappend failures {*}$crossing_failures
     }
   }
-  return [dict create rows $rows misses $misses stretch_misses $stretch_misses failures $failures absent $absent]
+
+  # EXTRACTED CORE
+  # Each delay row again at its slowest crossing, on the extracted core.
+  set extracted {}
+  set worst [worst $sorted $crossings]
+  foreach {name code overdrive title} $delay_rows {
+    set limit [dict get $limits $name]
+    set stretch [expr {$overdrive < 0.01}]
+    set runs_at {}
+    foreach crossing $crossings {
+      if {[dict exists $sorted [list delay extracted $crossing]]} {
+        if {![catch {delay_figures $sorted extracted $crossing [list $name]} figures]} {
+          lappend runs_at $crossing
+        } elseif {![string match "no *" $figures]} {
+          lappend failures "$title on the extracted core: $figures"
+        }
+      }
+    }
+    if {![dict exists $worst $name]} {
+      lappend failures "$title on the extracted core: no complete schematic runs to find the slowest crossing"
+      lappend extracted [list [string toupper $title 0 0] "none" "not run" "not run"]
+      continue
+    }
+    lassign [dict get $worst $name] crossing schematic_value schematic_vcm
+    lassign [parse $crossing] process vdd temp
+    set where "$process, $vdd V, $temp C"
+    set row [list [string toupper $title 0 0] $where [cell $schematic_value $limit %.2f "$schematic_vcm V" $stretch]]
+    if {$crossing ni $runs_at} {
+      set others [expr {[llength $runs_at] > 0 ? ", only at [join $runs_at {, }]" : ""}]
+      lappend failures "$title on the extracted core at $where: not run$others"
+      lappend row "not run"
+    } else {
+      lassign [dict get [delay_figures $sorted extracted $crossing [list $name]] $name] value vcm
+      lappend row [cell $value $limit %.2f "$vcm V" $stretch]
+      if {$value > $limit} {
+        set text "[string toupper $title 0 0], $where, extracted core: [format %.2f $value] ns at vcm = $vcm V, against at most [format %g $limit] ns."
+        if {$stretch} {
+          lappend stretch_misses $text
+        } else {
+          lappend misses $text
+        }
+      }
+    }
+    lappend extracted $row
+  }
+  return [dict create rows $rows misses $misses stretch_misses $stretch_misses failures $failures \
+    absent $absent extracted $extracted]
 }
 
 # DOCUMENT
-# Returns text filled to lines of at most width characters, each after prefix, the first after first.
-proc crossings::fill {text {first ""} {prefix ""} {width 78}} {
-  set lines {}
-  set line $first
-  set empty 1
-  foreach word [regexp -all -inline {\S+} $text] {
-    if {!$empty && [string length "$line $word"] > $width} {
-      lappend lines $line
-      set line $prefix$word
-    } elseif {$empty} {
-      append line $word
-    } else {
-      append line " $word"
-    }
-    set empty 0
-  }
-  lappend lines $line
-  return "[join $lines \n]\n"
-}
-
 proc crossings::document {result label limits} {
   set text ".. Generated by scripts/crossings.tcl from the runs of make crossings. Do not edit.\n\n"
   append text "Corner crossings\n================\n\n"
-  append text [fill "We ran the shortest bench of each row once at the crossings of the\
+  append text [records::fill "We ran the shortest bench of each row once at the crossings of the\
     specification's ranges: process ss, ff, sf and fs, each at 1.08 and 1.32 V and at -40 and\
     125 C, and typical process at both supply ends at 27 C. These runs are a record outside CI.\
-    Every figure comes from the schematic (xschem netlists, sequencer as synthesised kit cells),\
-    also where the core is drawn. Nothing here comes from an extracted layout or from the model."] \n
-  append text [fill "The runs are those of $label."] \n
+    The table of results comes from the schematic (xschem netlists, sequencer as synthesised kit\
+    cells), also where the core is drawn. The slowest crossing of each delay row was then run\
+    again on the extracted core, in the last table. Nothing here comes from the model."] \n
+  append text [records::fill "The runs are those of $label."] \n
   foreach item {
+    "Every run is signoff sim on records/thurcmp.toml, whose corners include each crossing
+    (sf and fs too) and which holds no rows, so signoff judges nothing here."
     "Delay is the delay bench at codes 0 and 7, both ends of the common mode, for a step ending
     10 mV past the trip point that the bench finds first. The table gives the worse end, with
-    its vcm. The 5 mV column is the stretch row."
-    "Trip is trip_mv of the same runs (trip point less vcm, nominal devices), lowest to highest
+    its vcm. The 5 mV column is the stretch row, from runs at code 7 with 5 mV overdrive."
+    "Trip is trip_mv of the 10 mV runs (trip point less vcm, nominal devices), lowest to highest
     over both codes and both ends. It has no limit of its own."
     "Power-down is the pdcurrent bench, the worse of CLK low and CLK running. The specification
     bounds it at typical and 27 C and at 125 C, and states no bound at -40 C."
     "Wake-up and glitches come from the wake bench at code 7."
     "The passives follow the process as in the configuration's corners: wcs at ss, bcs at ff,
-    typical at tt, sf and fs. The diodes follow the process, and are typical at sf and fs."
-    "ss, ff and tt ran through signoff sim at a corner of the configuration with supply and
-    temperature set. sf and fs are no corners of the configuration, so scripts/corner_run.tcl
-    ran the same decks on the kit's mos_sf and mos_fs libraries with a header written as
-    signoff writes its own."
+    typical at tt, sf and fs."
   } {
-    append text [fill $item "- " "  "]
+    append text [records::fill $item "- " "  "]
   }
   append text \n
 
   append text "Results\n-------\n\n"
-  append text ".. list-table::\n   :header-rows: 2\n\n"
   set headers {process "VDD (V)" "temp (C)" "delay, code 7 (ns)" "delay, code 0 (ns)"
     "delay, code 7, 5 mV (ns)" "trip (mV)" "power-down (nA)" "wake-up (ns)" glitches}
   set limit_row [list limit "" "" "at most [format %g [dict get $limits delay_code7]]" \
@@ -321,14 +354,14 @@ proc crossings::document {result label limits} {
     "at most [format %g [dict get $limits delay_code7_5mv]], stretch" none \
     "at most [format %g [dict get $limits powerdown_typical]] at tt and 27 C, [format %g [dict get $limits powerdown_hot]] at 125 C" \
     "at most [format %g [dict get $limits wake_time]]" [format %g [dict get $limits wake_glitch]]]
-  foreach row [concat [list $headers $limit_row] [dict get $result rows]] {
-    set first 1
-    foreach value $row {
-      append text [string trimright "[expr {$first ? "   * - " : "     - "}]$value"] \n
-      set first 0
-    }
-  }
-  append text \n
+  append text [records::list_table [concat [list $headers $limit_row] [dict get $result rows]] 2]
+
+  append text "Extracted core at the slowest crossings\n---------------------------------------\n\n"
+  append text [records::fill "Each delay row at its slowest crossing of the table above, run again\
+    with the core as extracted by signoff (the output stage, the power-down switches and the\
+    sequencer stay schematic), at both ends of the common mode. Both columns give the worse end."] \n
+  set headers {row crossing "schematic (ns)" "extracted core (ns)"}
+  append text [records::list_table [concat [list $headers] [dict get $result extracted]]]
 
   append text "Misses\n------\n\n"
   set misses [dict get $result misses]
@@ -338,10 +371,10 @@ proc crossings::document {result label limits} {
     append text "No figure misses a binding limit at any crossing.\n"
   }
   foreach miss $misses {
-    append text [fill $miss "- " "  "]
+    append text [records::fill $miss "- " "  "]
   }
   foreach failure $failures {
-    append text [fill "Not run or unreadable: $failure" "- " "  "]
+    append text [records::fill "Not run or unreadable: $failure" "- " "  "]
   }
   if {[llength $absent] > 0} {
     append text "[expr {[llength $misses] + [llength $failures] > 0 ? "\n" : ""}]These crossings were not run at all:\n\n"
@@ -352,28 +385,26 @@ proc crossings::document {result label limits} {
   if {[llength [dict get $result stretch_misses]] > 0} {
     append text "\nThe stretch row gates nothing. It is missed here:\n\n"
     foreach miss [dict get $result stretch_misses] {
-      append text [fill $miss "- " "  "]
+      append text [records::fill $miss "- " "  "]
     }
   }
   return $text
 }
 
-proc crossings::main {arguments} {
+# MAIN
+proc crossings::table {arguments} {
   variable root
   if {[llength $arguments] < 4} {
-    waves::fail "usage: tclsh scripts/crossings.tcl FOLDER OUTPUT.rst LABEL CROSSING..."
+    waves::fail "usage: tclsh scripts/crossings.tcl table FOLDER OUTPUT.rst LABEL CROSSING..."
   }
   set crossings [lassign $arguments folder output label]
-  if {![file isdirectory $folder]} {
-    waves::fail "no run folder $folder"
+  foreach crossing $crossings {
+    parse $crossing
   }
   set limits [limits [file join $root signoff thurcmp.limits.toml] \
     {delay_code7 delay_code0 delay_code7_5mv powerdown_typical powerdown_hot wake_time wake_glitch}]
-  set result [report $folder $label $crossings $limits]
-
-  set channel [open $output w]
-  puts -nonewline $channel [document $result $label $limits]
-  close $channel
+  set result [report [collect $folder $crossings] $crossings $limits]
+  records::write_text $output [document $result $label $limits]
 
   # A run that is missing or unreadable fails the target, after the table says so.
   foreach failure [dict get $result failures] {
@@ -387,6 +418,32 @@ proc crossings::main {arguments} {
   }
 }
 
+# Prints "CODE OVERDRIVE CROSSING" for the slowest crossing of each delay row on the schematic.
+proc crossings::print_worst {arguments} {
+  variable delay_rows
+  if {[llength $arguments] < 2} {
+    waves::fail "usage: tclsh scripts/crossings.tcl worst FOLDER CROSSING..."
+  }
+  set crossings [lassign $arguments folder]
+  foreach crossing $crossings {
+    parse $crossing
+  }
+  set worst [worst [collect $folder $crossings] $crossings]
+  if {[dict size $worst] == 0} {
+    waves::fail "no delay row has complete schematic runs in $folder"
+  }
+  foreach {name code overdrive title} $delay_rows {
+    if {[dict exists $worst $name]} {
+      puts "$code $overdrive [lindex [dict get $worst $name] 0]"
+    }
+  }
+}
+
 waves::main crossings {
-  crossings::main $argv
+  set arguments [lassign $argv mode]
+  switch -- $mode {
+    table { crossings::table $arguments }
+    worst { crossings::print_worst $arguments }
+    default { waves::fail "usage: tclsh scripts/crossings.tcl table|worst FOLDER ..." }
+  }
 }

@@ -985,202 +985,11 @@ test post_ramp-2.4 {missing supply column and missing waveform fail} -body {
     [post_fails post_ramp.tcl [list SIGNOFF_DIR [run_folder {}] SIGNOFF_VDD 1.2] {post_ramp: cannot read *ramp.dat}]
 } -result {{1 {} 1} {1 {} 1}}
 
-# CORNER DECKS
-source [file join $scripts corner_run.tcl]
-
-test corner_run-1.1 {passives and diodes follow the process} -body {
-  set result {}
-  foreach process {sf fs ss ff tt} {
-    set settings [corner::settings [list process=$process vdd=1.08 temp=-40]]
-    lappend result [dict get $settings res] [dict get $settings cap] [dict get $settings hbt] [dict get $settings dio]
-  }
-  set result
-} -result {typ typ typ tt typ typ typ tt wcs wcs wcs ss bcs bcs bcs ff typ typ typ tt}
-
-test corner_run-1.2 {passives can be set against the process} -body {
-  set settings [corner::settings {process=ff vdd=1.32 temp=125 cap=wcs}]
-  list [dict get $settings res] [dict get $settings cap]
-} -result {bcs wcs}
-
-test corner_run-1.3 {header, parameters, cells and body of a deck} -body {
-  set deck [makeFile "* small bench\nr1 a 0 1k\n.include \$ROOT/x.sp\n.end" small.sp]
-  set config [makeFile "\[library\]\ncells = \[\"a\"\]\n\n\[spice\]\noptions = \"reltol=1e-4\"\n" small.toml]
-  set text [corner::deck $deck [corner::settings {process=sf vdd=1.08 temp=-40 code=7}] /kit {/c/a.spice} $config]
-  string map [list $root ROOT] $text
-} -result {* small bench, at sf, 1.08 V, -40 C, res typ, cap typ, hbt typ
-.lib /kit/libs.tech/ngspice/models/cornerMOSlv.lib mos_sf
-.lib /kit/libs.tech/ngspice/models/cornerMOShv.lib mos_sf
-.lib /kit/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /kit/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.lib /kit/libs.tech/ngspice/models/cornerHBT.lib hbt_typ
-.lib /kit/libs.tech/ngspice/models/cornerDIO.lib dio_tt
-.option seed=1 reltol=1e-4
-.temp -40
-.param vdd=1.08
-.param code=7
-.include /c/a.spice
-r1 a 0 1k
-.include ROOT/x.sp
-.end
-}
-
-test corner_run-2.1 {unknown process and unknown passive corner fail} -body {
-  list [catch {corner::settings {process=typical vdd=1.2 temp=27}} message] $message \
-    [catch {corner::settings {process=ss vdd=1.2 temp=27 res=slow}} message] $message
-} -result {1 {unknown process 'typical', expected one of tt ss ff sf fs} 1 {unknown res corner 'slow', expected one of typ wcs bcs}}
-
-test corner_run-2.2 {missing, garbled and repeated settings fail} -body {
-  set result {}
-  foreach arguments {{process=ss temp=27} {process=ss vdd=1.2V temp=27} {process=ss vdd=1.2 temp=27 temp=125}
-      {process=ss vdd 1.2 temp=27} {process=ss vdd=-1.2 temp=27}} {
-    catch {corner::settings $arguments} message
-    lappend result $message
-  }
-  join $result \n
-} -result {vdd is missing
-vdd = '1.2V' is not a number
-temp is given twice
-argument 'vdd' is not NAME=VALUE
-vdd = -1.2 is not a positive supply}
-
-test corner_run-2.3 {a deck without a title line fails} -body {
-  set deck [makeFile "r1 a 0 1k\n.end" untitled.sp]
-  set config [makeFile "" empty.toml]
-  catch {corner::deck $deck [corner::settings {process=sf vdd=1.08 temp=-40}] /kit {} $config} message
-  string match "*untitled.sp: the first line is not a title comment" $message
-} -result 1
-
-# CROSSINGS TABLE
-# Writes the runs of one crossing. Delays are {code vcm tpd_10mv tpd_5mv trip}, and a bench
-# left out of figures has no run.
-proc crossing_runs {folder crossing figures {at {}}} {
-  lassign [split $crossing _] process vdd temp
-  if {$at ne ""} {
-    lassign $at vdd temp
-  }
-  set header ".lib /kit/cornerMOSlv.lib mos_$process\n.temp $temp\n.param vdd=$vdd\n"
-  set number 0
-  if {[dict exists $figures delay]} {
-    foreach run [dict get $figures delay] {
-      lassign $run code vcm tpd stretch trip
-      set run_folder [file join $folder $crossing delay run[incr number]]
-      file mkdir $run_folder
-      crossing_file $run_folder run.sp "$header.param code=$code\n.param vcm=$vcm\n"
-      crossing_file $run_folder run.log "trip_mv = $trip\ntpd_10mv_ns = $tpd\ntpd_5mv_ns = $stretch\n"
-    }
-  }
-  if {[dict exists $figures pdcurrent]} {
-    set run_folder [file join $folder $crossing pdcurrent run]
-    file mkdir $run_folder
-    crossing_file $run_folder run.sp $header
-    crossing_file $run_folder run.log "ipd_clock_low_na = 1.0\nipd_na = [dict get $figures pdcurrent]\n"
-  }
-  if {[dict exists $figures wake]} {
-    set run_folder [file join $folder $crossing wake run]
-    file mkdir $run_folder
-    crossing_file $run_folder run.sp "$header.param code=7\n"
-    lassign [dict get $figures wake] wake glitches
-    crossing_file $run_folder post.log "wake_ns = $wake\nglitches = $glitches\ncases = 6\n"
-  }
-}
-
 proc crossing_file {folder name text} {
   set channel [open [file join $folder $name] w]
   puts -nonewline $channel $text
   close $channel
 }
-
-proc crossings_report {folder crossings} {
-  global scripts
-  set output [file join $folder crossings.rst]
-  set status [catch {exec tclsh [file join $scripts crossings.tcl] $folder $output "a test run" {*}$crossings} message]
-  set text [expr {[file exists $output] ? [viewFile $output] : ""}]
-  return [list $status $text $message]
-}
-
-# The worse end of the common mode is 0.35 V at code 7 and 0.1 V at code 0.
-set good_crossing {
-  delay {{7 0.1 5.2 7.0 1.5} {7.0 0.35 5.5 6.8 2.5} {0 0.1 41.3 55.0 -0.5} {0.0 0.35 38.0 56.5 1.0}}
-  pdcurrent 540.3
-  wake {165.2 0}
-}
-
-test crossings-1.1 {worst ends, trip range and a clean crossing} -body {
-  set folder [makeDirectory crossings_good]
-  crossing_runs $folder ss_1.08_125 $good_crossing
-  lassign [crossings_report $folder ss_1.08_125] status text
-  set start [string first "   * - ss" $text]
-  set flat [regsub -all {\s+} $text " "]
-  list $status [string range $text $start [string first "\n\n" $text $start]] \
-    [string match "*No figure misses a binding limit at any crossing.*" $flat] \
-    [string match "*- Delay at code 7 with 5 mV overdrive, ss, 1.08 V, 125 C: 7.00 ns at vcm = 0.1 V,*" $flat] \
-    [string match "*The runs are those of a test run.*" $flat]
-} -result [list 0 {   * - ss
-     - 1.08
-     - 125
-     - 5.50 (0.35 V)
-     - 41.30 (0.1 V)
-     - 7.00 (0.1 V), stretch missed
-     - -0.50 to 2.50
-     - 540.3
-     - 165.2
-     - 0
-} 1 1 1]
-
-test crossings-1.2 {misses are stated, and -40 C has no power-down bound} -body {
-  set folder [makeDirectory crossings_missed]
-  crossing_runs $folder sf_1.32_-40 {
-    delay {{7 0.1 6.5 3.5 1.0} {7 0.35 5.9 3.9 1.2} {0 0.1 61.0 70.0 0.8} {0 0.35 59.0 71.0 0.9}}
-    pdcurrent 5000
-    wake {210.4 1}
-  }
-  crossing_runs $folder tt_1.32_27 {
-    delay {{7 0.1 3.0 3.5 1.0} {7 0.35 3.1 3.9 1.2} {0 0.1 30.0 40.0 0.8} {0 0.35 31.0 41.0 0.9}}
-    pdcurrent 100.5
-    wake {150 0}
-  }
-  lassign [crossings_report $folder {sf_1.32_-40 tt_1.32_27}] status text
-  set start [string first "Misses\n" $text]
-  list $status [split [regsub -all {\n  } [string range $text $start end] " "] \n]
-} -result {0 {Misses ------ {} {- Delay at code 7, sf, 1.32 V, -40 C: 6.50 ns at vcm = 0.1 V, against at most 6 ns.} {- Delay at code 0, sf, 1.32 V, -40 C: 61.00 ns at vcm = 0.1 V, against at most 60 ns.} {- Wake-up at code 7, sf, 1.32 V, -40 C: 210.4 ns, against at most 200 ns.} {- Output glitches after PD release, sf, 1.32 V, -40 C: 1, against at most 0.} {- Power-down current, tt, 1.32 V, 27 C: 100.5 nA, against at most 100 nA.}}}
-
-test crossings-2.1 {a missing bench and a missing code fail, and the table says so} -body {
-  set folder [makeDirectory crossings_missing]
-  crossing_runs $folder ss_1.08_125 [dict remove $good_crossing wake]
-  crossing_runs $folder ff_1.32_125 [dict replace $good_crossing delay {{7 0.1 5.2 7.0 1.5} {7 0.35 5.5 6.8 2.5} {0 0.1 41.3 55.0 -0.5}}]
-  lassign [crossings_report $folder {ss_1.08_125 ff_1.32_125}] status text message
-  set flat [regsub -all {\s+} $text " "]
-  list $status [string match "*- Not run or unreadable: wake-up at ss, 1.08 V, 125 C: no wake run in*" $flat] \
-    [string match "*- Not run or unreadable: delay at ff, 1.32 V, 125 C: no delay run at code 0 and vcm = 0.35 V*" $flat] \
-    [string match "*crossings: wake-up at ss, 1.08 V, 125 C*" $message]
-} -result {1 1 1 1}
-
-test crossings-2.2 {a crossing with no run is named once} -body {
-  set folder [makeDirectory crossings_absent]
-  crossing_runs $folder ss_1.08_125 $good_crossing
-  lassign [crossings_report $folder {ss_1.08_125 fs_1.08_-40 fs_1.32_125}] status text message
-  list $status [string match "*These crossings were not run at all: - fs, 1.08 V, -40 C - fs, 1.32 V, 125 C *" [regsub -all {\s+} $text " "]] \
-    [regexp {Not run or unreadable} $text] [string match "*crossings: no run at fs, 1.08 V, -40 C*" $message]
-} -result {1 1 0 1}
-
-test crossings-2.3 {a garbled figure fails} -body {
-  set folder [makeDirectory crossings_garbled]
-  crossing_runs $folder ss_1.08_125 [dict replace $good_crossing pdcurrent 5.4e2nA]
-  lassign [crossings_report $folder ss_1.08_125] status text message
-  list $status [string match "*power-down current at ss, 1.08 V, 125 C: *'5.4e2nA' is not a number*" $message]
-} -result {1 1}
-
-test crossings-2.4 {a run at another supply fails} -body {
-  set folder [makeDirectory crossings_moved]
-  crossing_runs $folder ss_1.08_125 $good_crossing {1.2 125}
-  lassign [crossings_report $folder ss_1.08_125] status text message
-  list $status [string match "*ran at ss, 1.2 V, 125 C, not at ss, 1.08 V, 125 C*" $message]
-} -result {1 1}
-
-test crossings-2.5 {a crossing that is not PROCESS_VDD_TEMP fails} -body {
-  lassign [crossings_report [makeDirectory crossings_name] ss_1.08] status text message
-  list $status [string match "*crossing 'ss_1.08' is not PROCESS_VDD_TEMP*" $message]
-} -result {1 1}
 
 # RECORD CHECK
 proc record_runs {name figures} {
