@@ -132,10 +132,14 @@ SIM_ARGUMENTS = $(RECORDS_CONFIG) '$(CORNER)' '$(VDD)' '$(TEMP)' '$(CODE)'
 sim-check:
 	@tclsh scripts/sim_check.tcl $(SIM_ARGUMENTS) >/dev/null
 
+SIM_AT = $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP)) --at code=$(or $(CODE),7) -j $(JOBS)
+
+# Only the delay deck reads vcm, so the other two run apart, once.
 sim: sim-check netlist logic layout
-	signoff sim $(RECORDS_CONFIG) delay current wake --corner $$(tclsh scripts/sim_check.tcl $(SIM_ARGUMENTS)) \
-	  $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP)) --at code=$(or $(CODE),7) --at vcm=0.1,0.35 \
-	  -j $(JOBS) --out build/sim
+	corner=$$(tclsh scripts/sim_check.tcl $(SIM_ARGUMENTS)) && status=0 && \
+	{ signoff sim $(RECORDS_CONFIG) delay --corner $$corner $(SIM_AT) --at vcm=0.1,0.35 --out build/sim/delay || status=1; } && \
+	{ signoff sim $(RECORDS_CONFIG) current wake --corner $$corner $(SIM_AT) --out build/sim/current_wake || status=1; } && \
+	exit $$status
 
 mc: netlist
 	signoff sim $(CONFIG) offset --corner $(SIM_CORNER) --samples 40 $(if $(CODE),--at code=$(CODE)) -j $(JOBS)
