@@ -146,7 +146,8 @@ proc iref::document {figures netlists label limits names currents} {
   set netlist [expr {$netlists eq "extracted" ? "the extracted core (output stage, power-down switches and sequencer as schematics)" : "the schematic"}]
   append text [records::fill "We ran the delay, current and wake benches with the bench reference\
     set to [join [lmap current $currents {format %g [expr {$current * 1e6}]}] " and "] uA\
-    instead of 2 uA, at the corners [join $names {, }] of the specification, on $netlist.\
+    instead of 2 uA, at [expr {[llength $names] > 1 ? "the corners" : "the corner"}] [join $names {, }]\
+    of the specification, on $netlist.\
     These runs are a record outside CI, made by signoff sim on records/thurcmp.toml with\
     iref_current set."] \n
   append text [records::fill "The runs are those of $label."] \n
