@@ -7,16 +7,19 @@
 .csparam mid={vdd / 2} a_start={a_start} b_start={b_start}
 
 * SUPPLIES
-* The macro has its own source, so that the bench parts are not counted.
-vdd vdd 0 {vdd}
-vbench vbench 0 {vdd}
+* The macro has its own source, so that the bench parts are not counted. Both supplies ramp
+* from 0 in 50 ns with PD high, as a chip powers up, and the transient starts from there
+* without an operating point. Awake with the core supply discharged, the DC solver finds none
+* at ss_cold, code 0.
+vdd vdd 0 pwl(0 0 50n {vdd})
+vbench vbench 0 pwl(0 0 50n {vdd})
 xref iref_source vbench bench_reference
 viref iref_source iref 0
 
 * CONTROL PINS
-* PD falls 1 ns after the rising edge at 50 ns, as if launched by a register.
+* PD falls 1 ns after the rising edge at 150 ns, as if launched by a register.
 xclock clk vbench bench_clock
-vpd pd_source 0 pwl(0 {vdd} 51n {vdd} 51.1n 0)
+vpd pd_source 0 pwl(0 {vdd} 151n {vdd} 151.1n 0)
 xpdbuf pd pd_source vbench 0 sg13g2_buf_1
 xcode code0 code1 code2 vbench bench_code code={code}
 
@@ -35,7 +38,7 @@ xload out vbench bench_load
 set num_threads=1
 save v(ready) v(out) i(vdd) i(viref)
 let b_end = b_start + 200n
-tran 100p $&b_end
+tran 100p $&b_end 0 500p uic
 let supply = -i(vdd) + i(viref)
 meas tran ready_at when v(ready)=$&mid rise=1
 meas tran out_a find v(out) at=$&a_start
