@@ -251,7 +251,7 @@ list_of = $(subst $(eval) ,$(comma),$(strip $(1)))
 # only, so its status is not taken. wake_table.tcl fails on every run that left no figures.
 wakecounts: netlist logic
 	-signoff sim $(CONFIG) wake --corner $(call list_of,$(WAKE_CORNERS)) --at code=$(call list_of,$(WAKE_CODES)) \
-	  --at extra_awake=200e-9 --schematic -j $(RECORD_JOBS) --out $(WAKE_COUNTS)
+	  --at extra_awake=200e-9 --at reference=1 --schematic -j $(RECORD_JOBS) --out $(WAKE_COUNTS)
 	tclsh scripts/wake_table.tcl $(WAKE_COUNTS) logic/thurcmp_seq_pkg.sv doc/wake_counts.rst \
 	  "$(call RECORD_LABEL,wakecounts)" "$(WAKE_CODES)" $(WAKE_CORNERS)
 

@@ -3,26 +3,37 @@
 .include $ROOT/spice/thurcmp_seq.spice
 .include $ROOT/spice/thurcmp.spice
 .include $ROOT/benches/common/bench_parts.sp
-.param vcm_level=0.225 trip_level={vcm_level} follow=0
+.param vcm_level=0.225 trip_level={vcm_level}
 .csparam vcm_level={vcm_level} mid={vdd / 2}
+
+* REFERENCE PATH
+* reference=1 adds a second analog path that stays awake, as make wakecounts needs. Its trip
+* point is found first in a DC sweep of that path alone (search), since no DC operating point of
+* the whole circuit is found at ss_cold, code 0. The whole circuit is then read again.
+.param reference=0 search={reference}
+.csparam reference={reference}
 
 * CASE TIMING
 * Six cases of one period each. PD rises 1 ns into a case and falls 210 ns later, 1 ns after
 * a rising CLK edge, in the first three cases, and 220 ns later, 1 ns after a falling edge, in
-* the last three. The first case has 200 ns more of power-down, so that IREF starts from the
-* rail at every corner, as after a long power-down. The period leaves about 35 ns after the
-* first decision of a count of 7 at code 7 and grows by 4 cycles for each slower code.
-* make wakecounts adds extra_awake, a multiple of 20 ns, so that the bias settles inside
-* every case.
+* the last three. The first case starts with the supply ramp and has 200 ns more of
+* power-down, so that IREF starts from the rail at every corner, as after a long power-down.
+* The period leaves about 35 ns after the first decision of a count of 7 at code 7 and grows
+* by 4 cycles for each slower code. make wakecounts adds extra_awake, a multiple of 20 ns, so
+* that the bias settles inside every case.
 .param extra_awake=0 extension={extra_awake}
 .param period={440n + (7 - code) * 80n + extension}
 .param case0=200n case1={case0 + period} case2={case0 + 2 * period} case3={case0 + 3 * period}
 .param case4={case0 + 4 * period} case5={case0 + 5 * period}
 .csparam stop={case0 + 6 * period}
 
+.if (!search)
 * SUPPLIES
-vdd vdd 0 {vdd}
-vbench vbench 0 {vdd}
+* VDD and the bench supply with its reference ramp from 0 in 50 ns with PD high, as a chip
+* powers up, and the transient starts there without an operating point. Awake, and with the
+* core supply discharged, the DC solver finds none at ss_cold, code 0.
+vdd vdd 0 pwl(0 0 50n {vdd})
+vbench vbench 0 pwl(0 0 50n {vdd})
 xref iref vbench bench_reference
 
 * CLOCK
@@ -39,10 +50,7 @@ bclock clock_source 0 v = v(pulse) * v(enable)
 xclkbuf clk clock_source vbench 0 sg13g2_buf_1
 
 * CONTROL PINS
-* The operating point is found awake with CLK low, in whatever state the flops take, and PD
-* rises at 1 ns. With the core supply discharged, no node of the core has a conductance that
-* the DC solver can use at ss_cold.
-vpd pd_source 0 pwl(0 0 1n 0 1.1n {vdd} {case0 + 211n} {vdd} {case0 + 211.1n} 0
+vpd pd_source 0 pwl(0 {vdd} {case0 + 211n} {vdd} {case0 + 211.1n} 0
 + {case1 + 1n} 0 {case1 + 1.1n} {vdd} {case1 + 211n} {vdd} {case1 + 211.1n} 0
 + {case2 + 1n} 0 {case2 + 1.1n} {vdd} {case2 + 211n} {vdd} {case2 + 211.1n} 0
 + {case3 + 1n} 0 {case3 + 1.1n} {vdd} {case3 + 221n} {vdd} {case3 + 221.1n} 0
@@ -62,22 +70,22 @@ vstep step 0 pwl(0 0 {case2 + 20n} 0 {case2 + 20.1n} 0.1 {case3 + 20n} 0.1 {case
 binp inp_source 0 v = trip_level + v(base)
 + + v(step) * min(max((v(ready) - 0.3 * vdd) / (0.4 * vdd), 0), 1)
 rinp inp_source inp 1k
-vinn inn_source 0 {vcm_level}
 rinn inn_source inn 1k
 bexpect expect 0 v = v(inp_source) > trip_level ? vdd : 0
 
 * DEVICE AND LOAD
 xdut inp inn iref clk pd code0 code1 code2 out ready vdd 0 thurcmp
 xload out vbench bench_load
+.endif
+vinn inn_source 0 {vcm_level}
 
 * SETTLED REFERENCE
-* A second analog path on nominal devices stays awake throughout. A DC sweep of its input finds
-* the trip point. In the transient it sees the same input as the device, so its PBIAS and its
-* decision delay are the settled values against which the wake-up is judged.
-vreference_supply reference_supply 0 {vdd}
+* A copy of the analog path on nominal devices with its own supply and reference sees the same
+* input as the device, so its PBIAS and its decision delay are the settled values against which
+* the wake-up is judged. Without it the expected decision is the input against INN, because
+* every case lies 10 mV or more from INN and the offset is a few mV at most.
+.if (reference)
 xreference_iref reference_iref reference_supply bench_reference
-vsweep sweep 0 {vcm_level}
-breference_inp reference_inp_source 0 v = follow > 0.5 ? v(inp_source) : v(sweep)
 rreference_inp reference_inp_source reference_inp 1k
 rreference_inn inn_source reference_inn 1k
 vreference_pd reference_pd 0 0
@@ -86,35 +94,49 @@ xreference reference_inp reference_inn reference_iref reference_code0 reference_
 xreference_code reference_code0 reference_code1 reference_code2 reference_supply bench_code
 + code={code}
 xreference_load reference_out reference_supply bench_load
+.endif
+.if (search)
+vreference_supply reference_supply 0 {vdd}
+vreference_inp reference_inp_source 0 {vcm_level}
+.elseif (reference)
+vreference_supply reference_supply 0 pwl(0 0 50n {vdd})
+breference_inp reference_inp_source 0 v = v(inp_source)
+.endif
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(pd) v(ready) v(out) v(expect) v(reference_out) v(xdut.xanalog.pbias) v(xreference.pbias)
-+ v(xdut.xsequencer.vddc)
 
 * TRIP POINT
-let low = vcm_level - 0.06
-let high = vcm_level + 0.06
-dc vsweep $&low $&high 1m
-meas dc coarse when v(reference_out)=$&mid
-let low = coarse - 2m
-let high = coarse + 2m
-dc vsweep $&low $&high 50u
-meas dc trip when v(reference_out)=$&mid
-let trip_mv = (trip - vcm_level) * 1000
-print trip_mv
-set trip_text = "$&trip"
-alterparam trip_level = $trip_text
-alterparam follow = 1
-reset
+if reference
+  let low = vcm_level - 0.06
+  let high = vcm_level + 0.06
+  dc vreference_inp $&low $&high 1m
+  meas dc coarse when v(reference_out)=$&mid
+  let low = coarse - 2m
+  let high = coarse + 2m
+  dc vreference_inp $&low $&high 50u
+  meas dc trip when v(reference_out)=$&mid
+  let trip_mv = (trip - vcm_level) * 1000
+  print trip_mv
+  set trip_text = "$&trip"
+  alterparam trip_level = $trip_text
+  alterparam search = 0
+  reset
+  save v(pd) v(ready) v(out) v(expect) v(reference_out) v(xdut.xanalog.pbias) v(xreference.pbias)
++ v(xdut.xsequencer.vddc)
+else
+  save v(pd) v(ready) v(out) v(expect) v(xdut.xanalog.pbias) v(xdut.xsequencer.vddc)
+end
 
-* The maximum step only binds while the clock is stopped. With 1 ns the function bench at
-* ff_hot, and with 2 ns this bench at tt, stopped on a time step too small at the gate node of
-* the bench reference.
-tran 100p $&stop 0 500p
-wrdata wake.dat v(pd) v(ready) v(out) v(expect) v(reference_out) v(xdut.xanalog.pbias)
+* The maximum step only binds while the clock is stopped.
+tran 100p $&stop 0 2n uic
+if reference
+  wrdata wake.dat v(pd) v(ready) v(out) v(expect) v(reference_out) v(xdut.xanalog.pbias)
 + v(xreference.pbias) v(xdut.xsequencer.vddc)
+else
+  wrdata wake.dat v(pd) v(ready) v(out) v(expect) v(xdut.xanalog.pbias) v(xdut.xsequencer.vddc)
+end
 .endc
 .end

@@ -4,12 +4,26 @@ waves::main post_wake {
   set path [file join [waves::setting SIGNOFF_DIR] wake.dat]
   set vdd [waves::supply]
   set threshold [expr {$vdd / 2.0}]
-  set temperature [waves::number [waves::setting SIGNOFF_TEMP] SIGNOFF_TEMP]
+
+  # The deck leaves its awake reference path out unless the run sets reference=1.
+  set reference 0
+  if {[info exists ::env(SIGNOFF_REFERENCE)]} {
+    set reference [waves::number [waves::setting SIGNOFF_REFERENCE] SIGNOFF_REFERENCE]
+    if {$reference != 0 && $reference != 1} {
+      waves::fail "SIGNOFF_REFERENCE = [format %g $reference] is neither 0 nor 1"
+    }
+    set reference [expr {int($reference)}]
+  }
+
   set table [waves::read_table $path]
   set bias v(xdut.xanalog.pbias)
   set reference_bias v(xreference.pbias)
   set core_supply v(xdut.xsequencer.vddc)
-  foreach name [list v(pd) v(ready) v(out) v(expect) v(reference_out) $bias $reference_bias $core_supply] {
+  set names [list v(pd) v(ready) v(out) v(expect) $bias $core_supply]
+  if {$reference} {
+    lappend names v(reference_out) $reference_bias
+  }
+  foreach name $names {
     waves::column $table $name
   }
   set data_end [lindex [waves::span $table] 1]
@@ -17,12 +31,15 @@ waves::main post_wake {
   # BIAS ERROR
   # PBIAS sets every stage current. Since gm/ID never exceeds 1/UT, a PBIAS within UT ln(1.02)
   # of the awake reference puts every current within 2% of its settled value.
-  set band [expr {8.617333e-5 * ($temperature + 273.15) * log(1.02)}]
-  set errors {}
-  foreach value [waves::column $table $bias] settled [waves::column $table $reference_bias] {
-    lappend errors [expr {abs($value - $settled)}]
+  if {$reference} {
+    set temperature [waves::number [waves::setting SIGNOFF_TEMP] SIGNOFF_TEMP]
+    set band [expr {8.617333e-5 * ($temperature + 273.15) * log(1.02)}]
+    set errors {}
+    foreach value [waves::column $table $bias] settled [waves::column $table $reference_bias] {
+      lappend errors [expr {abs($value - $settled)}]
+    }
+    dict set table columns bias_error $errors
   }
-  dict set table columns bias_error $errors
 
   # CASES
   # A case runs from a PD release to the next PD assertion, or to the end of the data.
@@ -85,6 +102,10 @@ waves::main post_wake {
     }
     lappend recoveries [expr {([lindex $recovered 0] - $release) * 1e9}]
 
+    if {!$reference} {
+      continue
+    }
+
     # BIAS SETTLING
     # The bias has settled where its error last enters the band, looked for up to 1 ns before
     # READY, or to the end of the case if it is still outside then. HOLD falls a gate ahead of
@@ -115,7 +136,7 @@ waves::main post_wake {
       lappend excesses [expr {100.0 * ($first_delay - $settled_delay) / $settled_delay}]
     }
   }
-  if {[llength $excesses] == 0} {
+  if {$reference && [llength $excesses] == 0} {
     waves::fail "$path: the input steps at READY in no case, so no first delay was compared"
   }
 
@@ -139,7 +160,9 @@ waves::main post_wake {
   waves::figure glitches $glitches %d
   waves::figure cases [llength $cases] %d
   waves::figure vddc_ns [waves::worst $recoveries]
-  waves::figure bias_margin_ns [waves::worst $margins min]
-  waves::figure unsettled_cases $unsettled %d
-  waves::figure delay_excess_pct [waves::worst $excesses]
+  if {$reference} {
+    waves::figure bias_margin_ns [waves::worst $margins min]
+    waves::figure unsettled_cases $unsettled %d
+    waves::figure delay_excess_pct [waves::worst $excesses]
+  }
 }
