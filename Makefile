@@ -4,7 +4,7 @@ KIT := $(PDK_ROOT)/ihp-sg13g2
 STDCELL := $(KIT)/libs.ref/sg13g2_stdcell
 export TMPDIR := /tmp
 
-.PHONY: all netlist logic logic-test measure-test sim mc headroom clamps test clean
+.PHONY: all netlist logic logic-test measure-test wake-table-test sim mc headroom clamps test clean
 
 all: netlist logic
 
@@ -313,9 +313,13 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 measure-test:
 	tclsh tests/measure.test
 
+# The WAKE_CYCLES table of the RTL against the counts that doc/wake_counts.rst proposes.
+wake-table-test:
+	tclsh tests/wake_table.test
+
 # The pending list is printed first, so that the verdict of signoff is the last line. Both
 # configurations run at once, each into its own file, and are printed in turn.
-test: netlist logic logic-test measure-test model-test flow-test sweep-test $(LAYOUT)/thurcmp_core.gds
+test: netlist logic logic-test measure-test wake-table-test model-test flow-test sweep-test $(LAYOUT)/thurcmp_core.gds
 	@echo "signoff/pending:"
 	@cat signoff/pending
 	@pids=""; for config in $(CONFIGS); do \

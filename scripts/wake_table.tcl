@@ -1,5 +1,7 @@
 # usage: tclsh scripts/wake_table.tcl RUNS PACKAGE OUTPUT LABEL CODES CORNER...
-# Writes the wake-count table from the wake runs of signoff sim in RUNS, one per code and corner.
+#        tclsh scripts/wake_table.tcl -check PACKAGE RECORD
+# Writes the wake-count table from the wake runs of signoff sim in RUNS, one per code and corner,
+# or checks the WAKE_CYCLES table of PACKAGE against the proposed counts of that table.
 
 source [file join [file dirname [info script]] waves.tcl]
 
@@ -84,6 +86,98 @@ proc wake_table::table {header rows} {
     append text [string trimright [join $cells "  "]]\n
   }
   return "$text$rule\n"
+}
+
+# Returns the proposed count of every code in the cycle table of a record, as a dict.
+proc wake_table::proposals {path} {
+  if {![file isfile $path] || ![file readable $path]} {
+    waves::fail "cannot read $path"
+  }
+  set channel [open $path r]
+  set lines [split [read $channel] \n]
+  close $channel
+  set start [lsearch -exact $lines "Cycles needed"]
+  if {$start < 0} {
+    waves::fail "$path: no table of cycles needed"
+  }
+
+  # TABLE LAYOUT
+  # The rule lines of the simple table give the column spans, since a cell may hold spaces.
+  set rules [lsearch -all -regexp [lrange $lines $start+2 end] {^=+( +=+)*$}]
+  if {[llength $rules] < 3} {
+    waves::fail "$path: the table of cycles needed is not a simple table"
+  }
+  set rules [lmap index [lrange $rules 0 2] {expr {$index + $start + 2}}]
+  set spans {}
+  foreach match [regexp -all -indices -inline {=+} [lindex $lines [lindex $rules 0]]] {
+    lappend spans $match
+  }
+  set cells [cells [lindex $lines [lindex $rules 0]+1] $spans]
+  set code_column [lsearch -exact $cells code]
+  set proposed_column [lsearch -exact $cells proposed]
+  if {$code_column < 0 || $proposed_column < 0} {
+    waves::fail "$path: the table of cycles needed has no code or proposed column"
+  }
+
+  # ROWS
+  set proposals [dict create]
+  foreach line [lrange $lines [lindex $rules 1]+1 [lindex $rules 2]-1] {
+    set cells [cells $line $spans]
+    set code [lindex $cells $code_column]
+    set proposed [lindex $cells $proposed_column]
+    if {![regexp {^[0-7]$} $code]} {
+      waves::fail "$path: '$code' in the table of cycles needed is not a code"
+    }
+    if {[dict exists $proposals $code]} {
+      waves::fail "$path: code $code appears twice in the table of cycles needed"
+    }
+    if {![regexp {^\d+$} $proposed]} {
+      waves::fail "$path: code $code has no proposed count ('$proposed')"
+    }
+    dict set proposals $code [scan $proposed %d]
+  }
+  return $proposals
+}
+
+# Returns the trimmed cells of a table line cut at the spans of its rule.
+proc wake_table::cells {line spans} {
+  set cells {}
+  foreach span $spans {
+    lassign $span first last
+    if {$span eq [lindex $spans end]} {
+      set last end
+    }
+    lappend cells [string trim [string range $line $first $last]]
+  }
+  return $cells
+}
+
+# Fails unless every count of the package is the proposed count of the record. Code 7 may
+# stay below a proposal over its limit, as long as it keeps to the limit.
+proc wake_table::check {package record} {
+  variable code7_limit
+  set counts [counts $package]
+  set proposals [proposals $record]
+  set errors {}
+  for {set code 0} {$code < 8} {incr code} {
+    if {![dict exists $proposals $code]} {
+      lappend errors "code $code is missing from $record"
+      continue
+    }
+    set count [lindex $counts $code]
+    set proposed [dict get $proposals $code]
+    if {$code == 7 && $proposed > $code7_limit} {
+      if {$count > $code7_limit} {
+        lappend errors "code 7 counts $count, above its limit of $code7_limit"
+      }
+    } elseif {$count != $proposed} {
+      lappend errors "code $code counts $count, but $record proposes $proposed"
+    }
+  }
+  if {[llength $errors] > 0} {
+    waves::fail "$package: [join $errors {; }]"
+  }
+  puts "$package agrees with $record"
 }
 
 proc wake_table::main {arguments} {
@@ -199,5 +293,12 @@ proc wake_table::main {arguments} {
 }
 
 waves::main wake_table {
-  wake_table::main $argv
+  if {[lindex $argv 0] eq "-check"} {
+    if {[llength $argv] != 3} {
+      waves::fail "usage: tclsh scripts/wake_table.tcl -check PACKAGE RECORD"
+    }
+    wake_table::check {*}[lrange $argv 1 end]
+  } else {
+    wake_table::main $argv
+  }
 }
