@@ -130,8 +130,10 @@ else
   save v(pd) v(ready) v(out) v(expect) v(xdut.xanalog.pbias) v(xdut.xsequencer.vddc)
 end
 
-* The maximum step only binds while the clock is stopped.
-tran 100p $&stop 0 2n uic
+* The maximum step only binds while the clock is stopped. With 1 or 2 ns this bench stopped on
+* a time step too small at IREF, at the bench reference or in the clock buffer, at some corner,
+* with and without 1 pF on the gate of the bench reference.
+tran 100p $&stop 0 500p uic
 if reference
   wrdata wake.dat v(pd) v(ready) v(out) v(expect) v(reference_out) v(xdut.xanalog.pbias)
 + v(xreference.pbias) v(xdut.xsequencer.vddc)

@@ -7,8 +7,6 @@ iset gate 0 {iref_current}
 xdiode gate gate vdd vdd sg13_lv_pmos w=2u l=2u ng=1 m=1
 xcopy iref gate vdd vdd sg13_lv_pmos w=2u l=2u ng=1 m=1
 cref iref 0 0.5p
-* A decoupled mirror gate lets the solver take longer steps while the clock is stopped.
-cgate gate vdd 1p
 .ends
 
 * CODE PINS
