@@ -27,7 +27,9 @@
 .param case4={case0 + 4 * period} case5={case0 + 5 * period}
 .csparam stop={case0 + 6 * period}
 
+* The trip search leaves out everything but the reference path.
 .if (!search)
+
 * SUPPLIES
 * VDD and the bench supply with its reference ramp from 0 in 50 ns with PD high, as a chip
 * powers up, and the transient starts there without an operating point. Awake, and with the
@@ -77,6 +79,8 @@ bexpect expect 0 v = v(inp_source) > trip_level ? vdd : 0
 xdut inp inn iref clk pd code0 code1 code2 out ready vdd 0 thurcmp
 xload out vbench bench_load
 .endif
+
+* INN serves the device and the reference path alike.
 vinn inn_source 0 {vcm_level}
 
 * SETTLED REFERENCE
