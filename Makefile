@@ -4,7 +4,7 @@ KIT := $(PDK_ROOT)/ihp-sg13g2
 STDCELL := $(KIT)/libs.ref/sg13g2_stdcell
 export TMPDIR := /tmp
 
-.PHONY: all netlist logic logic-test measure-test records-test sim mc headroom clamps test clean
+.PHONY: all netlist logic logic-test measure-test records-test wake-table-test sim mc headroom clamps test clean
 
 all: netlist logic
 
@@ -209,14 +209,14 @@ crossing_sim = signoff sim $(RECORDS_CONFIG) $(1) --corner $(call list_of,$(CROS
 # The 10 mV runs skip the 5 mV step of the delay deck, which the runs at 5 mV make.
 crossings: netlist logic layout
 	rm -rf $(CROSSING_RUNS)
-	-$(call crossing_sim,delay,--at code=0$(comma)7 --at vcm=0.1$(comma)0.35 --at overdrive=0.01 --at with_5mv=0,delay)
+	-$(call crossing_sim,delay,--at code=0$(comma)7 --at vcm=0.1$(comma)0.35 --at overdrive=0.01,delay)
 	-$(call crossing_sim,delay,--at code=7 --at vcm=0.1$(comma)0.35 --at overdrive=0.005,delay_5mv)
 	-$(call crossing_sim,pdcurrent,,pdcurrent)
 	-$(call crossing_sim,wake,--at code=7,wake)
 	-tclsh scripts/crossings.tcl worst $(CROSSING_RUNS) $(CROSSINGS) > $(CROSSING_RUNS)/worst.txt
 	-while read code overdrive crossing; do \
 	  signoff sim $(RECORDS_CONFIG) delay --corner $$crossing --at code=$$code --at vcm=0.1,0.35 --at overdrive=$$overdrive \
-	    $$(test $$overdrive = 0.01 && echo --at with_5mv=0) -j $(RECORD_JOBS) \
+	    $$(test $$overdrive = 0.01 && echo) -j $(RECORD_JOBS) \
 	    --out $(CROSSING_RUNS)/extracted_code$${code}_$$overdrive; \
 	done < $(CROSSING_RUNS)/worst.txt
 	tclsh scripts/crossings.tcl table $(CROSSING_RUNS) doc/crossings.rst "$(call RECORD_LABEL,crossings)" $(CROSSINGS)
@@ -235,7 +235,7 @@ iref_sim = signoff sim $(RECORDS_CONFIG) $(1) --corner $(call list_of,$(IREF_COR
 
 iref: netlist logic layout
 	rm -rf $(IREF_RUNS)
-	-$(call iref_sim,delay,--at code=0$(comma)7 --at vcm=0.1$(comma)0.35 --at overdrive=0.01 --at with_5mv=0,delay)
+	-$(call iref_sim,delay,--at code=0$(comma)7 --at vcm=0.1$(comma)0.35 --at overdrive=0.01,delay)
 	-$(call iref_sim,delay,--at code=7 --at vcm=0.1$(comma)0.35 --at overdrive=0.005,delay_5mv)
 	-$(call iref_sim,current,--at code=0$(comma)7,current)
 	-$(call iref_sim,wake,--at code=7,wake)
@@ -275,7 +275,7 @@ ramp: netlist logic
 
 # WAKE COUNTS
 # The wake bench at every code and corner, and the generated table of the counts that the bias
-# needs. A full run takes an estimated four hours with RECORD_JOBS = 2. WAKE_CODES and
+# needs, with the awake reference path of the wake bench. WAKE_CODES and
 # WAKE_CORNERS narrow it, and the table then holds only what ran.
 WAKE_CODES ?= 0 1 2 3 4 5 6 7
 WAKE_CORNERS ?= tt ss_cold ss_hot ff_hot
@@ -285,11 +285,10 @@ list_of = $(subst $(eval) ,$(comma),$(strip $(1)))
 
 .PHONY: wakecounts
 
-# signoff sim fails the wake_time row at the slower codes, although its 200 ns hold at code 7
-# only, so its status is not taken. wake_table.tcl fails on every run that left no figures.
+# A run that fails does not stop the others. wake_table.tcl fails on every run that left no figures.
 wakecounts: netlist logic
-	-signoff sim $(CONFIG) wake --corner $(call list_of,$(WAKE_CORNERS)) --at code=$(call list_of,$(WAKE_CODES)) \
-	  --at extra_awake=200e-9 --schematic -j $(RECORD_JOBS) --out $(WAKE_COUNTS)
+	-signoff sim $(RECORDS_CONFIG) wake --corner $(call list_of,$(WAKE_CORNERS)) --at code=$(call list_of,$(WAKE_CODES)) \
+	  --at extra_awake=200e-9 --at reference=1 --schematic -j $(RECORD_JOBS) --out $(WAKE_COUNTS)
 	tclsh scripts/wake_table.tcl $(WAKE_COUNTS) logic/thurcmp_seq_pkg.sv doc/wake_counts.rst \
 	  "$(call RECORD_LABEL,wakecounts)" "$(WAKE_CODES)" $(WAKE_CORNERS)
 
@@ -354,6 +353,10 @@ measure-test:
 records-test:
 	tclsh tests/records.test
 
+# The WAKE_CYCLES table of the RTL against the counts that doc/wake_counts.rst proposes.
+wake-table-test:
+	tclsh tests/wake_table.test
+
 # The pending list is printed first, so that the verdict of signoff is the last line. The
 # configurations run at once, each into its own file, and are printed in turn. Each taking every
 # core would run twice as many simulations as cores while both are busy, so
@@ -362,7 +365,7 @@ CORES := $(shell nproc)
 CORE_JOBS := $(if $(filter 1 2 3,$(CORES)),1,2)
 MAIN_JOBS := $(CORES)
 
-test: netlist logic logic-test measure-test records-test model-test flow-test sweep-test $(LAYOUT)/thurcmp_core.gds
+test: netlist logic logic-test measure-test records-test wake-table-test model-test flow-test sweep-test $(LAYOUT)/thurcmp_core.gds
 	@echo "signoff/pending:"
 	@cat signoff/pending
 	@pids=""; for config in $(CONFIGS); do \

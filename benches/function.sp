@@ -71,7 +71,10 @@ set wr_singlescale
 set wr_vecnames
 save v(out) v(expect) v(strobe) v(pd)
 * With a maximum step of 1 ns the transient stopped at ff_hot on a time step too small at the
-* gate node of the bench reference.
+* gate node of the bench reference. The bench reads logic levels at strobes 40 ns apart, so a
+* truncation tolerance of 20 (ngspice's default is 7) serves. At ss_cold it moved OUT edges by
+* at most 15 ps over the first 700 ns and took half the time.
+option trtol=20
 tran 100p 3060n 0 500p
 wrdata function.dat v(out) v(expect) v(strobe) v(pd)
 .endc

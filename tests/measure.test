@@ -428,7 +428,8 @@ proc wake_folder {args} {
   return [run_folder [list wake.dat "-text [wrdata $wake_names [wake_rows $columns]]"]]
 }
 
-set wake_settings {SIGNOFF_VDD 1.2 SIGNOFF_TEMP 27}
+set wake_settings {SIGNOFF_VDD 1.2 SIGNOFF_TEMP 27 SIGNOFF_REFERENCE 1}
+set wake_plain_settings {SIGNOFF_VDD 1.2}
 
 # The slow case has the later decision and the slower VDDC, the fast case the smaller bias
 # margin and the larger first-delay excess. At 27 C the band is 0.512 mV, so the 2 mV error
@@ -480,7 +481,8 @@ test post_wake-2.4 {missing column fails} -body {
 } -result {1 {} 1}
 
 test post_wake-2.5 {missing reference bias fails} -body {
-  set text [wrdata [lrange $wake_names 0 end-2] [lmap row [wake_rows [wake_case 0 {*}$wake_slow]] {lrange $row 0 end-2}]]
+  set index [lsearch -exact $wake_names v(xreference.pbias)]
+  set text [wrdata [lreplace $wake_names $index $index] [lmap row [wake_rows [wake_case 0 {*}$wake_slow]] {lreplace $row $index $index}]]
   set folder [run_folder [list wake.dat "-text $text"]]
   post_fails post_wake.tcl [list SIGNOFF_DIR $folder {*}$wake_settings] {*no column v(xreference.pbias)}
 } -result {1 {} 1}
@@ -497,11 +499,11 @@ test post_wake-2.7 {missing waveform fails} -body {
 } -result {1 {} 1}
 
 test post_wake-2.8 {missing supply fails} -body {
-  post_fails post_wake.tcl [list SIGNOFF_DIR [wake_folder $wake_slow] SIGNOFF_TEMP 27] {*SIGNOFF_VDD is not set}
+  post_fails post_wake.tcl [list SIGNOFF_DIR [wake_folder $wake_slow] SIGNOFF_TEMP 27 SIGNOFF_REFERENCE 1] {*SIGNOFF_VDD is not set}
 } -result {1 {} 1}
 
 test post_wake-2.9 {missing temperature fails} -body {
-  post_fails post_wake.tcl [list SIGNOFF_DIR [wake_folder $wake_slow] SIGNOFF_VDD 1.2] {*SIGNOFF_TEMP is not set}
+  post_fails post_wake.tcl [list SIGNOFF_DIR [wake_folder $wake_slow] SIGNOFF_VDD 1.2 SIGNOFF_REFERENCE 1] {*SIGNOFF_TEMP is not set}
 } -result {1 {} 1}
 
 test post_wake-2.10 {VDDC that never recovers fails} -body {
@@ -527,6 +529,84 @@ test post_wake-1.5 {PBIAS still outside the band at the end counts the case} -bo
 test post_wake-2.12 {no step at READY fails} -body {
   set folder [wake_folder {ready 50 out 51} {ready 40 high 0}]
   post_fails post_wake.tcl [list SIGNOFF_DIR $folder {*}$wake_settings] {*the input steps at READY in no case*}
+} -result {1 {} 1}
+
+# Returns a run folder whose wake.dat holds the given cases without the reference columns, as
+# the deck writes it by default.
+proc wake_plain_folder {args} {
+  global wake_names
+  set drop [list [lsearch -exact $wake_names v(reference_out)] [lsearch -exact $wake_names v(xreference.pbias)]]
+  set keep {}
+  for {set index 0} {$index < [llength $wake_names]} {incr index} {
+    if {$index ni $drop} {
+      lappend keep $index
+    }
+  }
+  set path [file join [wake_folder {*}$args] wake.dat]
+  set table [waves::read_table $path]
+  set rows {}
+  foreach row [lrange [split [string trim [viewFile $path]] \n] 1 end] {
+    set values [regexp -all -inline {\S+} $row]
+    lappend rows [lmap index $keep {lindex $values $index}]
+  }
+  set text [join [lmap index $keep {format " %-14s" [lindex $wake_names $index]}] ""]\n
+  foreach row $rows {
+    append text " [join $row "  "]\n"
+  }
+  return [run_folder [list wake.dat "-text $text"]]
+}
+
+set wake_plain_result [list 0 "wake_ns = 45\nglitches = 0\ncases = 2\nvddc_ns = 3.6" {}]
+
+test post_wake-3.1 {without the reference, slow case first} -body {
+  post post_wake.tcl [list SIGNOFF_DIR [wake_plain_folder $wake_slow $wake_fast] {*}$wake_plain_settings]
+} -result $wake_plain_result
+
+test post_wake-3.2 {without the reference, slow case last} -body {
+  post post_wake.tcl [list SIGNOFF_DIR [wake_plain_folder $wake_fast $wake_slow] {*}$wake_plain_settings]
+} -result $wake_plain_result
+
+test post_wake-3.3 {reference=0 ignores reference columns that are there} -body {
+  post post_wake.tcl [list SIGNOFF_DIR [wake_folder $wake_fast $wake_slow] SIGNOFF_REFERENCE 0.0 {*}$wake_plain_settings]
+} -result $wake_plain_result
+
+test post_wake-3.4 {without the reference, glitches still count} -body {
+  set folder [wake_plain_folder \
+    {ready 22 reference 32 settled 22.1 out_points {0 0 4.9 0 5.1 1.2 7.9 1.2 8.1 0 29.9 0 30.1 1.2 34.9 1.2 35.1 0 44.9 0 45.1 1.2 101.9 1.2 102.1 0}} \
+    {ready 25 high 0 settled 24.1 out_points {0 0 4.9 0 5.1 1.2 7.9 1.2 8.1 0 29.9 0 30.1 1.2 39.9 1.2 40.1 0}}]
+  post post_wake.tcl [list SIGNOFF_DIR $folder {*}$wake_plain_settings]
+} -result [list 0 "wake_ns = 35\nglitches = 6\ncases = 2\nvddc_ns = 3.6" {}]
+
+test post_wake-3.5 {a reference run without its output column fails} -body {
+  post_fails post_wake.tcl [list SIGNOFF_DIR [wake_plain_folder $wake_slow] {*}$wake_settings] {*no column v(reference_out)}
+} -result {1 {} 1}
+
+test post_wake-3.6 {garbled reference setting fails} -body {
+  post_fails post_wake.tcl [list SIGNOFF_DIR [wake_folder $wake_slow] SIGNOFF_REFERENCE yes {*}$wake_plain_settings] \
+    {*SIGNOFF_REFERENCE: 'yes' is not a number}
+} -result {1 {} 1}
+
+test post_wake-3.7 {reference setting other than 0 or 1 fails} -body {
+  post_fails post_wake.tcl [list SIGNOFF_DIR [wake_folder $wake_slow] SIGNOFF_REFERENCE 2 {*}$wake_plain_settings] \
+    {*SIGNOFF_REFERENCE = 2 is neither 0 nor 1}
+} -result {1 {} 1}
+
+test post_wake-3.8 {without the reference, a missing column fails} -body {
+  set rows {{0 1.2 0 0} {9.9 1.2 0 0} {10.1 0 0 0} {30.1 0 1.2 0} {100 0 1.2 0}}
+  set folder [run_folder [list wake.dat "-text [wrdata {time v(pd) v(ready) v(out)} $rows]"]]
+  post_fails post_wake.tcl [list SIGNOFF_DIR $folder {*}$wake_plain_settings] {*no column v(expect)}
+} -result {1 {} 1}
+
+test post_wake-3.9 {without the reference, a missing waveform fails} -body {
+  post_fails post_wake.tcl [list SIGNOFF_DIR [run_folder {}] {*}$wake_plain_settings] {post_wake: cannot read *wake.dat}
+} -result {1 {} 1}
+
+test post_wake-3.10 {without the reference, a garbled field fails} -body {
+  set path [file join [wake_plain_folder $wake_slow] wake.dat]
+  set lines [split [viewFile $path] \n]
+  lset lines 3 [regsub {\S+$} [lindex $lines 3] 1.2.3]
+  set folder [run_folder [list wake.dat "-text [join $lines \n]"]]
+  post_fails post_wake.tcl [list SIGNOFF_DIR $folder {*}$wake_plain_settings] {*line 4: '1.2.3' is not a number}
 } -result {1 {} 1}
 
 # WAKE TABLE
