@@ -3,7 +3,7 @@
 .include $ROOT/spice/thurcmp_seq.spice
 .include $ROOT/spice/thurcmp.spice
 .include $ROOT/benches/common/bench_parts.sp
-.param vcm_level=0.225 a_start=1010n b_start=1410n flip={a_start + 230n}
+.param vcm_level=0.225 a_start=710n b_start=1110n flip={a_start + 230n}
 .csparam mid={vdd / 2} a_start={a_start} b_start={b_start}
 
 * SUPPLIES

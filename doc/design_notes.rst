@@ -323,8 +323,9 @@ Testbench: wake deck failed in ngspice at codes 0 and 1, ss_cold
   into the sweep. As a diagnosis only, an ideal 2 uA source in place of the
   device's bench reference failed the same way. At code 1 the operating point was found, and the
   transient stopped 40 ns after the second release on "timestep too small"
-  at the same node. Both cases stay in the record as runs that failed, and
-  the counts of codes 0 and 1 are set from the other three corners.
+  at the same node. Both cases stayed in the record as runs that failed, and
+  the counts of codes 0 and 1 were set from the other three corners, until
+  the supply-ramp start below let both run through.
 
 Post script: a false glitch at the PD edge
   With READY and HOLD forced by PD as well, READY and the input that follows
@@ -410,7 +411,49 @@ Testbench: current deck found no operating point at ss_cold, code 0
   stepping failed, then the transient operating point stopped on "timestep
   too small" at the gate of the bench reference. Codes 7 at ss_cold and
   0 and 7 at the other corners ran. The supply rows are judged at tt only,
-  so no row is open, and the datasheet lists the case as not run.
+  so no row was open, and the datasheet listed the case as not run until the
+  supply-ramp start below.
+
+Testbench: wake and current decks started from a supply ramp
+  The wake deck at ss_cold (no operating point at code 0, a stop 40 ns
+  after a release at code 1) and the current deck at ss_cold, code 0 now
+  start as a chip powers up. VDD and the bench supply, which feeds the
+  bench reference, ramp from 0 in 50 ns with PD high, and the transient
+  starts without an operating point (uic). The current deck releases PD at
+  151 ns, 1 ns after a rising CLK edge, and has a 500 ps maximum step. The
+  wake deck keeps its cases, the first of which is now the ramp followed by
+  power-down up to the release at 411 ns. signoff sim current at ss_cold,
+  code 0 gives 9.61 uA with the decision high and READY at 431 ns. At tt the
+  current agrees with the former DC start to within 0.01 uA (10.997 and
+  119.91 uA at codes 0 and 7), and READY comes 100 ns later, with PD.
+
+Testbench: trip search of the wake deck from the ramp
+  The wake deck finds the trip of its awake reference path in DC, and the
+  ramp leaves the device without a DC solution. With the device unpowered
+  in DC, gmin and source stepping failed at ss_cold, code 0. The deck now
+  reads the reference path alone for the search (search = 1), then sets
+  search = 0 and resets, so that ngspice reads the whole circuit again for
+  the transient. The search converges at ss_cold (+1.83 mV at code 0,
+  +1.88 mV at code 1).
+
+Testbench: longer maximum steps stopped at the bench reference
+  From the supply ramp we tried 1 and 2 ns in the wake deck, with and
+  without 1 pF from the gate of the bench reference to its supply, in
+  300 ns runs at code 7 at every corner. 1 ns stopped on "timestep too
+  small" at tt (at the clock buffer with the capacitor, at IREF without).
+  2 ns stopped at ss_cold and ff_hot, and a whole tt run with 2 ns and the
+  capacitor stopped at 2.33 us at IREF. In the function deck 2 ns stopped at
+  ff_hot at the reference gate, and with the capacitor at ss_cold at 2.19 us.
+  Both decks keep 500 ps, and the bench reference has no capacitor.
+
+Sequencer: wake counts of codes 3 and 4 swapped
+  The check of WAKE_CYCLES against doc/wake_counts.rst found 12 cycles at
+  code 3 and 11 at code 4, where the record proposes 11 and 12. Code 4 needs
+  11 cycles at ss_hot and ff_hot, so it was released with no margin cycle.
+  The table is written code 7 first, which makes such a swap easy to miss,
+  and the bench around the RTL reads the same package, so it could not see
+  it. The package now follows the record, and make test compares the two
+  (make wake-table-test).
 
 CI time with the model, the flow and two more faults
   The model bench at four corners and the faults that swap the code legs
@@ -424,7 +467,8 @@ CI time with the model, the flow and two more faults
     vcm = 0.1 V every code's delay agreed with the CI run to the digits
     that it printed, and the run took 153 s against about 330 s.
   - The model bench runs the delay deck without its 5 mV step, which it
-    does not compare.
+    does not compare. (Since the second release every delay run steps to
+    one overdrive only.)
   - The two configurations run at once in make test.
 
   The first fresh-clone CI with these changes passed on both
@@ -449,11 +493,23 @@ Records
 -------
 
 Current at the trip point
-  One DC run of thurcmp_analog at tt with INP swept through the trip
-  (vcm = 0.225 V), VDD pin and reference together, sequencer not included:
-  12.7 uA at the trip at code 0 (15.1 uA peak) and 126 uA at code 7
-  (128.8 uA peak). The limited pull-up of the output inverter keeps the
-  crowbar current close to one PBIAS unit.
+  make attrip sweeps INP through the trip of thurcmp_analog in DC at every
+  code, at the four corners and at vcm = 0.1, 0.225 and 0.35 V, on the
+  extracted core, VDD pin and reference together, sequencer not included
+  (doc/attrip.rst, generated). With OUT at VDD/2 the macro draws 49.3 uA at
+  code 0 and 164.3 uA at code 7 at tt, against 9.5 and 118.8 uA with the
+  decision settled. The excess, about 40 to 45 uA at tt at every code, is
+  the crowbar current of the sg13g2_buf_2 on OUT while INV sits at its
+  threshold. It grows with the supply and the process, from about 3 uA at
+  ss_cold to about 145 uA at ff_hot (1.32 V). At tt and code 0 the current
+  is above 11 uA over about 70 uV of input only. The first release
+  recorded 12.7 uA at the trip (15.1 uA peak) from one DC run with coarser
+  steps, which stepped over the spike: the same bench with 0.5 mV steps
+  reads a peak of 10.3 uA. The sweep now closes in on the trip in 0.1 uV
+  steps. An input that rests within some tens of microvolts of the
+  threshold therefore draws up to four times the code-0 supply row at tt.
+  The datasheet states it. The planned hysteresis mode would leave no
+  resting point at the trip at HYST 1 to 3.
 
 Wake-up counts
   make wakecounts ran the wake bench at every code and corner of the

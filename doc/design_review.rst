@@ -235,3 +235,139 @@ each fix.
        7.9% of the transistors at code 7 at every corner.
      - model bench (rows model_delay7 and model_monotonic), every corner
      - yes
+
+Review of the first release and of the second-release plan
+----------------------------------------------------------
+
+The signed-off first release was reviewed against its own records (F1 to
+F9), and then the plan of the second release (N1 to N5). N1 to N4 are
+answered by the drawn macro, the hysteresis mode and the stage-1 rework of
+the second release, so their runs are named here and built with those
+parts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 16 6
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - exists
+   * - F1
+     - A fresh-clone CI took 45.8 minutes and about 300 processor-minutes on
+       8 cores; the wake bench at ss_cold alone ran 19 minutes.
+     - binding
+     - Cuts inside the simulations, every row, case and corner kept: one
+       overdrive per delay run and shorter waits, a maximum step in the PD
+       pulse, ramp and current decks, the wake deck without its awake
+       reference path, KLU for every simulation, a looser truncation
+       tolerance in the function bench. The two configurations share the
+       cores. The bench table of the design notes gives each cut.
+     - CI_F1
+     - yes
+   * - F2
+     - Current at ss_cold, code 0, and wake at ss_cold, codes 0 and 1, stopped
+       in ngspice, so the counts of codes 0 and 1 rested on three corners.
+     - risk
+     - The wake and current decks start from a supply ramp with PD high, as
+       the chip does; the wake deck finds its trip on the reference path
+       alone.
+     - current at ss_cold, code 0 (9.61 uA); make wakecounts with all 32
+       runs complete
+     - yes
+   * - F3
+     - The RTL packed 12 cycles for code 3 and 11 for code 4 where the record
+       proposes 11 and 12.
+     - risk
+     - WAKE_CYCLES follows the record of make wakecounts, and make test
+       compares the RTL's table with that record (not with itself), with a
+       test that fails on two entries swapped.
+     - make wake-table-test; make wakecounts at code 4, ss_hot
+     - yes
+   * - F4
+     - The datasheet gave 8.6% for the slower first decision at code 7 where
+       the record gives 11.2% at tt.
+     - risk
+     - Every datasheet figure is taken from the record or run that it names.
+     - the datasheet's run labels; doc/wake_counts.rst
+     - yes
+   * - F5
+     - The datasheet's minimum and maximum covered only the four corners,
+       while fs at 1.08 V and 125 C is slower.
+     - risk
+     - Minimum and maximum over the corners and the 18 crossings, with the
+       slowest crossing of each delay row rerun on the extracted core.
+     - make crossings on the records configuration (doc/crossings.rst)
+     - yes
+   * - F6
+     - make sim failed on a good run, because signoff sim judged the rows of
+       other codes.
+     - risk
+     - make sim runs the records configuration, which has no rows, checks
+       CORNER, VDD, TEMP and CODE against the specification's ranges, runs
+       at tt without arguments, and is the README's first command.
+     - MAKESIM_F6
+     - yes
+   * - F7
+     - scripts/corner_run.tcl wrote its own SPICE header for sf and fs.
+     - risk
+     - The script is gone. The records run through signoff sim on
+       records/thurcmp.toml, whose corners include the crossings.
+     - make crossings, make wakecounts, make iref and make attrip on that
+       configuration
+     - yes
+   * - F8
+     - The range of IREF was not stated.
+     - risk
+     - A record at 1.6 and 2.4 uA at the four corners, and the range in the
+       datasheet.
+     - make iref (doc/iref.rst)
+     - yes
+   * - F9
+     - The current with the input at the trip was not in the datasheet.
+     - risk
+     - The current at the trip and its peak per code at the four corners, in
+       the datasheet.
+     - make attrip (doc/attrip.rst)
+     - yes
+   * - N1
+     - The sequencer's power devices are drawn nowhere.
+     - binding
+     - A drawn leaf thurcmp_seqpower inside a drawn thurcmp_analog, with VDDC
+       and READY as pins.
+     - analog_powerdown_hot on the extracted macro (signoff/thurcmp_analog.toml)
+       and the LVS of thurcmp_analog
+     - no
+   * - N2
+     - A hysteresis current that is a fixed fraction of Ib misses the width
+       band and the code-0 supply.
+     - binding
+     - Ih out of the stage-1 tail, set by a gm-tracking replica driven by a
+       voltage across a kit resistor.
+     - the width rows at every corner, codes 0 and 7, both vcm ends; the
+       supply at code 0, HYST 3
+     - no
+   * - N3
+     - A kit inverter for DEC draws crowbar current and splits the decision.
+     - risk
+     - DEC from a scaled copy of the current-limited output inverter.
+     - make attrip at HYST 3; the noisy-ramp row
+     - no
+   * - N4
+     - The 60% target for C_OUT1 leaves no margin at fs.
+     - risk
+     - Target of about 50% of today's C_OUT1 on the falling edge at fs,
+       1.08 V, 125 C, with thurcmp_hyst and DEC in the capacitance table.
+     - the 5 mV delay at fs, 1.08 V, 125 C on the extracted core (make
+       crossings, extracted rerun); delay_code7_5mv
+     - no
+   * - N5
+     - 150 processor-minutes is below the floor of the benches kept.
+     - binding
+     - A budget of 200 processor-minutes, with the cuts made inside the
+       simulations and listed per bench.
+     - the bench table of the design notes; the processor time of the
+       fresh-clone CI in the README
+     - yes

@@ -102,19 +102,30 @@ integrator's datasheet.
 
 ## Use
 
-Set up the tools listed below, then build and test:
+Set up the tools listed below, then run the main job and the tests:
 
-    make all
+    make sim
     make test
 
-`make test` builds the netlists, the sequencer and the layout from source,
-runs the logic tests and the tests of the measurement, model, flow and sweep
-scripts, prints signoff/pending and runs `signoff run` on every
-configuration in signoff/ (both at once, printed in turn). The model, the
+`make sim` builds the netlists, the sequencer and the layout, then runs the
+delay bench (both ends of the common mode), the current bench and the wake
+bench at tt and code 7 on the extracted core, and prints their figures. Other
+conditions are set with CORNER (tt, ss, ff, sf, fs or a corner name), VDD
+(1.08 to 1.32 V), TEMP (-40 to 125 C) and CODE (0 to 7), for example
+`make sim CORNER=ss VDD=1.08 TEMP=125 CODE=7`; a value outside those ranges
+stops at once with the allowed values. It runs on the records configuration
+records/thurcmp.toml, which holds the corners and crossings but no rows, so
+it fails only when a simulation fails.
+
+`make test` builds everything from source, runs the logic tests, the tests
+of the measurement, record, wake-table, model, flow and sweep scripts,
+prints signoff/pending and runs `signoff run` on every configuration in
+signoff/ (both at once, printed in turn). The wake-table test compares the
+wake counts of the RTL with the record of make wakecounts. The model, the
 bench around it and the OpenROAD flow run inside signoff as command
-benches. Its last line is the verdict of signoff. Only
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
-on the pending list.
+benches. Its last line is the verdict of signoff. Only SIGNOFF PASS is
+signed off. SIGNOFF OPEN means that everything that failed is on the
+pending list.
 
 | target | what it does |
 |---|---|
@@ -124,8 +135,8 @@ on the pending list.
 | make model CORNER=tt | the model bench at one corner: block runs, parameter file, model against the delay bench |
 | make logic-bench | the self-checking bench of the RTL sequencer around the model, and the reset test |
 | make flow | both parts of the sequencer placed and routed by the stock OpenROAD flow, with slack and violations |
-| make measure-test, model-test, flow-test, sweep-test | tests of the measurement, model, flow and sweep scripts |
-| make sim CORNER=ss VDD=1.08 TEMP=125 CODE=7 | delay, current and wake-up benches at one corner |
+| make measure-test, records-test, wake-table-test, model-test, flow-test, sweep-test | tests of the measurement, record, wake-table, model, flow and sweep scripts |
+| make sim CORNER=ss VDD=1.08 TEMP=125 CODE=7 | delay, current and wake-up benches at one corner or crossing, figures only, on the records configuration |
 | make mc CORNER=tt CODE=0 | the fixed-seed mismatch offset bench, 40 samples, at a corner of the configuration |
 | make headroom | headroom of tail, pair and load at the trip point, four corners |
 | make clamps | OUT1 against the input at the trip: stage-1 gain, OUT1 bounds and clamp currents, four corners |
@@ -135,7 +146,9 @@ on the pending list.
 | make lvs | signoff's extraction and LVS of the drawn core, into build/extracted |
 | make pex CORNER=ss_hot | the code-7 delay bench on the extracted core at one corner |
 | make layout-png | doc/thurcmp_core_layout.png from the GDS, in KLayout |
-| make crossings | delay, power-down and wake-up benches at the crossings of process, supply and temperature, into doc/crossings.rst |
+| make crossings | delay, power-down and wake-up benches at the 18 crossings of process (sf and fs included), supply and temperature on the records configuration, and the slowest crossing of each delay row again on the extracted core, into doc/crossings.rst |
+| make iref | delay, supply and wake-up benches with IREF at 1.6 and 2.4 uA at the four corners, into doc/iref.rst |
+| make attrip | supply current with the input swept through the trip point, every code, four corners, into doc/attrip.rst |
 | make mcdelay | the code-7 delay with 20 mismatch samples at ss_hot |
 | make pdpulse | PD pulses of 0.1 to 5 ns and power-down entries at four CLK phases, at ss_cold, ss_hot and ff_hot |
 | make ramp | VDD ramped in 1 and 10 us with PD high, then two wake-ups, at ss_cold and ff_hot |
