@@ -2,8 +2,8 @@
 .include $ROOT/spice/thurcmp_analog.spice
 .include $ROOT/benches/common/bench_parts.sp
 .param step_code=7 trip_level={vcm} od=0.01
-.param settle={15n + (7 - step_code) * 15n} window={10n + (7 - step_code) * 10n}
-.csparam vcm_level={vcm} mid={vdd / 2}
+.param settle={15n + (7 - step_code) * 15n} window={10n + (7 - step_code) * 10n} lead=5n
+.csparam vcm_level={vcm} mid={vdd / 2} lead={lead}
 
 * SUPPLY AND REFERENCE
 vdd vdd 0 {vdd}
@@ -17,9 +17,11 @@ xholdbuf hold pd_s vdd 0 sg13g2_buf_1
 
 * INPUTS
 vtrip trip 0 {trip_level}
-vstep inp_s trip dc 0 pwl(0 {od - 0.1} {settle} {od - 0.1} {settle + 100p} {od}
-+ {settle + window} {od} {2 * settle + window} {0.1 - od} {3 * settle + window} {0.1 - od}
-+ {3 * settle + window + 100p} {-od})
+* The first step needs no wait, since the transient starts from the operating point of the input
+* before it.
+vstep inp_s trip dc 0 pwl(0 {od - 0.1} {lead} {od - 0.1} {lead + 100p} {od}
++ {lead + window} {od} {lead + settle + window} {0.1 - od} {lead + 2 * settle + window} {0.1 - od}
++ {lead + 2 * settle + window + 100p} {-od})
 rinp inp_s inp 1k
 vinn inn_s 0 {vcm}
 rinn inn_s inn 1k
@@ -53,9 +55,9 @@ while code < 8
   reset
   let settle = 15n + (7 - code) * 15n
   let window = 10n + (7 - code) * 10n
-  let rise_at = settle + 50p
-  let fall_at = 3 * settle + window + 50p
-  let stop = 4 * settle + 2 * window
+  let rise_at = lead + 50p
+  let fall_at = lead + 2 * settle + window + 50p
+  let stop = lead + 3 * settle + 2 * window
   let max_step = 20p * (8 - code)
   set code_text = "$&code"
   set rise_text = "$&rise_at"

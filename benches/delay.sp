@@ -4,9 +4,11 @@
 .param overdrive=0.01
 * Every wait is over three times the slowest delay that a row measures at its code. Waits half
 * as long again moved the code-0 fall at ss_hot by 29 ps, because OUT1 still settles on its high
-* clamp.
-.param trip_level={vcm} settle={30n + (7 - code) * 30n} window={20n + (7 - code) * 20n}
+* clamp. The first step needs no wait, since the transient starts from the operating point of
+* the input before it.
+.param trip_level={vcm} settle={30n + (7 - code) * 30n} window={20n + (7 - code) * 20n} lead=5n
 .csparam vcm_level={vcm} mid={vdd / 2} settle={settle} window={window} max_step={20p * (8 - code)}
+.csparam lead={lead}
 
 * SUPPLY AND REFERENCE
 vdd vdd 0 {vdd}
@@ -22,9 +24,9 @@ xholdbuf hold pd_s vdd 0 sg13g2_buf_1
 * INP is the trip level plus a step source. Each step lasts 100 ps and ends the overdrive past
 * the trip.
 vtrip trip 0 {trip_level}
-vstep inp_s trip dc 0 pwl(0 {overdrive - 0.1} {settle} {overdrive - 0.1} {settle + 100p} {overdrive}
-+ {settle + window} {overdrive} {2 * settle + window} {0.1 - overdrive} {3 * settle + window}
-+ {0.1 - overdrive} {3 * settle + window + 100p} {-overdrive})
+vstep inp_s trip dc 0 pwl(0 {overdrive - 0.1} {lead} {overdrive - 0.1} {lead + 100p} {overdrive}
++ {lead + window} {overdrive} {lead + settle + window} {0.1 - overdrive} {lead + 2 * settle + window}
++ {0.1 - overdrive} {lead + 2 * settle + window + 100p} {-overdrive})
 rinp inp_s inp 1k
 vinn inn_s 0 {vcm}
 rinn inn_s inn 1k
@@ -56,11 +58,11 @@ alterparam trip_level = $trip_level
 * STEPS
 * Scalars go in the const plot, so that the transient sees them.
 setplot const
-let rise_at = settle + 50p
-let fall_at = 3 * settle + window + 50p
-let before_rise = settle - 1n
+let rise_at = lead + 50p
+let fall_at = lead + 2 * settle + window + 50p
+let before_rise = lead - 1n
 let before_fall = fall_at - 1n
-let stop = 4 * settle + 2 * window
+let stop = lead + 3 * settle + 2 * window
 reset
 tran $&max_step $&stop
 meas tran out_rise when v(out)=$&mid rise=1 td=$&rise_at
