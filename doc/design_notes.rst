@@ -489,6 +489,74 @@ CI time with the model, the flow and two more faults
   and steps of the record below (3.4, 1.9, 4.3 and 7.9%; 263, 281, 239 and
   252 ps).
 
+CI time of the second release
+  The fresh-clone CI of a42a145 took 45.8 minutes and about 300
+  processor-minutes on 8 cores, against 30 minutes and 200
+  processor-minutes. Every row, case, corner and fault stays. The cuts are
+  inside the simulations, and the table gives the processor time of one
+  run of each bench before and after, as signoff sim ran it alone on the
+  extracted core (user plus system time, one thread, the machine shared
+  with other runs, so the figures are good to about 20%).
+
+  ================  ==========  ===============  ==============  ================================================
+  bench             runs in CI  before (s)       after (s)       what the cut removed
+  ================  ==========  ===============  ==============  ================================================
+  delay             24, core 8  93 (tt, code 7)  24 (ss_hot)     the second overdrive step of each run, half of
+                    and 8 in                                     each wait, the wait before the first step
+                    its fault
+  codes             8, and 8    135 (ss_hot)     107 (ss_hot)    the wait before the first step of each code
+                    in a fault
+  current           2           448 (tt)         170 to 176 (tt) the 100 ps forced steps (no maximum step was
+                                                                 set), 300 ns of waiting after READY
+  wake              4           717 (tt), 1212   341 (tt)        the awake reference path and its DC trip
+                                (ss_cold)                        search, which only make wakecounts reads
+  function          4           1034 (ss_cold)   317 (ss_cold),  the fill-in of the default solver at ss_cold
+                                                 351 to 391      (KLU), a truncation tolerance of 20 for a
+                                                 elsewhere       bench that reads logic levels
+  pdpulse           3           835 (ss_cold)    238 (ss_cold)   the 100 ps forced steps, the fill-in at ss_cold
+  ramp              1           664 (ss_cold)    423 (ss_cold,   the 100 ps forced steps
+                                                 before KLU)
+  model             4, and 4    not measured     363 (ss_hot)    the 5 mV step of its delay runs (made earlier),
+                    in a fault                                   the shorter delay waits
+  ================  ==========  ===============  ==============  ================================================
+
+  - KLU is a solver option of every configuration. ngspice's default
+    solver orders the matrix from its values, and at ss_cold, where the
+    device conductances are tiny, it ordered the whole circuit with 18972
+    fill-ins against 1932 with KLU, and spent 96 of 245 s of the first
+    700 ns of the function bench factoring (one-off run of the function
+    deck from its run folder, rusage). The accepted and rejected time
+    points and every OUT edge were the same to 0.1 ps. The finding that
+    the solver is no lever came from the tt wake run, where the ordering
+    is good.
+  - A global rshunt of 1e12 ordered the matrix as well as KLU, but moved the
+    first OUT edge of the function bench by 0.36 ns and changes the
+    circuit, so it was not taken. A pivot tolerance of 1e-20 gave 3719
+    fill-ins and 151 s.
+  - A truncation tolerance of 20 (ngspice's default is 7) with KLU took the
+    same 700 ns of the function bench to 80 s, and moved OUT edges by at
+    most 15 ps. The whole function bench then runs in 317 s at ss_cold
+    with no decision error at any corner. The same tolerance stopped the
+    wake bench at ss_cold on "timestep too small" at the gate of the bench
+    reference 3 ns after a release, so the wake bench keeps the default.
+  - A reltol of 5e-4 in the function bench stopped on "timestep too small"
+    at IREF at 81 ns.
+  - Waits a quarter of the former length in the delay deck moved the code-0
+    fall at ss_hot and vcm = 0.35 V by 29 ps (35.3251 ns), because OUT1 was
+    still settling on its high clamp, and were not taken. The wait before
+    the first step is gone instead, since the transient starts from the
+    operating point of the input before it. Against the former deck no
+    delay moved in the printed digits (tt, code 0, vcm = 0.35 V, 20.942
+    and 29.219 ns; ss_hot, code 0, vcm = 0.35 V, 28.408 and 35.297 ns;
+    ss_hot, code 7, vcm = 0.1 V, 4.0505 and 3.4343 ns, 5.1893 ns at 5 mV),
+    and the codes bench at ss_hot and vcm = 0.35 V gave the same eight
+    delays and a smallest step of 376.9 ps.
+  - signoff/thurcmp_core.toml runs on two cores beside
+    signoff/thurcmp.toml, so that both configurations at once no longer
+    run twice as many simulations as there are cores.
+
+  CI_SECOND_RELEASE
+
 Records
 -------
 
@@ -510,6 +578,23 @@ Current at the trip point
   threshold therefore draws up to four times the code-0 supply row at tt.
   The datasheet states it. The planned hysteresis mode would leave no
   resting point at the trip at HYST 1 to 3.
+
+Reference current range
+  make iref runs the delay bench at codes 0 and 7 (10 mV, and 5 mV at code
+  7), the current bench at codes 0 and 7 and the wake bench at code 7 with
+  the bench reference at 1.6 and 2.4 uA, at the four corners, on the
+  extracted core (doc/iref.rst, generated). Every delay, wake-up and glitch
+  row holds at both ends: the code-7 delay is at most 4.57 ns (ss_hot,
+  1.6 uA), the code-0 delay at most 42.21 ns (ss_hot, 1.6 uA), the
+  wake-up at most 164.5 ns, with no glitch. The supply follows IREF. At tt
+  the code-0 supply reads 9.3 uA at 1.6 uA and 12.7 uA at 2.4 uA, over the
+  12 uA of the specification above about 2.23 uA, and the code-7 supply
+  100.1 and 139.0 uA. The datasheet therefore states 1.6 to 2.2 uA as the
+  range in which every row holds. The delay runs of the record were made
+  with the delay deck before its first wait was removed, and the current
+  runs partly before the windows of the current deck moved 300 ns earlier.
+  Both changes leave the figures as printed (see CI time of the second
+  release), so the table names the later commit.
 
 Wake-up counts
   make wakecounts ran the wake bench at every code and corner of the

@@ -92,13 +92,12 @@ and flow rows come from Icarus and the stock OpenROAD flow.
 | routing violations of the sequencer | 0 | 0 | both parts | OpenROAD |
 
 The drawn core is 33 x 47.6 um, with 9.3 fF of wiring on OUT1 (signoff's
-extraction). signoff/pending lists what is not met: the stretch row at
-5 mV, the two make wakecounts runs that fail in ngspice at ss_cold, and the
-current bench at ss_cold and code 0, which fails in ngspice the same way
-and leaves that case out of the datasheet.
-doc/design_notes.rst keeps the per-corner figures, the mismatch runs and
-the recorded attempts at each missed budget. doc/datasheet.rst is the
-integrator's datasheet.
+extraction). signoff/pending lists what is not met or not built: the
+stretch row at 5 mV, the drawn analog path of the second release, and the
+specification's own script for two kit rules, which signoff's DRC holds.
+doc/design_notes.rst keeps the per-corner figures, the mismatch runs, the
+processor time of each bench and the recorded attempts at each missed
+budget. doc/datasheet.rst is the integrator's datasheet.
 
 ## Use
 
