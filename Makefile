@@ -216,8 +216,7 @@ crossings: netlist logic layout
 	-tclsh scripts/crossings.tcl worst $(CROSSING_RUNS) $(CROSSINGS) > $(CROSSING_RUNS)/worst.txt
 	-while read code overdrive crossing; do \
 	  signoff sim $(RECORDS_CONFIG) delay --corner $$crossing --at code=$$code --at vcm=0.1,0.35 --at overdrive=$$overdrive \
-	    $$(test $$overdrive = 0.01 && echo) -j $(RECORD_JOBS) \
-	    --out $(CROSSING_RUNS)/extracted_code$${code}_$$overdrive; \
+	    -j $(RECORD_JOBS) --out $(CROSSING_RUNS)/extracted_code$${code}_$$overdrive; \
 	done < $(CROSSING_RUNS)/worst.txt
 	tclsh scripts/crossings.tcl table $(CROSSING_RUNS) doc/crossings.rst "$(call RECORD_LABEL,crossings)" $(CROSSINGS)
 

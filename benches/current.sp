@@ -13,7 +13,7 @@
 * at ss_cold, code 0.
 vdd vdd 0 pwl(0 0 50n {vdd})
 vbench vbench 0 pwl(0 0 50n {vdd})
-xref iref_source vbench bench_reference
+xref iref_source vbench bench_reference_ramp
 viref iref_source iref 0
 
 * CONTROL PINS

@@ -36,7 +36,7 @@
 * core supply discharged, the DC solver finds none at ss_cold, code 0.
 vdd vdd 0 pwl(0 0 50n {vdd})
 vbench vbench 0 pwl(0 0 50n {vdd})
-xref iref vbench bench_reference
+xref iref vbench bench_reference_ramp
 
 * CLOCK
 * 50 MHz with rising edges at 10 ns + k 20 ns. CLK runs for two cycles after PD rises, stops
@@ -89,7 +89,7 @@ vinn inn_source 0 {vcm_level}
 * the wake-up is judged. Without it the expected decision is the input against INN, because
 * every case lies 10 mV or more from INN and the offset is a few mV at most.
 .if (reference)
-xreference_iref reference_iref reference_supply bench_reference
+xreference_iref reference_iref reference_supply bench_reference_ramp
 rreference_inp reference_inp_source reference_inp 1k
 rreference_inn inn_source reference_inn 1k
 vreference_pd reference_pd 0 0

@@ -252,8 +252,8 @@ code  supply, tt   delay, tt    delay, worst   delay 2 mV, worst   model, tt  wa
 0     11.0 uA      29.2 ns      35.3 ns        71.4 ns             30.5 ns    12
 1     28.5 uA      10.6 ns      12.6 ns        24.8 ns             11.0 ns    11
 2     45.1 uA      7.13 ns      8.45 ns        16.3 ns             7.47 ns    11
-3     61.0 uA      5.62 ns      6.63 ns        12.8 ns             5.87 ns    12
-4     76.4 uA      4.75 ns      5.58 ns        10.8 ns             4.94 ns    11
+3     61.0 uA      5.62 ns      6.63 ns        12.8 ns             5.87 ns    11
+4     76.4 uA      4.75 ns      5.58 ns        10.8 ns             4.94 ns    12
 5     91.3 uA      4.17 ns      4.89 ns        9.4 ns              4.33 ns    11
 6     105.8 uA     3.75 ns      4.39 ns        8.3 ns              3.90 ns    11
 7     119.9 uA     3.44 ns      4.05 ns        7.5 ns              3.56 ns    6
@@ -305,8 +305,8 @@ code  wake count N  READY after release (edges)  at 50 MHz (ns)
 0     12            14                           280
 1     11            13                           260
 2     11            13                           260
-3     12            14                           280
-4     11            13                           260
+3     11            13                           260
+4     12            14                           280
 5     11            13                           260
 6     11            13                           260
 7     6             8                            160
