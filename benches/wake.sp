@@ -39,10 +39,11 @@ vbench vbench 0 pwl(0 0 50n {vdd})
 xref iref vbench bench_reference_ramp
 
 * CLOCK
-* 50 MHz with rising edges at 10 ns + k 20 ns. CLK runs for two cycles after PD rises, stops
-* low and starts again 65 ns before the release. The enable only moves while the pulse is low.
+* 50 MHz with rising edges at 10 ns + k 20 ns. CLK runs for two cycles once the supply is up,
+* stops low and starts again 65 ns before the release. The enable only moves while the pulse is
+* low. Clock edges in the ramp stopped the transient at ss_cold on a time step too small.
 vpulse pulse 0 pulse(0 {vdd} 10n 100p 100p 9.9n 20n)
-venable enable 0 pwl(0 1 45n 1 45.1n 0 {case0 + 145n} 0 {case0 + 145.1n} 1
+venable enable 0 pwl(0 0 65n 0 65.1n 1 105n 1 105.1n 0 {case0 + 145n} 0 {case0 + 145.1n} 1
 + {case1 + 45n} 1 {case1 + 45.1n} 0 {case1 + 145n} 0 {case1 + 145.1n} 1
 + {case2 + 45n} 1 {case2 + 45.1n} 0 {case2 + 145n} 0 {case2 + 145.1n} 1
 + {case3 + 45n} 1 {case3 + 45.1n} 0 {case3 + 145n} 0 {case3 + 145.1n} 1

@@ -67,16 +67,23 @@ Electrical characteristics
 Minimum, typical and maximum are taken over the four corners of the sign-off
 (tt at 1.2 V and 27 C; ss_cold at 1.08 V and -40 C; ss_hot at 1.08 V and
 125 C; ff_hot at 1.32 V and 125 C) and, for delays, over both ends of the
-common-mode range. Typical is tt. Delays are the worse of both output
-edges, for a 100 mV input step ending the overdrive past the trip point.
-Each figure names its run:
+common-mode range. Typical is tt. For the delays at 5 and 10 mV, the
+power-down current at 125 C, the wake-up and the trip point, minimum and
+maximum also cover the 18 crossings of process (ss, ff, sf and fs), supply
+(1.08 and 1.32 V) and temperature (-40 and 125 C), with tt at both supply
+ends at 27 C. Delays are the worse of both output edges, for a 100 mV input
+step ending the overdrive past the trip point. Each figure names its run:
 
 - CI: the signoff run of signoff/thurcmp.toml in .ci/run on a fresh clone
-  of commit dc9cf8b.
+  of commit CI_COMMIT.
 - corners: signoff sim of the same bench at the other corners (current at
-  codes 0 and 7, offset with 40 samples), run for this datasheet.
+  codes 0 and 7 on the records configuration, offset with 40 samples), run
+  for this datasheet.
+- crossings: make crossings (doc/crossings.rst) on the schematic, with the
+  slowest crossing of each delay row run again on the extracted core, which
+  gives the maximum of that row.
 - sweep and plots: the records of make sweep and make plots
-  (doc/sweep.rst).
+  (doc/sweep.rst), at the four corners.
 - model: the model bench (make model) at every corner.
 
 "Extracted" means the drawn core from its layout with the output stage,
@@ -95,39 +102,39 @@ apply the kit's mismatch models to the same netlists.
      - limit
      - run, netlist
    * - delay, code 7, 10 mV overdrive
-     - 2.95
+     - 2.66
      - 3.44
-     - 4.05
+     - 4.42
      - ns
      - 6
-     - CI, extracted
+     - CI, extracted; crossings (min sf 1.08 V -40 C, schematic; max fs 1.32 V 125 C, extracted)
    * - delay, code 7, 5 mV overdrive
-     - 3.89
+     - 3.37
      - 4.58
-     - 5.19
+     - 6.01
      - ns
      - 4 (stretch, missed)
-     - CI, extracted
+     - CI, extracted; crossings (min sf 1.08 V -40 C, schematic; max fs 1.32 V 125 C, extracted)
    * - delay, code 7, 2 mV overdrive
      - 5.66
      - 6.69
      - 7.54
      - ns
-     -
+     - 
      - sweep, extracted
    * - delay, code 0, 10 mV overdrive
      - 22.3
      - 29.2
-     - 35.3
+     - 35.4
      - ns
      - 60
-     - CI, extracted
+     - CI, extracted; crossings (max ss 1.32 V 125 C, extracted)
    * - delay, code 0, 2 mV overdrive
      - 44.4
      - 61.8
      - 71.4
      - ns
-     -
+     - 
      - sweep, extracted
    * - smallest delay step between codes
      - 250
@@ -144,12 +151,12 @@ apply the kit's mismatch models to the same netlists.
      - 150 at tt
      - CI (tt), corners, extracted
    * - supply current, code 0, larger of both decisions
-     - 10.3
+     - 9.6
      - 11.0
      - 15.0
      - uA
      - 12 at tt
-     - CI (tt), corners (ss_cold not run), extracted
+     - CI (tt), corners, extracted
    * - power-down current, 27 C
      - 10.0
      - 10.0
@@ -163,28 +170,28 @@ apply the kit's mismatch models to the same netlists.
      - 557
      - nA
      - 1000
-     - CI, extracted
+     - CI, extracted; crossings, schematic
    * - wake-up, PD release to first correct decision, code 7
-     - 162.6
-     - 162.6
-     - 164.0
+     - 161.6
+     - 162.7
+     - 164.2
      - ns
      - 200
-     - CI, extracted
+     - CI, extracted; crossings, schematic
    * - output glitches after PD release, code 7
      - 0
      - 0
      - 0
-     -
+     - 
      - 0
-     - CI, extracted
+     - CI, extracted; crossings, schematic
    * - nominal trip point less INN, codes 0 and 7
-     - -3.4
-     -
-     - 3.3
+     - -3.6
+     - 
+     - 3.5
      - mV
-     -
-     - CI (delay bench), extracted
+     - 
+     - CI (delay bench), extracted; crossings, schematic
    * - offset sigma, codes 0 and 7
      - 1.36
      - 1.66
@@ -200,9 +207,7 @@ apply the kit's mismatch models to the same netlists.
      - 15
      - model, extracted
 
-The supply current includes IREF and the clocked sequencer. At ss_cold and
-code 0 the current bench found no operating point in ngspice, so that case
-is missing from its minimum. The power-down current is the worse of CLK
+The supply current includes IREF and the clocked sequencer. The power-down current is the worse of CLK
 low and CLK running, IREF included. The minimum at 27 C is tt's own
 figure, since only tt and ff_hot were run at that temperature.
 
@@ -253,9 +258,9 @@ code  supply, tt   delay, tt    delay, worst   delay 2 mV, worst   model, tt  wa
 1     28.5 uA      10.6 ns      12.6 ns        24.8 ns             11.0 ns    11
 2     45.1 uA      7.13 ns      8.45 ns        16.3 ns             7.47 ns    11
 3     61.0 uA      5.62 ns      6.63 ns        12.8 ns             5.87 ns    11
-4     76.4 uA      4.75 ns      5.58 ns        10.8 ns             4.94 ns    12
-5     91.3 uA      4.17 ns      4.89 ns        9.4 ns              4.33 ns    11
-6     105.8 uA     3.75 ns      4.39 ns        8.3 ns              3.90 ns    11
+4     76.4 uA      4.75 ns      5.58 ns        10.8 ns             4.94 ns    11
+5     91.3 uA      4.17 ns      4.89 ns        9.4 ns              4.33 ns    12
+6     105.8 uA     3.75 ns      4.39 ns        8.3 ns              3.90 ns    12
 7     119.9 uA     3.44 ns      4.05 ns        7.5 ns              3.56 ns    6
 ====  ===========  ===========  =============  ==================  =========  ==========
 
@@ -282,7 +287,7 @@ ff_hot    1.13 / 1.63     0.74 / 1.61     -3.53 / 1.46    -1.44 / 1.36
 ========  ==============  ==============  ==============  ==============
 
 The tt samples are those of the offset rows in CI (signoff run of
-signoff/thurcmp.toml in a fresh clone of commit dc9cf8b). The other corners
+signoff/thurcmp.toml in a fresh clone of commit CI_COMMIT). The other corners
 come from signoff sim offset with 40 fixed-seed samples (as make mc runs it)
 at each corner on the same circuit. The specification limits the sigma to
 4 mV at tt (stretch 2.5 mV); the largest sigma at any corner is 1.68 mV.
@@ -306,18 +311,23 @@ code  wake count N  READY after release (edges)  at 50 MHz (ns)
 1     11            13                           260
 2     11            13                           260
 3     11            13                           260
-4     12            14                           280
-5     11            13                           260
-6     11            13                           260
+4     11            13                           260
+5     12            14                           280
+6     12            14                           280
 7     6             8                            160
 ====  ============  ===========================  ===================
 
 The counts of codes 0 to 6 are the need of their slowest corner plus one
-cycle (make wakecounts, doc/wake_counts.rst). Code 7 keeps a count of 6, so
+cycle, where a code needs the count after which its bias current lies
+within 2% of its settled value (make wakecounts, all 32 runs of the four
+corners, doc/wake_counts.rst, schematic). Code 7 keeps a count of 6, so
 that its first correct decision comes within 200 ns of an asynchronous
-release, with no output glitch, at every corner (164 ns worst). Its bias is
-then still settling: the first decision at code 7 is up to 8.6% slower than
-a settled one (make wakecounts).
+release, with no output glitch, at every corner (163.7 ns worst in that
+record). Its bias is then still settling, and the first decision after
+READY is slower than a settled one: at code 7 by up to 11.5% (tt), at codes
+1 to 6 by up to 12.2% (tt), and at code 0 by up to 29% at tt and 86% at
+ss_cold (31.6 against 17.0 ns), where HOLD and OUT1 recover at the lowest
+current. Later decisions run at the settled delay.
 
 .. image:: wake_code7.png
    :width: 480

@@ -446,6 +446,24 @@ Testbench: longer maximum steps stopped at the bench reference
   ff_hot at the reference gate, and with the capacitor at ss_cold at 2.19 us.
   Both decks keep 500 ps, and the bench reference has no capacitor.
 
+Testbench: the bench reference during the supply ramp
+  The full make wakecounts, with KLU, stopped at ss_cold, code 1 on "timestep
+  too small" at IREF 42.9 ns into the supply ramp, where the one-off run
+  without KLU had gone through. The ideal 2 uA sink of the bench reference
+  pulled on the mirror gate while the supply was still near 0 V, which drove
+  the gate far below ground. A first fix scaled the sink with the supply. It
+  let that run through (266.6 ns, 27.8 ns of bias margin, as in the one-off
+  run), but the fresh-clone CI, with the sequencer synthesised from the new
+  wake counts, then stopped the wake bench at ss_cold, code 7 on the same
+  error at the gate 33.6 ns into the ramp, with the supply at 0.73 V. The
+  decks that start from a ramp (wake and current) now use a sink that, as
+  a real one, stops at ground: it carries its full current above 100 mV on
+  the gate and less below. Once settled it is the ideal sink, and the wake
+  bench gives the same wake-up at the four corners (162.7, 163.3, 164.2 and
+  162.9 ns) and the current bench the same supply (11.001 and 119.91 uA at
+  tt, 9.611 uA at ss_cold, code 0). The run of make wakecounts at ss_cold,
+  code 1 was made with the first fix.
+
 Sequencer: wake counts of codes 3 and 4 swapped
   The check of WAKE_CYCLES against doc/wake_counts.rst found 12 cycles at
   code 3 and 11 at code 4, where the record proposes 11 and 12. Code 4 needs
@@ -597,22 +615,27 @@ Reference current range
   release), so the table names the later commit.
 
 Wake-up counts
-  make wakecounts ran the wake bench at every code and corner of the
-  configuration (doc/wake_counts.rst, generated). The counts of codes 0 to
-  6 are now the need of the slowest corner plus one cycle: 12, 11, 11, 11,
-  12, 11 and 11, against the provisional 30, 20, 14, 11, 9, 8 and 7. Codes 4,
-  5 and 6 were short before, code 0 now wakes in about 300 ns instead of
-  660 ns. Code 7 stays at 6, so READY rises on the eighth CLK edge after a
-  PD launched from a register and the first correct decision comes at most
-  163.7 ns after the release (ss_hot). At code 0 and 1 the ss_cold runs
-  failed in ngspice (see the design failures), so those two counts rest on
-  tt, ss_hot and ff_hot. At every other code ss_cold needs the same count
-  as ss_hot or less. The runs were made before the PD filter of the READY
-  pull-down and the AND2 READY clamp, which act only within nanoseconds of a
-  PD edge, while the counts follow the bias over hundreds of nanoseconds,
-  and before the second synchroniser stage was reset by the first, which
-  leaves the count of a normal release as it was (READY on the eighth CLK
-  edge at code 7 in make pdpulse, make ramp and the CI wake runs since).
+  make wakecounts ran the wake bench with its awake reference path at every
+  code and corner of the configuration, all 32 runs to completion
+  (doc/wake_counts.rst, generated). The ss_hot and ff_hot runs were made by
+  two more signoff sim calls with the same options beside the first, to use
+  the free cores, and the run at ss_cold, code 1 again after the bench
+  reference of the ramp decks came up with its supply (see the design
+  failures). The counts of codes 0 to 6 are the need of the slowest corner
+  plus one cycle: 12, 11, 11, 11, 11, 12 and 12. Against the first record,
+  code 4 needs one cycle less (10 at every corner) and codes 5 and 6 one
+  more at ss_hot (11), so the package follows. Code 7 stays at 6, so READY
+  rises on the eighth CLK edge after a PD launched from a register and the
+  first correct decision comes at most 163.7 ns after the release (ss_hot).
+  The first decision after READY is slower than a settled one by up to
+  12.2% at tt and codes 1 to 7 (11.5% at code 7), and at code 0 by 29% at
+  tt and 86% at ss_cold (31.6 against 17.0 ns), where the bias had been inside its
+  2% band for 41.8 ns before READY. That case comes from HOLD and OUT1
+  recovering at the lowest current, not from a short count.
+  An earlier record, made with the provisional counts (30, 20, 14, 11, 9,
+  8, 7) and without the ss_cold runs of codes 0 and 1, set the first
+  release's counts. Its table had codes 3 and 4 transposed in the package
+  (see the design failures).
 
 Offset at every corner
   signoff sim offset, 40 samples (make mc CORNER=...), sigma over codes 0
@@ -758,21 +781,26 @@ Drawn core
   the figures of the last CI run.
 
 Corner crossings
-  make crossings ran the delay, power-down and wake benches on the schematic
-  at the 18 crossings of process (ss, ff, sf, fs), supply (1.08, 1.32 V)
-  and temperature (-40, 125 C), and at tt at both supply ends
-  (doc/crossings.rst, generated). No binding row is missed at any crossing.
-  The worst figures are a code-7 delay of 4.34 ns (fs, 1.32 V, 125 C), a
-  code-0 delay of 33.7 ns (ss, 1.32 V, 125 C), 557 nA in power-down (ff,
-  1.32 V, 125 C) and a first correct decision 163.7 ns after the release.
-  The nominal trip runs from -3.6 to +3.5 mV, wider than the 2 mV of the
-  configuration's corners (see the systematic offset above). The 5 mV
-  stretch row is missed at 16 of the 18 crossings, up to 5.98 ns. These
-  runs were made before the PD filter, the AND2 READY clamp and the second
-  synchroniser stage reset by the first. Those act only within nanoseconds
-  of a PD edge or on a PD pulse while awake, and were not rerun at the
-  crossings. At ff and 125 C signoff sim also judged the 100 nA row of typical process and 27 C, so its exit
-  status is no longer taken for the power-down crossings.
+  make crossings runs the delay, power-down and wake benches on the
+  schematic at the 18 crossings of process (ss, ff, sf, fs), supply (1.08,
+  1.32 V) and temperature (-40, 125 C), and at tt at both supply ends, all
+  through signoff sim on records/thurcmp.toml, whose corners hold the
+  crossings (doc/crossings.rst, generated). The slowest crossing of each
+  delay row is then run again on the extracted core. No binding row is
+  missed at any crossing. The worst figures are a code-7 delay of 4.34 ns
+  (fs, 1.32 V, 125 C; 4.42 ns on the extracted core), a code-0 delay of
+  33.69 ns (ss, 1.32 V, 125 C; 35.40 ns extracted), 557 nA in power-down
+  (ff, 1.32 V, 125 C) and a first correct decision 163.8 ns after the
+  release. The 5 mV stretch row is missed at 16 of the 18 crossings, up to
+  5.98 ns (6.01 ns extracted). The nominal trip runs from -3.61 to
+  +3.51 mV. At fs, 1.08 V, 125 C the delays equal those of the former
+  record, which ran on a header written by scripts/corner_run.tcl (4.33,
+  32.86 and 5.88 ns). The wake runs at sf, fs and tt were completed by a
+  second signoff sim call with the same options beside the first, and all
+  wake runs were made before the bench reference of the ramp decks came up
+  with its supply, which leaves the code-7 wake-up unchanged at the four
+  corners. The delay and power-down runs were made before the first wait of
+  the delay deck was removed, which leaves the delays as printed.
 
 PD pulses and power-down entries while awake
   make pdpulse: PD pulses of 0.1, 0.3, 1 and 5 ns at four CLK phases, and

@@ -9,11 +9,12 @@ xcopy iref gate vdd vdd sg13_lv_pmos w=2u l=2u ng=1 m=1
 cref iref 0 0.5p
 .ends
 
-* The decks that start from a supply ramp need a reference that comes up with its supply. An
-* ideal 2 uA sink on the mirror gate with the supply still near 0 V drove the gate far below
-* ground and stopped the wake deck at ss_cold on a time step too small at IREF.
+* The decks that start from a supply ramp need a sink that stops at ground, as a real one does.
+* An ideal 2 uA sink on the mirror gate with the supply still near 0 V drove the gate far below
+* ground and stopped the wake deck at ss_cold on a time step too small at IREF or at the gate.
+* This one carries the full current above 100 mV.
 .subckt bench_reference_ramp iref vdd
-bset gate 0 i = {iref_current} * max(min(v(vdd) / {vdd}, 1), 0)
+bset gate 0 i = {iref_current} * max(min(v(gate) / 0.1, 1), 0)
 xdiode gate gate vdd vdd sg13_lv_pmos w=2u l=2u ng=1 m=1
 xcopy iref gate vdd vdd sg13_lv_pmos w=2u l=2u ng=1 m=1
 cref iref 0 0.5p

@@ -155,13 +155,19 @@ pending list.
 | make sweep | delay against overdrive (2 to 50 mV) at every code, corner and vcm end, both edges, into the generated doc/sweep.rst |
 | make plots | the datasheet's plots in doc/, from make sweep and runs of the current, power-down and wake benches |
 
-The last seven are records outside CI. Each runs RECORD_JOBS simulations at once (two unless
-set). On this machine, sharing its eight cores with other runs, make crossings took about two and
-a half hours with make -j 3, make pdpulse about 50 minutes with RECORD_JOBS=6, make ramp about 40
-minutes, make mcdelay about 13 minutes, make sweep about 65 minutes with RECORD_JOBS=3 and make
-plots about 26 minutes. make wakecounts needs several hours, and its slowest cases need the wake
-bench's 60-minute limit. doc/crossings.rst and doc/wake_counts.rst are the
-generated tables of the last runs.
+The last nine are records outside CI, on the records configuration except
+make mcdelay, make pdpulse and make ramp. Each runs RECORD_JOBS simulations
+at once (two unless set). On this machine, sharing its eight cores with the
+other records, make wakecounts took about 90 minutes with its corners split
+over three signoff sim calls of four jobs each, make crossings about 85
+minutes with RECORD_JOBS=2 and its last wake runs in a second call of four,
+make iref about 65 minutes with RECORD_JOBS=3, and make attrip about 9
+minutes with RECORD_JOBS=2. From the first release, before the cuts of the
+benches: make pdpulse about 50 minutes with RECORD_JOBS=6, make ramp about
+40 minutes, make mcdelay about 13 minutes, make sweep about 65 minutes with
+RECORD_JOBS=3 and make plots about 26 minutes. doc/crossings.rst,
+doc/wake_counts.rst, doc/iref.rst and doc/attrip.rst are the generated
+tables of the last runs.
 
 ## Tools
 
