@@ -75,7 +75,7 @@ ends at 27 C. Delays are the worse of both output edges, for a 100 mV input
 step ending the overdrive past the trip point. Each figure names its run:
 
 - CI: the signoff run of signoff/thurcmp.toml in .ci/run on a fresh clone
-  of commit CI_COMMIT.
+  of commit b5bd9c2.
 - corners: signoff sim of the same bench at the other corners (current at
   codes 0 and 7 on the records configuration, offset with 40 samples), run
   for this datasheet.
@@ -287,7 +287,7 @@ ff_hot    1.13 / 1.63     0.74 / 1.61     -3.53 / 1.46    -1.44 / 1.36
 ========  ==============  ==============  ==============  ==============
 
 The tt samples are those of the offset rows in CI (signoff run of
-signoff/thurcmp.toml in a fresh clone of commit CI_COMMIT). The other corners
+signoff/thurcmp.toml in a fresh clone of commit b5bd9c2). The other corners
 come from signoff sim offset with 40 fixed-seed samples (as make mc runs it)
 at each corner on the same circuit. The specification limits the sigma to
 4 mV at tt (stretch 2.5 mV); the largest sigma at any corner is 1.68 mV.

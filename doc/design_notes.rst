@@ -446,23 +446,29 @@ Testbench: longer maximum steps stopped at the bench reference
   ff_hot at the reference gate, and with the capacitor at ss_cold at 2.19 us.
   Both decks keep 500 ps, and the bench reference has no capacitor.
 
-Testbench: the bench reference during the supply ramp
+Testbench: clock edges during the supply ramp
   The full make wakecounts, with KLU, stopped at ss_cold, code 1 on "timestep
   too small" at IREF 42.9 ns into the supply ramp, where the one-off run
-  without KLU had gone through. The ideal 2 uA sink of the bench reference
-  pulled on the mirror gate while the supply was still near 0 V, which drove
-  the gate far below ground. A first fix scaled the sink with the supply. It
-  let that run through (266.6 ns, 27.8 ns of bias margin, as in the one-off
-  run), but the fresh-clone CI, with the sequencer synthesised from the new
-  wake counts, then stopped the wake bench at ss_cold, code 7 on the same
-  error at the gate 33.6 ns into the ramp, with the supply at 0.73 V. The
-  decks that start from a ramp (wake and current) now use a sink that, as
-  a real one, stops at ground: it carries its full current above 100 mV on
-  the gate and less below. Once settled it is the ideal sink, and the wake
-  bench gives the same wake-up at the four corners (162.7, 163.3, 164.2 and
-  162.9 ns) and the current bench the same supply (11.001 and 119.91 uA at
-  tt, 9.611 uA at ss_cold, code 0). The run of make wakecounts at ss_cold,
-  code 1 was made with the first fix.
+  without KLU had gone through. We first took the ideal 2 uA sink of the
+  bench reference for the cause, since it pulls the mirror gate below
+  ground while the supply is near 0 V, and scaled it with the supply. That
+  run then went through (266.6 ns, 27.8 ns of bias margin, as in the
+  one-off run), but the fresh-clone CI, with the sequencer synthesised
+  from the new wake counts, stopped the wake bench at ss_cold, code 7 on the
+  same error at the gate 33.6 ns into the ramp. A sink that stops at ground,
+  a 1 pF or a 1 GOhm on the gate, and the default solver all stopped at the
+  same instant, 3.6 ns after a CLK edge with the supply at 0.73 V, while a
+  200 ps maximum step went through. The wake bench ran its two CLK cycles in
+  power-down during the ramp. It now runs them once the supply is up (70
+  and 90 ns), and goes through at every corner with the same wake-up
+  (162.7, 163.3, 164.2 and 162.9 ns at code 7). The ramp decks keep the sink
+  that stops at ground, which carries the full current above 100 mV on the
+  gate and so is the ideal sink once settled (current bench at tt, 11.001
+  and 119.91 uA, as before). The run of make wakecounts at ss_cold, code 1
+  in the record was made with the supply-scaled sink and the former clock.
+  With the final deck, the runs at ss_cold, codes 0 and 1, with the options
+  of make wakecounts give the same wake-up (311.6 and 266.6 ns) and bias
+  margin (41.82 and 27.8 ns) as the record.
 
 Sequencer: wake counts of codes 3 and 4 swapped
   The check of WAKE_CYCLES against doc/wake_counts.rst found 12 cycles at
@@ -516,27 +522,33 @@ CI time of the second release
   extracted core (user plus system time, one thread, the machine shared
   with other runs, so the figures are good to about 20%).
 
-  ================  ==========  ===============  ==============  ================================================
-  bench             runs in CI  before (s)       after (s)       what the cut removed
-  ================  ==========  ===============  ==============  ================================================
-  delay             24, core 8  93 (tt, code 7)  24 (ss_hot)     the second overdrive step of each run, half of
-                    and 8 in                                     each wait, the wait before the first step
-                    its fault
-  codes             8, and 8    135 (ss_hot)     107 (ss_hot)    the wait before the first step of each code
-                    in a fault
-  current           2           448 (tt)         170 to 176 (tt) the 100 ps forced steps (no maximum step was
-                                                                 set), 300 ns of waiting after READY
-  wake              4           717 (tt), 1212   341 (tt)        the awake reference path and its DC trip
-                                (ss_cold)                        search, which only make wakecounts reads
-  function          4           1034 (ss_cold)   317 (ss_cold),  the fill-in of the default solver at ss_cold
-                                                 351 to 391      (KLU), a truncation tolerance of 20 for a
-                                                 elsewhere       bench that reads logic levels
-  pdpulse           3           835 (ss_cold)    238 (ss_cold)   the 100 ps forced steps, the fill-in at ss_cold
-  ramp              1           664 (ss_cold)    423 (ss_cold,   the 100 ps forced steps
-                                                 before KLU)
-  model             4, and 4    not measured     363 (ss_hot)    the 5 mV step of its delay runs (made earlier),
-                    in a fault                                   the shorter delay waits
-  ================  ==========  ===============  ==============  ================================================
+  ========  ===========  ==============  =============  =============  ==============================================
+  bench     runs in CI   before, one     after, one     CI run         what the cut removed
+                         run (s)         run (s)        folders (s)
+  ========  ===========  ==============  =============  =============  ==============================================
+  delay     24, core 8,  93 to 101 (tt,  24 to 25       21 to 38       the second overdrive step of each run, half
+            core fault   ss_hot)                                       of each wait, the wait before the first step
+            8
+  codes     8, fault 8   135 (ss_hot)    101 to 107     93 to 177      the wait before the first step of each code
+  current   2            about 448 (tt)  170 to 176     143 to 203     the 100 ps forced steps, 300 ns of waiting
+                                         (tt)                          after READY
+  wake      4            717 (tt), 1212  341 (tt)       300 to 437     the awake reference path and its DC trip
+                         (ss_cold)                                     search, which only make wakecounts reads
+  function  4            1034 (ss_cold)  317 (ss_cold)  315 to 440     the fill-in of the default solver (KLU), a
+                                                                       truncation tolerance of 20
+  pdpulse   3            835 (ss_cold)   238 (ss_cold)  225 to 308     the 100 ps forced steps, the fill-in
+  ramp      1            664 (ss_cold)   not run        169 to 237     the 100 ps forced steps, the fill-in
+  model     4, fault 4   not measured    363 (ss_hot,   125 to 216     the 5 mV step and the shorter waits of its
+                                         three decks)   (wall)         delay runs
+  ========  ===========  ==============  =============  =============  ==============================================
+
+  "Before" and "after" are one run of signoff sim alone, user plus system
+  time, on a machine shared with other runs. The CI column gives the
+  run-folder times (deck written to log written) of the two fresh-clone
+  runs below, the lower figure from the first, on an otherwise idle
+  machine, the higher from the second, which shared the machine with two
+  record runs. offset (160 samples) took 6.6 to 9.2 minutes in all and
+  pdcurrent (5 runs) 6.1 to 8.0.
 
   - KLU is a solver option of every configuration. ngspice's default
     solver orders the matrix from its values, and at ss_cold, where the
@@ -573,7 +585,17 @@ CI time of the second release
     signoff/thurcmp.toml, so that both configurations at once no longer
     run twice as many simulations as there are cores.
 
-  CI_SECOND_RELEASE
+  The first fresh-clone CI with these cuts (commit a7dc062) took 20.7
+  minutes wall and 132.6 processor-minutes (user plus system from
+  /usr/bin/time -v) on an otherwise idle machine, with the longest
+  simulation 5.8 minutes (function at ff_hot), and failed: the wake bench
+  stopped at ss_cold (see clock edges during the supply ramp). After the
+  fix, the fresh-clone CI of b5bd9c2 passed on both configurations in 26.9
+  minutes wall and 157 processor-minutes, with two record runs of the wake
+  bench (about 16 minutes each) on the same machine for its first 18
+  minutes. Its longest simulation took 7.3 minutes (function at ff_hot),
+  signoff/thurcmp.toml's rows 1225 s and its faults 379 s, and
+  signoff/thurcmp_core.toml 263 s of rows and faults alongside.
 
 Records
 -------
@@ -619,9 +641,10 @@ Wake-up counts
   code and corner of the configuration, all 32 runs to completion
   (doc/wake_counts.rst, generated). The ss_hot and ff_hot runs were made by
   two more signoff sim calls with the same options beside the first, to use
-  the free cores, and the run at ss_cold, code 1 again after the bench
-  reference of the ramp decks came up with its supply (see the design
-  failures). The counts of codes 0 to 6 are the need of the slowest corner
+  the free cores, and the run at ss_cold, code 1 again with a bench
+  reference that scaled with its supply (see the design failures). Every
+  run was made before CLK moved out of the supply ramp, which happens 360 ns
+  before the first release. The counts of codes 0 to 6 are the need of the slowest corner
   plus one cycle: 12, 11, 11, 11, 11, 12 and 12. Against the first record,
   code 4 needs one cycle less (10 at every corner) and codes 5 and 6 one
   more at ss_hot (11), so the package follows. Code 7 stays at 6, so READY
@@ -797,9 +820,9 @@ Corner crossings
   record, which ran on a header written by scripts/corner_run.tcl (4.33,
   32.86 and 5.88 ns). The wake runs at sf, fs and tt were completed by a
   second signoff sim call with the same options beside the first, and all
-  wake runs were made before the bench reference of the ramp decks came up
-  with its supply, which leaves the code-7 wake-up unchanged at the four
-  corners. The delay and power-down runs were made before the first wait of
+  wake runs were made with the former clock during the supply ramp and the
+  ideal reference sink, which the fix leaves with the same code-7 wake-up
+  at the four corners. The delay and power-down runs were made before the first wait of
   the delay deck was removed, which leaves the delays as printed.
 
 PD pulses and power-down entries while awake

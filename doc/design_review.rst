@@ -265,7 +265,9 @@ parts.
        reference path, KLU for every simulation, a looser truncation
        tolerance in the function bench. The two configurations share the
        cores. The bench table of the design notes gives each cut.
-     - CI_F1
+     - fresh-clone .ci/run of b5bd9c2: 26.9 minutes wall, 157
+       processor-minutes (user plus system), longest simulation 7.3 minutes
+       (function at ff_hot); the bench table of the design notes
      - yes
    * - F2
      - Current at ss_cold, code 0, and wake at ss_cold, codes 0 and 1, stopped
@@ -308,7 +310,10 @@ parts.
      - make sim runs the records configuration, which has no rows, checks
        CORNER, VDD, TEMP and CODE against the specification's ranges, runs
        at tt without arguments, and is the README's first command.
-     - MAKESIM_F6
+     - make sim CORNER=ss VDD=1.08 TEMP=125 CODE=7 exits 0 (delay 4.05 and
+       4.02 ns, 109.6 uA, wake-up 164.2 ns; working tree, not a fresh
+       clone); CODE=9, TEMP=200 and CORNER=xx stop at once; the sim_check
+       tests of make records-test
      - yes
    * - F7
      - scripts/corner_run.tcl wrote its own SPICE header for sf and fs.

@@ -56,15 +56,17 @@ switches stay schematic.
 
 Worst case over the four corners of the configuration (tt; ss_cold at 1.08 V,
 -40 C; ss_hot at 1.08 V, 125 C; ff_hot at 1.32 V, 125 C), from `signoff run`
-on both configurations as `make test` ran it in a fresh clone (.ci/run, 37
-minutes on 8 cores with the machine otherwise idle, SIGNOFF PASS on both). In
-signoff/thurcmp.toml the core is the extracted layout and the output stage,
-the power-down switches and the sequencer (as synthesised kit cells) are
-schematics, so signoff labels those rows "met on the schematic". The offset
-rows apply the kit's mismatch models to the devices of the extracted core
-and of the schematic cells alike. The model rows compare the
-real-number model with the transistors at the same corner, and the logic
-and flow rows come from Icarus and the stock OpenROAD flow.
+on both configurations as `make test` ran it in a fresh clone of commit
+b5bd9c2 (.ci/run, 26.9 minutes wall and 157 processor-minutes, user plus
+system from /usr/bin/time -v, on 8 cores shared with two record runs for
+its first 18 minutes; SIGNOFF PASS on both). In signoff/thurcmp.toml the core is the
+extracted layout and the output stage, the power-down switches and the
+sequencer (as synthesised kit cells) are schematics, so signoff labels those
+rows "met on the schematic". The offset rows apply the kit's mismatch models
+to the devices of the extracted core and of the schematic cells alike. The
+model rows compare the real-number model with the transistors at the same
+corner, and the logic and flow rows come from Icarus and the stock OpenROAD
+flow. The datasheet adds the crossings of process, supply and temperature.
 
 | row | limit | worst | where | source |
 |---|---|---|---|---|
@@ -77,7 +79,7 @@ and flow rows come from Icarus and the stock OpenROAD flow.
 | supply current, code 0 | 12 uA | 11.0 uA | tt | extracted core |
 | power-down current | 100 nA | 10.0 nA | tt | extracted core |
 | power-down current, 125 C | 1000 nA | 556 nA | ff_hot | extracted core |
-| wake-up to first correct decision, code 7 | 200 ns | 164 ns | ss_hot | extracted core |
+| wake-up to first correct decision, code 7 | 200 ns | 164.2 ns | ss_hot | extracted core |
 | output glitches after PD release | 0 | 0 | all corners | extracted core |
 | offset sigma, 40 samples | 4 mV (stretch 2.5 mV) | 1.66 mV | tt, code 0, vcm 0.1 V | extracted core, mismatch models |
 | decision errors, whole circuit | 0 | 0 | all corners | extracted core |
@@ -87,7 +89,7 @@ and flow rows come from Icarus and the stock OpenROAD flow.
 | own row: smallest delay step between codes in the model | 1 ps | 239 ps | ss_hot | model |
 | failed checks of the bench around the model | 0 | 0 | RTL and model | model |
 | unknown outputs after reset | 0 | 0 | RTL and model | model |
-| setup slack of the routed sequencer, 5% derate | 0 ns | 4.145 ns | core part, slow corner | OpenROAD |
+| setup slack of the routed sequencer, 5% derate | 0 ns | 4.16 ns | core part, slow corner | OpenROAD |
 | hold slack of the routed sequencer, 5% derate | 0 ns | 0.144 ns | always-on part, fast corner | OpenROAD |
 | routing violations of the sequencer | 0 | 0 | both parts | OpenROAD |
 
