@@ -94,7 +94,7 @@ flow-test:
 
 # NETLISTS
 NETLIST := build/netlist
-CELLS := thurcmp_bias thurcmp_stage1 thurcmp_stage2 thurcmp_core thurcmp_output thurcmp_pdsw
+CELLS := thurcmp_bias thurcmp_stage1 thurcmp_stage2 thurcmp_core thurcmp_output thurcmp_pdsw thurcmp_seqpower
 XSCHEMRC := $(KIT)/libs.tech/xschem/xschemrc
 
 netlist: $(CELLS:%=$(NETLIST)/%.spice)
