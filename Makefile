@@ -159,32 +159,53 @@ PYTHON_EXE ?= python3
 
 .PHONY: layout drc lvs pex layout-png
 
-layout: $(LAYOUT)/thurcmp_core.gds
+LEAVES := thurcmp_core thurcmp_output thurcmp_pdsw thurcmp_seqpower
+
+layout: $(LEAVES:%=$(LAYOUT)/%.gds) $(LAYOUT)/thurcmp_analog.gds
 
 # A Tcl error leaves Magic at its prompt, where the empty input ends it without a GDS, so the
-# GDS is removed first and checked afterwards.
-$(LAYOUT)/thurcmp_core.gds: layout/thurcmp_core.tcl
-	@mkdir -p $(LAYOUT)
-	@rm -f $@
-	PDK_ROOT=$(PDK_ROOT) magic -dnull -noconsole -rcfile $(MAGICRC) layout/thurcmp_core.tcl \
-	  </dev/null >$(LAYOUT)/magic.log 2>&1 || { cat $(LAYOUT)/magic.log; rm -f $@; exit 1; }
-	@grep -e '^thurcmp_core:' -e '^Magic DRC' $(LAYOUT)/magic.log || true
-	@test -s $@ || { cat $(LAYOUT)/magic.log; echo "$@ was not written"; exit 1; }
+# GDS is removed first and checked afterwards. Each leaf alone, then the macro, whose script
+# draws every leaf again in its own session and writes the LEF abstract too.
+define magic_run
+@mkdir -p $(LAYOUT)
+@rm -f $(LAYOUT)/$(1).gds
+PDK_ROOT=$(PDK_ROOT) magic -dnull -noconsole -rcfile $(MAGICRC) layout/$(1).tcl \
+  </dev/null >$(LAYOUT)/$(1).log 2>&1 || { cat $(LAYOUT)/$(1).log; rm -f $(LAYOUT)/$(1).gds; exit 1; }
+@grep -e '^thurcmp_[a-z]*:' -e '^Magic DRC' $(LAYOUT)/$(1).log || true
+@test -s $(LAYOUT)/$(1).gds || { cat $(LAYOUT)/$(1).log; echo "$(LAYOUT)/$(1).gds was not written"; exit 1; }
+endef
+
+$(LAYOUT)/%.gds: layout/%.tcl layout/draw.tcl
+	$(call magic_run,$*)
+
+$(LAYOUT)/thurcmp_analog.gds: layout/thurcmp_analog.tcl layout/draw.tcl $(LEAVES:%=layout/%.tcl)
+	$(call magic_run,thurcmp_analog)
+	@test -s $(LAYOUT)/thurcmp_analog.lef || { echo "$(LAYOUT)/thurcmp_analog.lef was not written"; exit 1; }
+
+# The core alone, then the whole analog path.
+ANALOG_CONFIG := signoff/thurcmp_analog.toml
 
 drc: layout netlist
 	signoff run $(CORE_CONFIG) --only drc
+	signoff run $(ANALOG_CONFIG) --only drc
 
 lvs: layout netlist
 	signoff extract $(CORE_CONFIG) thurcmp_core
+	signoff extract $(ANALOG_CONFIG) thurcmp_analog
 
-pex: layout netlist
-	signoff sim $(CORE_CONFIG) delay --corner $(SIM_CORNER) $(if $(VDD),--at vdd=$(VDD)) \
-	  $(if $(TEMP),--at temp=$(TEMP)) --at code=$(or $(CODE),7) -j $(JOBS)
+pex: layout netlist logic
+	signoff sim $(CORE_CONFIG) delay --corner $(SIM_CORNER) $(PEX_AT)
+	signoff sim $(CONFIG) delay --corner $(SIM_CORNER) $(PEX_AT)
+
+PEX_AT = $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP)) --at code=$(or $(CODE),7) -j $(JOBS)
 
 layout-png: layout
 	$(PYTHON_EXE) scripts/layout_png.py $(LAYOUT)/thurcmp_core.gds doc/thurcmp_core_layout.png \
 	  $(KIT)/libs.tech/klayout/tech/sg13g2.lyp \
 	  "thurcmp_core as drawn by layout/thurcmp_core.tcl, drawing layers and ports, made by make layout-png with scripts/layout_png.py in KLayout"
+	$(PYTHON_EXE) scripts/layout_png.py $(LAYOUT)/thurcmp_analog.gds doc/thurcmp_analog_layout.png \
+	  $(KIT)/libs.tech/klayout/tech/sg13g2.lyp \
+	  "thurcmp_analog as drawn by layout/thurcmp_analog.tcl and its leaf scripts, drawing layers and ports, made by make layout-png with scripts/layout_png.py in KLayout"
 
 # RECORDS
 # Long runs outside make test, each in its own folder under build/records. Run them without
@@ -364,7 +385,7 @@ CORES := $(shell nproc)
 CORE_JOBS := $(if $(filter 1 2 3,$(CORES)),1,2)
 MAIN_JOBS := $(CORES)
 
-test: netlist logic logic-test measure-test records-test wake-table-test model-test flow-test sweep-test $(LAYOUT)/thurcmp_core.gds
+test: netlist logic logic-test measure-test records-test wake-table-test model-test flow-test sweep-test layout
 	@echo "signoff/pending:"
 	@cat signoff/pending
 	@pids=""; for config in $(CONFIGS); do \

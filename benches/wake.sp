@@ -95,7 +95,8 @@ rreference_inp reference_inp_source reference_inp 1k
 rreference_inn inn_source reference_inn 1k
 vreference_pd reference_pd 0 0
 xreference reference_inp reference_inn reference_iref reference_code0 reference_code1
-+ reference_code2 reference_pd reference_pd reference_out reference_supply 0 thurcmp_analog
++ reference_code2 reference_pd reference_pd reference_pd reference_out 0 reference_vddc reference_supply 0
++ thurcmp_analog
 xreference_code reference_code0 reference_code1 reference_code2 reference_supply bench_code
 + code={code}
 xreference_load reference_out reference_supply bench_load
@@ -130,9 +131,9 @@ if reference
   alterparam search = 0
   reset
   save v(pd) v(ready) v(out) v(expect) v(reference_out) v(xdut.xanalog.pbias) v(xreference.pbias)
-+ v(xdut.xsequencer.vddc)
++ v(xdut.vddc)
 else
-  save v(pd) v(ready) v(out) v(expect) v(xdut.xanalog.pbias) v(xdut.xsequencer.vddc)
+  save v(pd) v(ready) v(out) v(expect) v(xdut.xanalog.pbias) v(xdut.vddc)
 end
 
 * The maximum step only binds while the clock is stopped. With 1 or 2 ns this bench stopped on
@@ -141,9 +142,9 @@ end
 tran 100p $&stop 0 500p uic
 if reference
   wrdata wake.dat v(pd) v(ready) v(out) v(expect) v(reference_out) v(xdut.xanalog.pbias)
-+ v(xreference.pbias) v(xdut.xsequencer.vddc)
++ v(xreference.pbias) v(xdut.vddc)
 else
-  wrdata wake.dat v(pd) v(ready) v(out) v(expect) v(xdut.xanalog.pbias) v(xdut.xsequencer.vddc)
+  wrdata wake.dat v(pd) v(ready) v(out) v(expect) v(xdut.xanalog.pbias) v(xdut.vddc)
 end
 .endc
 .end

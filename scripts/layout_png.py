@@ -7,7 +7,8 @@ import klayout.lay as lay
 
 gds, png, lyp, caption = sys.argv[1:5]
 width, height = 760, 1000
-shown = {1: "Activ", 5: "GatPoly", 8: "Metal1", 10: "Metal2", 19: "Via1", 29: "Via2", 30: "Metal3", 31: "NWell"}
+shown = {1: "Activ", 5: "GatPoly", 8: "Metal1", 10: "Metal2", 19: "Via1", 29: "Via2", 30: "Metal3", 31: "NWell",
+         49: "Via3", 50: "Metal4", 66: "Via4", 67: "Metal5", 125: "TopVia1", 126: "TopMetal1"}
 
 view = lay.LayoutView()
 view.set_config("background-color", "#ffffff")

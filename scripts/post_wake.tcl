@@ -18,7 +18,7 @@ waves::main post_wake {
   set table [waves::read_table $path]
   set bias v(xdut.xanalog.pbias)
   set reference_bias v(xreference.pbias)
-  set core_supply v(xdut.xsequencer.vddc)
+  set core_supply v(xdut.vddc)
   set names [list v(pd) v(ready) v(out) v(expect) $bias $core_supply]
   if {$reference} {
     lappend names v(reference_out) $reference_bias

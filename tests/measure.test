@@ -342,7 +342,7 @@ test post_codes-2.4 {missing log fails} -body {
 
 # WAKE-UP
 set wake_names {time v(pd) v(ready) v(out) v(expect) v(reference_out) v(xdut.xanalog.pbias)
-  v(xreference.pbias) v(xdut.xsequencer.vddc)}
+  v(xreference.pbias) v(xdut.vddc)}
 
 # Returns rows sampled at every breakpoint of the columns. A column is a list {time_ns volts ...},
 # linear between its points and flat after the last.

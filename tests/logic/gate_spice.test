@@ -114,7 +114,7 @@ test gate_spice-3.1 {sequencer top instantiates the generated parts} -body {
     }
   }
   list [dict keys $generated] [lsort -stride 2 $uses] [dict get [subcircuit_pins $top] thurcmp_seq]
-} -result {{thurcmp_seq_always thurcmp_seq_core} {thurcmp_seq_always 1 thurcmp_seq_core 1} 13}
+} -result {{thurcmp_seq_always thurcmp_seq_core} {thurcmp_seq_always 1 thurcmp_seq_core 1} 14}
 
 # A skipped test counts as a failure.
 set failed [expr {$::tcltest::numTests(Failed) + $::tcltest::numTests(Skipped)}]
