@@ -7,7 +7,6 @@ E {}
 T {one PMOS unit, pull-up limited to about Ib} 420 45 0 0 0.3 0.3 {}
 T {inverter 1u and 0.5u at min L: light load on OUT2} 140 380 0 0 0.3 0.3 {}
 T {buf_2 drives OUT} 600 280 0 0 0.3 0.3 {}
-T {wire load} 440 325 0 0 0.3 0.3 {}
 N 100 -60 340 -60 {lab=VDD}
 N 340 -60 360 -60 {lab=VDD}
 N 320 60 340 60 {lab=VDD}
@@ -26,19 +25,15 @@ N 240 240 240 300 {lab=OUT2}
 N 240 300 280 300 {lab=OUT2}
 N 320 210 320 240 {lab=INV}
 N 320 240 320 270 {lab=INV}
-N 320 240 420 240 {lab=INV}
-N 420 240 460 240 {lab=INV}
+N 320 240 460 240 {lab=INV}
 N 460 240 500 240 {lab=INV}
-N 420 240 420 270 {lab=INV}
 N 460 240 460 180 {lab=INV}
 N 580 240 640 240 {lab=OUT}
 N 320 300 340 300 {lab=VSS}
 N 340 300 340 360 {lab=VSS}
 N 320 330 320 360 {lab=VSS}
-N 420 330 420 360 {lab=VSS}
 N 100 360 320 360 {lab=VSS}
 N 320 360 340 360 {lab=VSS}
-N 340 360 420 360 {lab=VSS}
 C {ipin.sym} 180 240 0 0 {name=p1 lab=OUT2}
 C {ipin.sym} 240 60 0 0 {name=p2 lab=PBIAS}
 C {iopin.sym} 100 0 0 1 {name=p3 lab=VINV}
@@ -71,9 +66,4 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_stdcells/sg13g2_buf_2.sym} 540 240 0 0 {name=xbuf VDD=VDD VSS=VSS prefix=sg13g2_}
-C {sg13g2_pr/cap_cpara.sym} 420 300 0 0 {name=Cinv
-model=cparasitic
-C=2f
-spiceprefix=X
-}
 C {lab_pin.sym} 320 120 0 0 {name=l1 sig_type=std_logic lab=nl}
