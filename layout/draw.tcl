@@ -7,6 +7,7 @@ units microns
 # are shared. A script run alone writes its own GDS, and one sourced by the macro's script
 # leaves the cell in memory.
 proc start {cell} {
+    set ::cell $cell
     load $cell -silent
     box values 0 0 0 0
 }
@@ -87,7 +88,9 @@ proc tap {type x1 y1 x2 y2} {
     rect m1 [expr {$x1 - 0.05}] [expr {$y1 - 0.05}] [expr {$x2 + 0.05}] [expr {$y2 + 0.05}]
 }
 
+# Every pin is kept by cell, for the macro's script to wire to
 proc pin {name layer x y} {
+    lappend ::pins($::cell,$name) [list $x $y $layer]
     box values [expr {$x - 0.1}]um [expr {$y - 0.1}]um [expr {$x + 0.1}]um [expr {$y + 0.1}]um
     label $name c $layer
     port make
