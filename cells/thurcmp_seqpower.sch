@@ -34,7 +34,7 @@ spiceprefix=X
 C {sg13g2_pr/sg13_lv_nmos.sym} 460 -60 0 0 {name=Mdecap
 l=4u
 w=20u
-ng=1
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X

@@ -1,0 +1,125 @@
+source [file join [file dirname [info script]] draw.tcl]
+start thurcmp_seqpower
+
+# FLOORPLAN
+# One row of devices over the filter resistor, which lies along the bottom edge. The READY
+# pull-down sits over the resistor's pd_slow end and the header over its PD end. Tracks in
+# M2 run below the row centre, gate straps above it, except the pull-down's. Nothing here is
+# matched, so the row has no dummies.
+set y_res 0.6
+set y_row 4.8
+set x_res_left 0.855
+set x_vddc 17.04
+set x_pd 25.0
+set x_ntap 23.9
+set x_discharge 20.1
+
+# FILTER RESISTOR
+# Drawn straight at its full length so that the extracted l is the PCell's. Magic leaves
+# nSD and EXTBlock off rhigh, so they come from a read-only GDS cell that is copied into
+# every GDS written from this session. Magic sees no layers in that cell, and the cell's
+# box in Magic ends 0.13 um short of the implants at the resistor's right end.
+proc seqpower_implants {cell boxes} {
+    set name ${cell}_implants
+    set path [file normalize build/layout/$name.gds]
+    file mkdir [file dirname $path]
+    set stamp [binary format S12 {0 0 0 0 0 0 0 0 0 0 0 0}]
+    set text [expr {[string length $name] % 2 ? "$name\0" : $name}]
+    set length [expr {4 + [string length $text]}]
+    set data [binary format SSS 6 0x0002 600]
+    append data [binary format SS 28 0x0102] $stamp [binary format SS $length 0x0206] $text
+    append data [binary format SSWW 20 0x0305 0x3E4189374BC6A7EF 0x3944B82FA09B5A53]
+    append data [binary format SS 28 0x0502] $stamp [binary format SS $length 0x0606] $text
+    foreach {layer datatype x1 y1 x2 y2} $boxes {
+        set points {}
+        foreach {x y} [list $x1 $y1 $x2 $y1 $x2 $y2 $x1 $y2 $x1 $y1] {
+            lappend points [expr {round($x * 1000)}] [expr {round($y * 1000)}]
+        }
+        append data [binary format S8 [list 4 0x0800 6 0x0D02 $layer 6 0x0E02 $datatype]] \
+            [binary format SSI* 44 0x1003 $points] [binary format SS 4 0x1100]
+    }
+    append data [binary format SSSS 4 0x0700 4 0x0400]
+    set file [open $path wb]
+    puts -nonewline $file $data
+    close $file
+
+    set readonly [gds readonly]
+    gds readonly true
+    gds read $path
+    gds readonly $readonly
+    load $cell
+    getcell $name child 0 0 parent 0 0
+}
+
+set x_res [expr {$x_res_left + 12.78}]
+set resistor [magic::gencell_makecell sg13g2::rhigh w 0.5 l 25 m 1 nx 1 guard 0 bar 0 vias 0 doports 0]
+getcell $resistor 90 child 0 0 parent $x_res $y_res
+identify Rfilter
+set implant [list [expr {$x_res - 13.11}] [expr {$y_res - 0.43}] [expr {$x_res + 13.11}] [expr {$y_res + 0.43}]]
+seqpower_implants thurcmp_seqpower [list 7 0 {*}$implant 111 0 {*}$implant]
+
+# DEVICE ROW
+# The decap is split into four 5 um fingers so that it is no taller than the header. The two
+# header devices share their middle stripe, which is the header_mid node. The PMOS start far
+# enough right to leave room for the well edge.
+row power $y_row 1 [list \
+    [nmos Mready_pull 4 0.13 1 bottom pd_slow {READY VSS} 0.6] \
+    [nmos Mdecap 5 4 4 top VDDC {VSS VSS VSS VSS VSS}] \
+    [pmos Mheader_bottom 4 0.13 1 top PD {VDDC header_mid} 21.94] \
+    [pmos Mheader_top 4 0.13 1 top PD {header_mid VDD}]]
+
+# The discharge device is wired by hand. At 0.15 um its contacts widen the diffusion, so its
+# stripes sit 0.285 um either side of the gate, and the gate run-out of straps would come
+# 0.175 um from their metal.
+device Mdischarge sg13_lv_nmos $x_discharge $y_row 0.15 0.13 1 top 100
+set x_discharge_vss [expr {$x_discharge - 0.285}]
+set x_discharge_vddc [expr {$x_discharge + 0.285}]
+
+tracks power [list VSS [expr {$y_row - 1.0}] $x_discharge_vss] \
+    [list VDDC [expr {$y_row - 0.5}] $x_vddc $x_discharge_vddc] \
+    [list VDD [expr {$y_row + 1.0}] $x_ntap]
+straps power
+
+# SUBSTRATE AND WELL TIES
+# The pull-down's VSS stripe stays off the tie, because the pd_slow strap passes below it.
+tap ps 1.3 1.52 20.5 1.68
+foreach stripe $stripes(power) {
+    lassign $stripe x net low
+    if {$net eq "VSS" && $x > 1.5} {rect m1 [expr {$x - 0.13}] 1.6 [expr {$x + 0.13}] [expr {$low + 0.07}]}
+}
+tap ns [expr {$x_ntap - 0.08}] 3.3 [expr {$x_ntap + 0.08}] 6.3
+rect nwell 21.3 2.3 24.4 7.3
+
+# NETS
+lassign $strap(power,PD) left right y_pd_strap
+wire m1 0.26 $x_discharge [expr {$y_row + 0.38}] $x_discharge $y_pd_strap $left $y_pd_strap
+rect m1 [expr {$x_discharge_vss - 0.13}] 1.6 [expr {$x_discharge_vss + 0.13}] [expr {$y_row + 0.04}]
+via 1 $x_discharge_vss [expr {$y_row - 1.0}]
+rect m1 [expr {$x_discharge_vddc - 0.13}] [expr {$y_row - 0.65}] [expr {$x_discharge_vddc + 0.13}] [expr {$y_row + 0.04}]
+via 1 $x_discharge_vddc [expr {$y_row - 0.5}]
+
+wire m1 0.26 $x_res_left [lindex $strap(power,pd_slow) 2] $x_res_left $y_res
+
+set y_pd [strap_via power PD $x_pd 2]
+set x_res_right [expr {$x_res + 12.78}]
+wire m2 0.26 $x_pd $y_pd $x_pd $y_res $x_res_right $y_res
+rect m2 [expr {$x_res_right - 0.2}] [expr {$y_res - 0.13}] [expr {$x_res_right + 0.2}] [expr {$y_res + 0.13}]
+rect m1 [expr {$x_res_right - 0.2}] [expr {$y_res - 0.23}] [expr {$x_res_right + 0.2}] [expr {$y_res + 0.23}]
+via 1 $x_res_right $y_res
+
+trunk $x_vddc [track_via power VDDC $x_vddc] [strap_via power VDDC $x_vddc 3]
+
+# PINS
+pin VDDC m3 $x_vddc [lindex $strap(power,VDDC) 2]
+stack 1 3 0.6 [expr {$y_row + 1.0}]
+pin READY m3 0.6 [expr {$y_row + 1.0}]
+stack 2 3 $x_pd 4.0
+pin PD m3 $x_pd 4.0
+stack 1 3 $x_ntap [expr {$y_row + 1.0}]
+pin VDD m3 $x_ntap [expr {$y_row + 1.0}]
+foreach x {5.0 13.0} {
+    stack 2 3 $x [expr {$y_row - 1.0}]
+    pin VSS m3 $x [expr {$y_row - 1.0}]
+}
+
+finish thurcmp_seqpower
