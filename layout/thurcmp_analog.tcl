@@ -1,6 +1,6 @@
 set macro 1
 set here [file dirname [info script]]
-foreach leaf {thurcmp_core thurcmp_output thurcmp_pdsw} {
+foreach leaf {thurcmp_core thurcmp_output thurcmp_pdsw thurcmp_seqpower} {
     source [file join $here $leaf.tcl]
 }
 if {[cellname list exists sg13g2_inv_1] eq "0"} {
@@ -13,8 +13,8 @@ start thurcmp_analog
 # The core on the left, the leaves in a column to its right with a channel of vertical Metal5
 # tracks between. Everything below Metal4 belongs to the leaves, so the macro wires in Metal4
 # (mostly across) and Metal5 (mostly up), and VDD and VSS come down from TopMetal1 straps.
-set width 56.0
-set height 54.2
+set width 50.0
+set height 61.0
 
 proc place {name cell x y} {
     global origin
@@ -39,6 +39,7 @@ place xcore thurcmp_core 3.0 3.5
 place xpdsw thurcmp_pdsw 40.0 29.45
 place xoutput thurcmp_output 40.24 38.4
 place xpdib sg13g2_inv_1 46.0 24.0
+place xseqpower thurcmp_seqpower 20.5 51.6
 
 # WIRING
 proc m4 {x1 y1 x2 y2} {wire m4 0.3 $x1 $y1 $x2 $y2}
@@ -95,9 +96,9 @@ link $out2 [at xoutput OUT2] up {41.61 37.4} {46.55 37.4} {46.55 40.02}
 
 # PDI along one track from the core to the right edge, with drops to the switches and the
 # PDIB inverter
-set y_pdi 30.0
+set y_pdi 28.4
 link [list 25.5 $y_pdi 3] [at xpdsw PDI] across [list 41.16 $y_pdi]
-m4 41.16 $y_pdi $width $y_pdi
+rect m4 41.16 [expr {$y_pdi - 0.15}] $width [expr {$y_pdi + 0.15}]
 
 # PBIAS up the channel from the core to the switches and round the output stage to its top
 set x_pbias 37.0
@@ -127,7 +128,118 @@ link [at xpdsw VINV] [at xoutput VINV] across {45.35 33.85} {45.35 45.4}
 set inp [at xcore INP]
 set inp [list 4.2 [lindex $inp 1] 2]
 up $inp
-m4 0 [lindex $inp 1] {*}[lrange $inp 0 1]
+rect m4 0 [expr {[lindex $inp 1] - 0.15}] [lindex $inp 0] [expr {[lindex $inp 1] + 0.15}]
 set inn [at xcore INN]
 up $inn
-m4 0 [lindex $inn 1] {*}[lrange $inn 0 1]
+rect m4 0 [expr {[lindex $inn 1] - 0.15}] [lindex $inn 0] [expr {[lindex $inn 1] + 0.15}]
+
+# CONTROL
+# HOLD, the output and the sequencer's pins leave at the right edge for the sequencer
+proc to_right {point} {
+    global width
+    lassign $point x y
+    up $point
+    rect m4 $x [expr {$y - 0.15}] $width [expr {$y + 0.15}]
+}
+to_right [at xpdsw HOLD]
+to_right [at xoutput OUT]
+to_right [at xseqpower PD]
+to_right [at xseqpower VDDC]
+set ready [at xseqpower READY]
+link $ready {21.1 58.4} up
+to_right {21.1 58.4 4}
+
+# IREF straight down to the bottom edge
+set iref [at xpdsw IREF]
+up $iref
+turn {*}[lrange $iref 0 1]
+rect m5 42.48 0 42.78 [lindex $iref 1]
+
+# The code pins run on down in Metal3
+foreach net {CODE0 CODE1 CODE2} {
+    lassign [at xcore $net] x y
+    rect m3 [expr {$x - 0.13}] 0 [expr {$x + 0.13}] $y
+}
+
+# KIT INVERTER TIES
+# The rails run on to the right over a substrate tie and a well tie, as in a row of cells
+rect m1 46.0 23.78 48.4 24.22
+rect m1 46.0 27.56 48.4 28.0
+tap ps 47.75 23.92 48.15 24.08
+tap ns 47.75 27.7 48.15 27.86
+rect nwell 47.44 25.9 48.5 28.3
+
+# SUBSTRATE RING
+set ring 1.0
+foreach {x1 y1 x2 y2} [list $ring $ring [expr {$width - $ring}] [expr {$ring + 0.16}] \
+    $ring [expr {$height - $ring - 0.16}] [expr {$width - $ring}] [expr {$height - $ring}] \
+    $ring $ring [expr {$ring + 0.16}] [expr {$height - $ring}] \
+    [expr {$width - $ring - 0.16}] $ring [expr {$width - $ring}] [expr {$height - $ring}]] {
+    tap ps $x1 $y1 $x2 $y2
+}
+
+# POWER
+# VSS on two TopMetal1 straps and VDD on two, over the whole height, so that a grid above
+# reaches them. Each leaf's supply pin is stacked up to its strap where Metal5 is free.
+set vss_straps {3.5 33.5}
+set vdd_straps {26.1 44.2}
+foreach x [concat $vss_straps $vdd_straps] {
+    rect m6 [expr {$x - 1.0}] 0 [expr {$x + 1.0}] $height
+}
+set y_ring [expr {$ring + 0.08}]
+foreach x $vss_straps {
+    foreach y [list $y_ring [expr {$height - $y_ring}]] {
+        stack 1 4 $x $y 1
+        strap_stack $x $y
+    }
+}
+
+proc supply {point x} {
+    lassign $point x0 y
+    if {[llength $point] == 3} {up $point}
+    if {$x != $x0} {m4 $x0 $y $x $y}
+    strap_stack $x $y
+}
+supply [list 3.5 4.0 3] 3.5
+supply [at xcore VDD] 26.1
+# The two VDD straps are joined inside the macro too, along the top of the core
+wire m4 1.0 26.1 50.2 44.2 50.2
+strap_stack 44.2 50.2
+supply [at xseqpower VSS 1] 33.5
+supply [at xseqpower VDD] 44.4
+supply [at xpdsw VSS] 33.5
+supply [at xpdsw VDD 1] 44.0
+supply [at xoutput VSS] 33.5
+supply [at xoutput VDD] 44.0
+stack 1 4 46.4 24.0 1
+supply {46.4 24.0} 33.5
+stack 1 4 47.95 27.78 1
+supply {47.95 27.78} 44.0
+
+# PINS
+# Every port on the edge, on the metal of its wire
+proc edge_pin {name layer x y {use signal} {class input}} {
+    box values [expr {$x - 0.1}]um [expr {$y - 0.1}]um [expr {$x + 0.1}]um [expr {$y + 0.1}]um
+    label $name c $layer
+    port make
+    port use $use
+    port class $class
+}
+foreach {name y} {INP 28.545 INN 29.405} {edge_pin $name m4 0.1 $y}
+foreach net {CODE0 CODE1 CODE2} {edge_pin $net m3 [lindex [at xcore $net] 0] 0.1}
+edge_pin IREF m5 42.63 0.1 signal inout
+foreach {name y class} {PDI 28.4 input HOLD 32.15 input OUT 39.4 output PD 55.6 input
+    READY 58.4 inout VDDC 59.17 inout} {
+    edge_pin $name m4 [expr {$width - 0.1}] $y signal $class
+}
+foreach x $vss_straps {edge_pin VSS m6 $x [expr {$height / 2.0}] ground inout}
+foreach x $vdd_straps {edge_pin VDD m6 $x [expr {$height / 2.0}] power inout}
+
+# OUTPUT
+box values 0 0 ${width}um ${height}um
+property FIXED_BBOX [box values]
+finish thurcmp_analog
+file mkdir build/layout
+gds write build/layout/thurcmp_analog.gds
+lef write build/layout/thurcmp_analog.lef -hide
+if {![info exists ::keep]} {quit -noprompt}

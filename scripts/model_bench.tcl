@@ -61,6 +61,13 @@ proc delay_deck {vcm} {
   }
   set text [lindex $lines 0]\n
   append text ".include $header\n.param code=7 vcm=$vcm\n.include $netlist\n"
+
+  # The netlist holds the extracted thurcmp_analog, so the deck's own schematic of it goes.
+  set analog [lsearch -exact $lines {.include $ROOT/spice/thurcmp_analog.spice}]
+  if {$analog < 0} {
+    model::fail "benches/delay.sp has no line .include \$ROOT/spice/thurcmp_analog.spice"
+  }
+  set lines [lreplace $lines $analog $analog]
   append text [string map [list {$ROOT} $root] [join [lrange $lines 1 end] \n]]
   set path [file join $directory delay_vcm$vcm.sp]
   write_text $path $text
