@@ -14,14 +14,21 @@ The macro contains a PMOS-input first stage with an NMOS mirror load and
 bounded output swing, a common-source second stage, a current-limited
 inverter with a kit buffer (sg13g2_buf_2) on OUT, power-down switches, and
 the wake-up sequencer built from kit standard cells. Every device is
-sg13_lv. The drawn core (bias, first and second stage) measures
-33 x 47.6 um.
+sg13_lv. The whole analog path is drawn as one hard macro, thurcmp_analog,
+of 50 x 61 um (3050 um^2): the core (bias, first and second stage), the
+output stage, the power-down switches, the PDIB inverter and the
+sequencer's power devices (the header of its switched supply VDDC, the
+VDDC decap and discharge, and the READY pull-down). The sequencer's logic
+is kit standard cells, which the integrator places beside the macro from
+the RTL or from the routed reference of the stock OpenROAD flow.
 
-.. image:: thurcmp_core_layout.png
-   :width: 320
+.. image:: thurcmp_analog_layout.png
+   :width: 360
 
-The drawn core as built by make layout (drawing layers and ports, KLayout,
-made by make layout-png).
+thurcmp_analog as built by make layout (drawing layers and ports, KLayout,
+made by make layout-png). The core is the block on the left, the leaves
+stand in a column on the right, and the sequencer's power devices lie along
+the top.
 
 Pins
 ----
@@ -40,6 +47,40 @@ CODE2:0 in         speed and power code, 0 slowest, 7 fastest, synchronous to CL
 OUT     out        comparator decision, low in power-down and while READY is low
 READY   out        high once the wake count of the present code has expired
 ======  =========  ===========================================================
+
+Drawn macro
+-----------
+
+build/layout/thurcmp_analog.gds and build/layout/thurcmp_analog.lef are
+written by make layout from the Magic scripts in layout/. The LEF abstract
+is a block of 50 x 61 um with its origin at the lower left. Every signal
+pin is a wire that ends on the outline, VDD and VSS are TopMetal1 straps
+over the whole height, and the rest of Metal1 to TopMetal1 is obstruction.
+Positions are in um from the origin, as the LEF gives them.
+
+======  ========  =========  ====================  ======================================
+pin     edge      layer      position (um)         connects to
+======  ========  =========  ====================  ======================================
+INP     left      Metal4     y 28.40 to 28.70      comparator input
+INN     left      Metal4     y 29.26 to 29.56      comparator input
+CODE0   bottom    Metal3     x 13.83 to 14.09      sequencer CODE_Q0
+CODE1   bottom    Metal3     x 15.36 to 15.62      sequencer CODE_Q1
+CODE2   bottom    Metal3     x 18.42 to 18.68      sequencer CODE_Q2
+IREF    bottom    Metal5     x 42.48 to 42.78      reference current source
+PDI     right     Metal4     y 28.25 to 28.55      sequencer PDI
+HOLD    right     Metal4     y 32.00 to 32.30      sequencer HOLD
+OUT     right     Metal4     y 39.25 to 39.55      comparator output
+PD      right     Metal4     y 55.45 to 55.75      the PD pin of the sequencer's always-on part
+READY   right     Metal4     y 58.25 to 58.55      sequencer READY output
+VDDC    right     Metal4     y 59.02 to 59.32      supply pins of the sequencer's switched part
+VSS     top       TopMetal1  x 2.5 to 4.5 and      ground grid
+                             32.5 to 34.5
+VDD     top       TopMetal1  x 25.1 to 27.1 and    supply grid
+                             43.2 to 45.2
+======  ========  =========  ====================  ======================================
+
+A ring of substrate ties runs inside the outline, and every leaf ties its
+own substrate and wells, so the macro needs no tap cells around it.
 
 Operating conditions
 --------------------
@@ -418,6 +459,22 @@ Integration rules
   The wake counts assume the 0.5 pF of the bench on IREF, which recovers
   with a time constant of about 25 ns; a larger capacitance on the pin
   needs longer counts.
+- VDDC is the switched supply of the sequencer's core part and must feed
+  the VDD pins of those cells and nothing else. It comes from a stacked
+  PMOS header of two 4u/0.13u devices in the macro, with about 0.6 pF of
+  decap inside, and is held at VSS while PD is high. Its cells must sit in
+  a well and rail of their own, apart from the always-on part and from
+  other logic on VDD.
+- READY is the output of the sequencer's always-on part. The macro's READY
+  pin must be wired to that output, since the pull-down in the macro holds
+  READY low while PD is high and VDD ramps, where the kit gates in front of
+  it hold no level.
+- PD reaches the macro's header, discharge and READY pull-down through its
+  own pin, so the same PD net must drive both the macro and the sequencer.
+- VDD and VSS come from a grid above TopMetal1. The four straps are joined
+  inside the macro as well (VSS through the substrate ring, VDD through a
+  Metal4 bar over the core), so one connection to each net already powers
+  every leaf.
 - OUT drives kit standard-cell inputs. The delays above include a load of
   about 17 fF.
 - The inputs must stay within the common-mode range of 0.1 to 0.35 V for

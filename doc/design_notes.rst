@@ -597,6 +597,59 @@ CI time of the second release
   signoff/thurcmp.toml's rows 1225 s and its faults 379 s, and
   signoff/thurcmp_core.toml 263 s of rows and faults alongside.
 
+Leaves of the drawn analog path
+  The output stage, the power-down switches and the sequencer's power
+  devices are each drawn by a short Magic script (layout/thurcmp_output.tcl,
+  layout/thurcmp_pdsw.tcl, layout/thurcmp_seqpower.tcl), and
+  layout/thurcmp_analog.tcl sources them with the core in one Magic
+  session. These went wrong on the way, each found by Magic's DRC or by
+  signoff run --only drc,lvs on the leaf or the macro:
+
+  - Output stage: an INV pad 0.1 um below the INV wire to the buffer (M2.b),
+    wires ending flush with their end vias (V1.c1, M2.c1), an n-tap 0.13 um
+    inside its well (NW.e), and 0.13 um gaps between the pSD of Mup and of
+    the kit buf_2, which the kit's deck flags (pSD.b) and Magic does not.
+    The pad now sits on the wire, wires run 0.07 um past their vias, the taps
+    end 0.35 um inside the edge and the inverter moved 0.15 um left so that
+    both pSD regions overlap.
+  - Sequencer power devices: Magic writes rhigh without nSD (7/0) and
+    EXTBlock (111/0) into the GDS. The script writes both layers as a small
+    read-only GDS cell over the resistor. The resistor's end pads failed
+    Metal1 minimum area with vias 0 and Metal2 area with vias 1, so the PD
+    end has its own Metal1, Via1 and Metal2 pad. The 0.15 um discharge
+    device gave eight M1.b errors through the row procedure, whose stripe
+    positions assume a wider finger, and is placed and wired by hand.
+  - Power-down switches: no failure. Mco1 in two fingers would take about
+    0.06 fF off OUT1 but failed Metal1 minimum area eight times, so it stays
+    one finger with OUT1 on its outer stripe.
+  - Macro: the well and substrate ties added beside the kit inverter sat
+    0.22 um from the substrate ring (NW.f) and 0.15 um from the inverter's
+    diffusion (Act.b); a Metal3 pad of a supply stack sat 0.2 um from the
+    core's own VDD pad (M3.b); TopVia1 sat 0.19 um from a strap edge (TV1.d).
+    Each moved. LVS then found the two VDD straps apart (the port VDD open),
+    since the grid above was to join them; a 1 um Metal4 bar along the top
+    of the core joins them inside the macro.
+  - The first LEF gave a size of 10000 x 12200 um, because reading the kit's
+    cell library rescales Magic's internal grid and the fixed bounding box
+    was given in internal units. It is now set from a box in microns.
+  - OUT1 took 13.4 fF of wiring in the macro against 9.3 fF in the core
+    alone, 2.0 fF of it to PDI, whose Metal4 track ran 0.4 um from OUT1's for
+    15 um. PDI now runs 2.4 um below it, and OUT1 carries 12.1 fF
+    (signoff extract signoff/thurcmp_analog.toml thurcmp_analog).
+
+Delay of the whole extracted path
+  The output stage lost its 2 fF cparasitic wire load when it was drawn.
+  At ss_hot, code 7 and vcm = 0.1 V the delay bench gives 3.94 ns with the
+  core extracted and the rest from the schematic (signoff sim
+  signoff/thurcmp_core.toml delay), and 4.40 ns with the whole analog path
+  extracted and PDI still beside OUT1, 4.35 ns after PDI moved (signoff sim
+  signoff/thurcmp.toml delay). OUT1 reached the trip 0.11 ns later in the
+  first of these runs, and the rest comes after OUT1: OUT2 carries 14.9 fF of wiring against 9.6 fF in the core alone,
+  since it runs from the core's trunk to the clamp in the switches and on
+  to the output stage, about 32 um in Metal4 and Metal5. The row keeps
+  1.65 ns of margin there. OUT1 and OUT2 are the nodes that the speed rework of
+  stage 1 budgets.
+
 Records
 -------
 

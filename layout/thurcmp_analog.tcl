@@ -232,8 +232,18 @@ foreach {name y class} {PDI 28.4 input HOLD 32.15 input OUT 39.4 output PD 55.6 
     READY 58.4 inout VDDC 59.17 inout} {
     edge_pin $name m4 [expr {$width - 0.1}] $y signal $class
 }
-foreach x $vss_straps {edge_pin VSS m6 $x [expr {$height / 2.0}] ground inout}
-foreach x $vdd_straps {edge_pin VDD m6 $x [expr {$height / 2.0}] power inout}
+# A supply label covers its whole strap, since Magic's LEF writer otherwise ends the pin at
+# the first TopVia1 on either side of the label.
+proc strap_pin {name x use} {
+    global height
+    box values [expr {$x - 1.0}]um 0um [expr {$x + 1.0}]um ${height}um
+    label $name c m6
+    port make
+    port use $use
+    port class inout
+}
+foreach x $vss_straps {strap_pin VSS $x ground}
+foreach x $vdd_straps {strap_pin VDD $x power}
 
 # OUTPUT
 box values 0 0 ${width}um ${height}um

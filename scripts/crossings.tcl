@@ -270,7 +270,7 @@ proc crossings::report {sorted crossings limits} {
   }
 
   # EXTRACTED CORE
-  # Each delay row again at its slowest crossing, on the extracted core.
+  # Each delay row again at its slowest crossing, on the extracted analog path.
   set extracted {}
   set worst [worst $sorted $crossings]
   foreach {name code overdrive title} $delay_rows {
@@ -282,12 +282,12 @@ proc crossings::report {sorted crossings limits} {
         if {![catch {delay_figures $sorted extracted $crossing [list $name]} figures]} {
           lappend runs_at $crossing
         } elseif {![string match "no *" $figures]} {
-          lappend failures "$title on the extracted core: $figures"
+          lappend failures "$title on the extracted analog path: $figures"
         }
       }
     }
     if {![dict exists $worst $name]} {
-      lappend failures "$title on the extracted core: no complete schematic runs to find the slowest crossing"
+      lappend failures "$title on the extracted analog path: no complete schematic runs to find the slowest crossing"
       lappend extracted [list [string toupper $title 0 0] "none" "not run" "not run"]
       continue
     }
@@ -297,13 +297,13 @@ proc crossings::report {sorted crossings limits} {
     set row [list [string toupper $title 0 0] $where [cell $schematic_value $limit %.2f "$schematic_vcm V" $stretch]]
     if {$crossing ni $runs_at} {
       set others [expr {[llength $runs_at] > 0 ? ", only at [join $runs_at {, }]" : ""}]
-      lappend failures "$title on the extracted core at $where: not run$others"
+      lappend failures "$title on the extracted analog path at $where: not run$others"
       lappend row "not run"
     } else {
       lassign [dict get [delay_figures $sorted extracted $crossing [list $name]] $name] value vcm
       lappend row [cell $value $limit %.2f "$vcm V" $stretch]
       if {$value > $limit} {
-        set text "[string toupper $title 0 0], $where, extracted core: [format %.2f $value] ns at vcm = $vcm V, against at most [format %g $limit] ns."
+        set text "[string toupper $title 0 0], $where, extracted analog path: [format %.2f $value] ns at vcm = $vcm V, against at most [format %g $limit] ns."
         if {$stretch} {
           lappend stretch_misses $text
         } else {
@@ -326,7 +326,7 @@ proc crossings::document {result label limits} {
     125 C, and typical process at both supply ends at 27 C. These runs are a record outside CI.\
     The table of results comes from the schematic (xschem netlists, sequencer as synthesised kit\
     cells), also where the core is drawn. The slowest crossing of each delay row was then run\
-    again on the extracted core, in the last table. Nothing here comes from the model."] \n
+    again on the extracted analog path, in the last table. Nothing here comes from the model."] \n
   append text [records::fill "The runs are those of $label."] \n
   foreach item {
     "Every run is signoff sim on records/thurcmp.toml, whose corners include each crossing
@@ -356,11 +356,11 @@ proc crossings::document {result label limits} {
     "at most [format %g [dict get $limits wake_time]]" [format %g [dict get $limits wake_glitch]]]
   append text [records::list_table [concat [list $headers $limit_row] [dict get $result rows]] 2]
 
-  append text "Extracted core at the slowest crossings\n---------------------------------------\n\n"
+  append text "Extracted analog path at the slowest crossings\n----------------------------------------------\n\n"
   append text [records::fill "Each delay row at its slowest crossing of the table above, run again\
-    with the core as extracted by signoff (the output stage, the power-down switches and the\
-    sequencer stay schematic), at both ends of the common mode. Both columns give the worse end."] \n
-  set headers {row crossing "schematic (ns)" "extracted core (ns)"}
+    with the whole analog path as extracted by signoff from its layout, at both ends of the\
+    common mode. Both columns give the worse end."] \n
+  set headers {row crossing "schematic (ns)" "extracted analog path (ns)"}
   append text [records::list_table [concat [list $headers] [dict get $result extracted]]]
 
   append text "Misses\n------\n\n"

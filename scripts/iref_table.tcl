@@ -143,7 +143,7 @@ proc iref::document {figures netlists label limits names currents} {
   append text "Reference current range\n=======================\n\n"
   set low [format %g [expr {[lindex $currents 0] * 1e6}]]
   set high [format %g [expr {[lindex $currents end] * 1e6}]]
-  set netlist [expr {$netlists eq "extracted" ? "the extracted core (output stage, power-down switches and sequencer as schematics)" : "the schematic"}]
+  set netlist [expr {$netlists eq "extracted" ? "the extracted analog path (the sequencer as its gate netlist)" : "the schematic"}]
   append text [records::fill "We ran the delay, current and wake benches with the bench reference\
     set to [join [lmap current $currents {format %g [expr {$current * 1e6}]}] " and "] uA\
     instead of 2 uA, at [expr {[llength $names] > 1 ? "the corners" : "the corner"}] [join $names {, }]\
@@ -249,7 +249,7 @@ proc iref::main {arguments} {
   set limits [limits [file join $root signoff thurcmp.limits.toml] $rows]
   lassign [collect $folder $corners $names $currents] figures netlists
   if {[llength $netlists] > 1} {
-    waves::fail "$folder holds runs on both the schematic and the extracted core"
+    waves::fail "$folder holds runs on both the schematic and the extracted analog path"
   }
   lassign [document $figures $netlists $label $limits $names $currents] text failures
   records::write_text $output $text

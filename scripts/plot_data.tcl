@@ -69,13 +69,13 @@ proc plot_data::pick {runs corner wanted} {
   return [lindex $found 0]
 }
 
-# Returns "extracted core" when every run holds the core as extracted, "schematic" when none
+# Returns "extracted analog path" when every run holds the analog path as extracted, "schematic" when none
 # does, and fails on a mixture.
 proc plot_data::netlist {paths} {
   set kinds {}
   foreach path $paths {
     set text [read_text [file join $path cells.spice]]
-    lappend kinds [expr {[regexp -line {^\* thurcmp_core, extracted} $text] ? "extracted core" : "schematic"}]
+    lappend kinds [expr {[regexp -line {^\* thurcmp_analog, extracted} $text] ? "extracted analog path" : "schematic"}]
   }
   set kinds [lsort -unique $kinds]
   if {[llength $kinds] != 1} {

@@ -58,10 +58,10 @@ proc records::bench {run} {
   return [lindex $parts end-1]
 }
 
-# Returns "extracted" when the cells of a run hold the core as extracted, else "schematic".
+# Returns "extracted" when the cells of a run hold the analog path as extracted, else "schematic".
 proc records::netlist {run} {
   set text [read_text [file join $run cells.spice]]
-  return [expr {[regexp -line {^\* thurcmp_core, extracted} $text] ? "extracted" : "schematic"}]
+  return [expr {[regexp -line {^\* thurcmp_analog, extracted} $text] ? "extracted" : "schematic"}]
 }
 
 # Returns every run below folder as a list of {run bench netlist settings}.

@@ -44,10 +44,10 @@ proc sweep_table::check_deck {path code vcm} {
   }
 }
 
-# Returns "extracted" when the cells of a run hold the core as extracted, else "schematic".
+# Returns "extracted" when the cells of a run hold the analog path as extracted, else "schematic".
 proc sweep_table::netlist {path} {
   set text [text_of $path]
-  return [expr {[regexp -line {^\* thurcmp_core, extracted} $text] ? "extracted" : "schematic"}]
+  return [expr {[regexp -line {^\* thurcmp_analog, extracted} $text] ? "extracted" : "schematic"}]
 }
 
 # Returns the delays of one run as post_sweep::delays does with the key netlist added, or a
@@ -81,18 +81,18 @@ proc sweep_table::netlist_words {netlists} {
   set words {}
   foreach kind [lsort [dict keys $netlists]] {
     set runs [dict get $netlists $kind]
-    set what [dict get {extracted "the extracted core (the rest of the macro as schematic)" schematic "the schematic"} $kind]
+    set what [dict get {extracted "the extracted analog path (the sequencer as its gate netlist)" schematic "the schematic"} $kind]
     lappend words [expr {[dict size $netlists] > 1 ? "$what in [join $runs {, }]" : $what}]
   }
   return [expr {[llength $words] == 0 ? "no netlist, since no run left delays," : [join $words " and "]}]
 }
 
-# Returns the netlist for the first line of the plot data: extracted core, schematic or mixed.
+# Returns the netlist for the first line of the plot data: extracted analog path, schematic or mixed.
 proc sweep_table::plot_netlist {netlists} {
   if {[dict size $netlists] != 1} {
     return "mixed netlists"
   }
-  return [dict get {extracted "extracted core" schematic schematic} [lindex [dict keys $netlists] 0]]
+  return [dict get {extracted "extracted analog path" schematic schematic} [lindex [dict keys $netlists] 0]]
 }
 
 # Returns a list in words: "a", "a and b", "a, b and c".

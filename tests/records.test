@@ -47,7 +47,7 @@ proc sim_run {folder bench at params logs {netlist schematic}} {
   }
   write_file [file join $path run.sp] $deck
   write_file [file join $path cells.spice] [expr {$netlist eq "extracted" ?
-    "* The cells\n* thurcmp_core, extracted by Magic\n" : "* The cells\n* thurcmp_core\n"}]
+    "* The cells\n* thurcmp_analog, extracted by Magic\n" : "* The cells\n* thurcmp_core\n"}]
   dict for {name text} $logs {
     write_file [file join $path $name] $text
   }
@@ -111,7 +111,7 @@ test sim_check-1.2 {arguments outside the ranges stop with the allowed values} -
 
 # CROSSINGS
 # Writes the runs of one crossing. Delays are {code vcm overdrive tpd trip}, and a bench left
-# out of figures has no run. netlist extracted writes the delays alone, on the extracted core.
+# out of figures has no run. netlist extracted writes the delays alone, on the extracted analog path.
 proc crossing_runs {folder crossing figures {netlist schematic}} {
   set at [split $crossing _]
   if {[dict exists $figures at]} {
@@ -166,7 +166,7 @@ test crossings-1.1 {worst ends, trip range, extracted rerun and a clean crossing
     [string match "*No figure misses a binding limit at any crossing.*" $flat] \
     [string match "* - Delay at code 7 - ss, 1.08 V, 125 C - 5.50 (0.35 V) - 6.05 (0.35 V), missed *" $flat] \
     [string match "* - Delay at code 0 - ss, 1.08 V, 125 C - 41.30 (0.1 V) - 45.43 (0.1 V) *" $flat] \
-    [string match "*- Delay at code 7 with 5 mV overdrive, ss, 1.08 V, 125 C, extracted core: 7.70 ns at vcm = 0.1 V,*" $flat] \
+    [string match "*- Delay at code 7 with 5 mV overdrive, ss, 1.08 V, 125 C, extracted analog path: 7.70 ns at vcm = 0.1 V,*" $flat] \
     [string match "*The runs are those of a test run.*" $flat]
 } -result [list 0 {   * - ss
      - 1.08
@@ -199,7 +199,7 @@ test crossings-1.2 {misses are stated, and -40 C has no power-down bound} -body 
   lassign [crossings_table $folder {sf_1.32_-40 tt_1.32_27}] status text
   set start [string first "Misses\n" $text]
   list $status [split [regsub -all {\n  } [string range $text $start end] " "] \n]
-} -result {0 {Misses ------ {} {- Delay at code 7, sf, 1.32 V, -40 C: 6.50 ns at vcm = 0.1 V, against at most 6 ns.} {- Delay at code 0, sf, 1.32 V, -40 C: 61.00 ns at vcm = 0.1 V, against at most 60 ns.} {- Wake-up at code 7, sf, 1.32 V, -40 C: 210.4 ns, against at most 200 ns.} {- Output glitches after PD release, sf, 1.32 V, -40 C: 1, against at most 0.} {- Power-down current, tt, 1.32 V, 27 C: 100.5 nA, against at most 100 nA.} {- Delay at code 7, sf, 1.32 V, -40 C, extracted core: 6.40 ns at vcm = 0.1 V, against at most 6 ns.}}}
+} -result {0 {Misses ------ {} {- Delay at code 7, sf, 1.32 V, -40 C: 6.50 ns at vcm = 0.1 V, against at most 6 ns.} {- Delay at code 0, sf, 1.32 V, -40 C: 61.00 ns at vcm = 0.1 V, against at most 60 ns.} {- Wake-up at code 7, sf, 1.32 V, -40 C: 210.4 ns, against at most 200 ns.} {- Output glitches after PD release, sf, 1.32 V, -40 C: 1, against at most 0.} {- Power-down current, tt, 1.32 V, 27 C: 100.5 nA, against at most 100 nA.} {- Delay at code 7, sf, 1.32 V, -40 C, extracted analog path: 6.40 ns at vcm = 0.1 V, against at most 6 ns.}}}
 
 test crossings-1.3 {the slowest crossing of each row, in both orders} -body {
   set first [makeDirectory crossings_worst_first]
@@ -224,7 +224,7 @@ test crossings-2.1 {a missing bench, a missing end and a missing extracted run f
   set flat [regsub -all {\s+} $text " "]
   list $status [string match "*- Not run or unreadable: wake-up at ss, 1.08 V, 125 C: no wake run*" $flat] \
     [string match "*- Not run or unreadable: delay at ff, 1.32 V, 125 C: no delay at code 0 and vcm = 0.35 V*" $flat] \
-    [string match "*- Not run or unreadable: delay at code 7 on the extracted core at ss, 1.08 V, 125 C: not run*" $flat] \
+    [string match "*- Not run or unreadable: delay at code 7 on the extracted analog path at ss, 1.08 V, 125 C: not run*" $flat] \
     [string match "*crossings: wake-up at ss, 1.08 V, 125 C*" $message]
 } -result {1 1 1 1 1}
 
