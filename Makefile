@@ -380,8 +380,9 @@ wake-table-test:
 
 # The pending list is printed first, so that the verdict of signoff is the last line. The
 # configurations run at once, each into its own file, and are printed in turn. Each taking every
-# core would run twice as many simulations as cores while both are busy, so
-# signoff/thurcmp_core.toml, with its few delay runs, takes two and signoff/thurcmp.toml all.
+# core would run three times as many simulations as cores while all are busy, so
+# signoff/thurcmp_core.toml, with its few delay runs, and signoff/thurcmp_analog.toml, with its
+# four power-down runs, take two each and signoff/thurcmp.toml all.
 CORES := $(shell nproc)
 CORE_JOBS := $(if $(filter 1 2 3,$(CORES)),1,2)
 MAIN_JOBS := $(CORES)
@@ -390,7 +391,7 @@ test: netlist logic logic-test measure-test records-test wake-table-test model-t
 	@echo "signoff/pending:"
 	@cat signoff/pending
 	@pids=""; for config in $(CONFIGS); do \
-	  case $$config in *_core.toml) jobs=$(CORE_JOBS);; *) jobs=$(MAIN_JOBS);; esac; \
+	  case $$config in *_core.toml|*_analog.toml) jobs=$(CORE_JOBS);; *) jobs=$(MAIN_JOBS);; esac; \
 	  signoff run $$config -j $$jobs > build/$$(basename $$config .toml).signoff.out 2>&1 & pids="$$pids $$!"; \
 	done; \
 	status=0; for pid in $$pids; do wait $$pid || status=1; done; \

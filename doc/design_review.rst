@@ -243,7 +243,8 @@ The signed-off first release was reviewed against its own records (F1 to
 F9), and then the plan of the second release (N1 to N5). N1 to N4 are
 answered by the drawn macro, the hysteresis mode and the stage-1 rework of
 the second release, so their runs are named here and built with those
-parts.
+parts. The drawn macro is built, so N1 is covered; N2 to N4 wait for the
+hysteresis mode and the stage-1 rework.
 
 .. list-table::
    :header-rows: 1
@@ -311,9 +312,11 @@ parts.
        CORNER, VDD, TEMP and CODE against the specification's ranges, runs
        at tt without arguments, and is the README's first command.
      - make sim CORNER=ss VDD=1.08 TEMP=125 CODE=7 exits 0 (delay 4.05 and
-       4.02 ns, 109.6 uA, wake-up 164.2 ns; working tree, not a fresh
-       clone); CODE=9, TEMP=200 and CORNER=xx stop at once; the sim_check
-       tests of make records-test
+       4.02 ns, 109.6 uA, wake-up 164.2 ns; working tree of the first
+       release's extracted core); make sim with no arguments exits 0 in a
+       fresh clone of 5c18f91 with an empty HOME (tt, code 7: 2.95 and
+       3.44 ns, 119.9 uA, wake-up 162.7 ns); CODE=9, TEMP=200 and CORNER=xx
+       stop at once; the sim_check tests of make records-test
      - yes
    * - F7
      - scripts/corner_run.tcl wrote its own SPICE header for sf and fs.
@@ -341,10 +344,12 @@ parts.
      - The sequencer's power devices are drawn nowhere.
      - binding
      - A drawn leaf thurcmp_seqpower inside a drawn thurcmp_analog, with VDDC
-       and READY as pins.
-     - analog_powerdown_hot on the extracted macro (signoff/thurcmp_analog.toml)
-       and the LVS of thurcmp_analog
-     - no
+       and READY as pins; rhigh gets nSD and EXTBlock from a read-only cell.
+     - analog_powerdown_hot on the extracted macro and the DRC, LVS and LEF
+       checks of thurcmp_analog, in signoff run signoff/thurcmp_analog.toml;
+       powerdown_hot and ramp_high in signoff/thurcmp.toml, which now
+       simulates the extracted macro
+     - yes
    * - N2
      - A hysteresis current that is a fixed fraction of Ib misses the width
        band and the code-0 supply.

@@ -1,29 +1,45 @@
 # thurcmp
 
 thurcmp is a continuous-time voltage comparator hard macro for the analog
-peripheral block of an MCU on IHP SG13G2. It is an open-loop two-stage
-amplifier with a PMOS input pair, a current-limited CMOS inverter and a kit
-buffer. A 3-bit code scales every bias current together, so speed and power
-move over eight steps while the ratio between the stages stays fixed (the
-step-tuned bias of "Dependable Digitally-Assisted Mixed-Signal IPs Based on
-Integrated Self-Test & Self-Calibration", section 6.2). A small sequencer
-counts 50 MHz clock cycles after power-down is released and holds the output
-low for a count set per code (11 or 12 cycles at codes 0 to 6, 6 at code 7),
-so the wake-up time is known to the cycle.
+peripheral block of an MCU on IHP SG13G2. Its whole analog path is drawn as
+one macro, thurcmp_analog, of 50 x 61 um (3050 um^2), with a LEF abstract
+for placement. A 3-bit code scales every bias current together, so speed
+and power move over eight steps while the ratio between the stages stays
+fixed (the step-tuned bias of "Dependable Digitally-Assisted Mixed-Signal
+IPs Based on Integrated Self-Test & Self-Calibration", section 6.2). A small
+sequencer of kit standard cells, placed by the integrator beside the macro,
+counts 50 MHz clock cycles after power-down is released and holds the
+output low for a count set per code (11 or 12 cycles at codes 0 to 6, 6 at
+code 7), so the wake-up time is known to the cycle.
+
+![thurcmp_analog as drawn](doc/thurcmp_analog_layout.png)
+
+The macro holds the core (bias, first and second stage, with a
+common-centroid input pair) on the left, the output stage, the power-down
+switches and the kit inverter that makes PDIB in a column on the right, and
+the sequencer's power devices (the header of its switched supply VDDC, the
+VDDC decap and discharge, and the READY pull-down with its PD filter) along
+the top. VDD and VSS run as TopMetal1 straps over the whole height for a
+grid above, and a ring of substrate ties surrounds the macro.
+
+| view | file | made by |
+|---|---|---|
+| GDS | build/layout/thurcmp_analog.gds | make layout, from layout/thurcmp_analog.tcl and the leaf scripts in layout/ |
+| LEF abstract | build/layout/thurcmp_analog.lef | make layout, Magic's lef write |
+| extracted netlist | build/extracted/thurcmp_analog.spice | make lvs, signoff's extraction |
+| schematic for LVS | spice/thurcmp_analog.spice and the leaf schematics in cells/ | make netlist |
+| sequencer | logic/*.sv, build/logic/thurcmp_seq.v | make logic, Yosys to kit cells |
 
 OUT1, the output of the first stage, is bounded on both sides about 160 to
 215 mV from the stage-2 trip. A low clamp from the tail and a high clamp to
 VSS are biased by replicas of the stage-2 NMOS, so the bound follows the trip
 over corners and codes while each clamp carries under 0.3 uA at the trip.
-The bias, the first and the second stage form the drawn core thurcmp_core,
-with a common-centroid input pair. The output stage and the power-down
-switches stay schematic.
 
 ```
    IREF (2 uA in)            CODE_Q[2:0]
       |                          |
    +==v==========================v==================+   +--------------------------+
-   | thurcmp_core (drawn)                           |   | power-down switches      |
+   | thurcmp_core                                   |   | power-down switches      |
    |  bias: NREF diode, legs I + 1/2/4 x dI,        |<--|   PDI: IREF, NREF,       |
    |    PMOS diode PBIAS                            |   |   PBIAS, OUT1 low,       |
    |  stage 1: PMOS pair, tail 5 Ib, NMOS mirror,   |   |   OUT2 high              |
@@ -36,7 +52,7 @@ switches stay schematic.
 
  CLK, PD, CODE[2:0] ---> sequencer ---> CODE_Q[2:0], PDI, HOLD, READY
                          (always-on synchroniser and clock gate,
-                          core behind a PMOS header)
+                          core on VDDC behind the macro's PMOS header)
 ```
 
 ## Pins
@@ -51,6 +67,11 @@ switches stay schematic.
 | CODE[2:0] | in | speed and power code, 0 slowest, 7 fastest, synchronous to CLK |
 | OUT | out | high when INP is above INN; low in power-down and while READY is low |
 | READY | out | high once the wake count of the current code has expired |
+
+These are the pins of thurcmp, the macro with its sequencer. The drawn
+thurcmp_analog also brings out the sequencer's side (CODE_Q[2:0] on its
+CODE pins, PDI, HOLD, PD, READY and VDDC); doc/datasheet.rst gives their
+positions from the LEF and the rules for VDDC and READY.
 
 ## Results
 
@@ -110,7 +131,7 @@ Set up the tools listed below, then run the main job and the tests:
 
 `make sim` builds the netlists, the sequencer and the layout, then runs the
 delay bench (both ends of the common mode), the current bench and the wake
-bench at tt and code 7 on the extracted core, and prints their figures. Other
+bench at tt and code 7 on the extracted macro, and prints their figures. Other
 conditions are set with CORNER (tt, ss, ff, sf, fs or a corner name), VDD
 (1.08 to 1.32 V), TEMP (-40 to 125 C) and CODE (0 to 7), for example
 `make sim CORNER=ss VDD=1.08 TEMP=125 CODE=7`; a value outside those ranges
@@ -130,7 +151,7 @@ pending list.
 
 | target | what it does |
 |---|---|
-| make netlist | xschem netlists of the five leaf cells into build/netlist |
+| make netlist | xschem netlists of the leaf cells into build/netlist |
 | make logic | Yosys synthesis of the sequencer to kit cells and its SPICE gate netlist |
 | make logic-test | Icarus testbench on the RTL and the gate netlist, and the netlist converter's tests |
 | make model CORNER=tt | the model bench at one corner: block runs, parameter file, model against the delay bench |
@@ -142,12 +163,12 @@ pending list.
 | make headroom | headroom of tail, pair and load at the trip point, four corners |
 | make clamps | OUT1 against the input at the trip: stage-1 gain, OUT1 bounds and clamp currents, four corners |
 | make test | everything above that gates, then `signoff run` |
-| make layout | the drawn core thurcmp_core from layout/thurcmp_core.tcl into build/layout, with Magic's DRC count |
-| make drc | the kit's KLayout DRC decks on the drawn core, through signoff |
-| make lvs | signoff's extraction and LVS of the drawn core, into build/extracted |
-| make pex CORNER=ss_hot | the code-7 delay bench on the extracted core at one corner |
-| make layout-png | doc/thurcmp_core_layout.png from the GDS, in KLayout |
-| make crossings | delay, power-down and wake-up benches at the 18 crossings of process (sf and fs included), supply and temperature on the records configuration, and the slowest crossing of each delay row again on the extracted core, into doc/crossings.rst |
+| make layout | each leaf alone (thurcmp_core, thurcmp_output, thurcmp_pdsw, thurcmp_seqpower) and the macro thurcmp_analog with its LEF, from the Magic scripts in layout/ into build/layout, with Magic's DRC counts |
+| make drc | the kit's KLayout DRC decks on the core and on the macro, through signoff |
+| make lvs | signoff's extraction and LVS of the core and of the macro, into build/extracted |
+| make pex CORNER=ss_hot | the code-7 delay bench at one corner on the extracted core, then on the extracted macro |
+| make layout-png | doc/thurcmp_core_layout.png and doc/thurcmp_analog_layout.png from the GDS, in KLayout |
+| make crossings | delay, power-down and wake-up benches at the 18 crossings of process (sf and fs included), supply and temperature on the records configuration, and the slowest crossing of each delay row again on the extracted macro, into doc/crossings.rst |
 | make iref | delay, supply and wake-up benches with IREF at 1.6 and 2.4 uA at the four corners, into doc/iref.rst |
 | make attrip | supply current with the input swept through the trip point, every code, four corners, into doc/attrip.rst |
 | make mcdelay | the code-7 delay with 20 mismatch samples at ss_hot |
