@@ -325,7 +325,7 @@ proc crossings::document {result label limits} {
     specification's ranges: process ss, ff, sf and fs, each at 1.08 and 1.32 V and at -40 and\
     125 C, and typical process at both supply ends at 27 C. These runs are a record outside CI.\
     The table of results comes from the schematic (xschem netlists, sequencer as synthesised kit\
-    cells), also where the core is drawn. The slowest crossing of each delay row was then run\
+    cells), also where the analog path is drawn. The slowest crossing of each delay row was then run\
     again on the extracted analog path, in the last table. Nothing here comes from the model."] \n
   append text [records::fill "The runs are those of $label."] \n
   foreach item {
