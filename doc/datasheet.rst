@@ -261,19 +261,20 @@ crowbar current adds to the supply. Each cell gives the current with the
 decision settled (the larger of both states, 1.5 mV either side of the
 trip) and with OUT at VDD/2, in uA, the worse of vcm = 0.1, 0.225 and
 0.35 V. The peak of each sweep lies within 0.1 uA of the figure at the
-trip. The sequencer is not included (about 1.5 uA clocked).
+trip. The sequencer's logic is not included (about 1.5 uA clocked), its
+power devices in the macro are.
 
 ====  =============  =============  =============  =============
 code  tt             ss_cold        ss_hot         ff_hot
 ====  =============  =============  =============  =============
-0     9.5 / 49.3     8.4 / 11.7     9.0 / 27.3     12.1 / 154.7
-1     27.0 / 68.8    23.6 / 27.0    25.3 / 45.0    33.6 / 176.3
-2     43.7 / 86.9    38.0 / 41.3    40.7 / 60.9    54.2 / 197.0
-3     59.6 / 103.9   51.7 / 54.9    55.4 / 75.8    73.9 / 217.0
-4     75.1 / 119.9   64.8 / 68.1    69.5 / 89.9    92.7 / 236.4
-5     90.0 / 135.2   77.6 / 80.8    83.2 / 103.6   110.8 / 255.2
-6     104.6 / 150.0  89.9 / 93.1    96.4 / 116.7   128.2 / 273.5
-7     118.8 / 164.3  101.9 / 105.1  109.2 / 129.4  145.2 / 291.3
+0     9.5 / 49.4     8.4 / 11.6     9.0 / 27.3     12.6 / 155.2
+1     27.1 / 68.9    23.6 / 27.0    25.4 / 45.1    34.2 / 176.9
+2     43.7 / 87.1    38.0 / 41.3    40.8 / 60.9    54.8 / 197.6
+3     59.7 / 104.0   51.7 / 54.9    55.4 / 75.8    74.5 / 217.6
+4     75.1 / 120.0   64.8 / 68.1    69.6 / 90.0    93.3 / 237.1
+5     90.1 / 135.3   77.6 / 80.8    83.2 / 103.6   111.3 / 255.9
+6     104.6 / 150.1  89.9 / 93.1    96.4 / 116.7   128.8 / 274.3
+7     118.8 / 164.4  101.9 / 105.1  109.2 / 129.5  145.7 / 292.1
 ====  =============  =============  =============  =============
 
 The excess exists only within some tens of microvolts of the threshold
@@ -282,7 +283,7 @@ so an input that crosses the threshold adds little charge. An input that
 rests at the threshold, for example a slow signal with no noise, draws up
 to four times the code-0 supply at tt and up to 155 uA at ff_hot. The
 figures come from DC sweeps of thurcmp_analog through the trip in steps
-down to 0.1 uV (make attrip, doc/attrip.rst, extracted core).
+down to 0.1 uV (make attrip, doc/attrip.rst, extracted analog path).
 
 Speed and power codes
 ---------------------
@@ -446,13 +447,13 @@ Integration rules
   holds it down to 0.41 V on the pin. Every bias current of the macro is a
   copy of IREF, so the supply current scales with it, and the delays scale
   about inversely. With IREF at 1.6 and at 2.4 uA every delay, wake-up and
-  glitch row holds at the four corners (code-7 delay at most 4.57 ns,
-  code-0 delay at most 42.2 ns, wake-up at most 164.5 ns, no glitch). The
+  glitch row holds at the four corners (code-7 delay at most 4.88 ns,
+  code-0 delay at most 45.2 ns, wake-up at most 164.8 ns, no glitch). The
   code-0 supply at tt reads 9.3 uA at 1.6 uA and 12.7 uA at 2.4 uA, so the
   12 uA of the specification holds up to about 2.23 uA (linear between the
   two runs). The code-7 supply at tt reads 100.1 and 139.0 uA. Every row
   therefore holds for IREF from 1.6 to 2.2 uA (make iref, doc/iref.rst,
-  extracted core). The pin sits at 0.24 to 0.41 V at
+  extracted analog path). The pin sits at 0.24 to 0.41 V at
   2 uA over the corners (operating point of the delay bench at code 7,
   extracted core, one-off). In power-down the series switch opens and the
   pin rises towards VDD, so the source must tolerate zero current there.

@@ -7,7 +7,8 @@ the run that made it. Figures from operating-point, DC and delay decks run
 in a scratch folder while sizing are marked "one-off"; those decks are not
 kept in the repository. "Schematic" means the xschem netlists of the leaf
 cells (with the kit's cparasitic wire loads until the core was drawn);
-"extracted" means the core from its layout through signoff's extraction.
+"extracted" means the core from its layout through signoff's extraction, and
+since the analog path was drawn as one macro, the whole analog path.
 Figures from the real-number model say so.
 
 Design failures
@@ -855,6 +856,22 @@ Drawn core
   141 fF on OUT1) the same run at ss_hot gives 8.03 and 7.86 ns. Every row
   of signoff/thurcmp.toml now simulates the extracted core; the README gives
   the figures of the last CI run.
+
+Drawn analog path
+  layout/thurcmp_analog.tcl places the drawn core, the three drawn leaves
+  and the kit inverter for PDIB, wires them in Metal4 and Metal5 and writes
+  the GDS and the LEF abstract; doc/thurcmp_analog_layout.png shows it. The
+  macro measures 50 x 61 um (3050 um^2); the leaves measure 5.5 x 9.3 um
+  (output stage), 4.1 x 6.6 um (switches) and 26.6 x 7.8 um (sequencer power
+  devices). signoff run signoff/thurcmp_analog.toml --only drc,lvs,lef
+  passes: no error in the kit's KLayout decks, LVS matches
+  spice/thurcmp_analog.spice with its leaves, and the LEF gives the size,
+  the pins on their own nets' metal and every other shape as obstruction.
+  The extracted macro carries 12.1 fF of wiring on OUT1, 14.9 fF on OUT2 and
+  40.2 fF on PBIAS (signoff extract signoff/thurcmp_analog.toml
+  thurcmp_analog). The power-down current at 125 C on the extracted macro
+  is 555 nA at ff_hot (signoff sim signoff/thurcmp_analog.toml pdcurrent,
+  row analog_powerdown_hot, at most 1000 nA).
 
 Corner crossings
   make crossings runs the delay, power-down and wake benches on the
