@@ -1,7 +1,7 @@
 * REFERENCE
 * The 2 uA reference comes from a PMOS mirror, so IREF sees a real compliance up to VDD. The IREF
 * record sets iref_current 20% low and high.
-.param iref_current=2u
+.param iref_current=2e-6
 .subckt bench_reference iref vdd
 iset gate 0 {iref_current}
 xdiode gate gate vdd vdd sg13_lv_pmos w=2u l=2u ng=1 m=1
