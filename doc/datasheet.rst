@@ -121,15 +121,15 @@ step ending the overdrive past the trip point. Each figure names its run:
   codes 0 and 7 on the records configuration, offset with 40 samples), run
   for this datasheet.
 - crossings: make crossings (doc/crossings.rst) on the schematic, with the
-  slowest crossing of each delay row run again on the extracted core, which
+  slowest crossing of each delay row run again on the extracted analog path, which
   gives the maximum of that row.
 - sweep and plots: the records of make sweep and make plots
   (doc/sweep.rst), at the four corners.
 - model: the model bench (make model) at every corner.
 
-"Extracted" means the drawn core from its layout with the output stage,
-the power-down switches and the sequencer as schematics. The offset runs
-apply the kit's mismatch models to the same netlists.
+"Extracted" means the drawn analog path from its layout, with the
+sequencer's logic as its gate netlist of kit cells. The offset runs apply
+the kit's mismatch models to the same netlists.
 
 .. list-table::
    :header-rows: 1
@@ -313,7 +313,7 @@ Offset
 ------
 
 The offset is untrimmed. Its sigma comes from 40 fixed-seed mismatch samples
-(the kit's mismatch models on the extracted core and the schematic cells),
+(the kit's mismatch models on the extracted analog path),
 at codes 0 and 7 and at both ends of the common-mode range.
 
 Each cell gives the mean and the sigma of the 40 samples in mV. The mean
@@ -375,7 +375,7 @@ current. Later decisions run at the settled delay.
    :width: 480
 
 PD release to READY and OUT at code 7, first release of the wake bench at
-tt, extracted core (make plots).
+tt, extracted analog path (make plots).
 
 Model
 -----
@@ -404,7 +404,7 @@ ff_hot       3.90 (3.62) ns      3.90 (3.82) ns      7.9%
 ===========  ==================  ==================  =====
 
 Each cell gives the model's code-7 delay at 10 mV, worse edge, with the
-transistors' in parentheses (model bench, extracted core). The model
+transistors' in parentheses (model bench, extracted analog path). The model
 releases OUT t_out after HOLD falls, as the output stage does.
 
 Plots
@@ -417,19 +417,19 @@ Plots
    :width: 480
 
 Delay against overdrive at every code, worse edge and common-mode end, at
-tt and at ss_hot (make sweep, extracted core).
+tt and at ss_hot (make sweep, extracted analog path).
 
 .. image:: delay_current_code.png
    :width: 480
 
 Delay at 10 mV and supply current against code at tt (make sweep and the
-current bench of make plots, extracted core).
+current bench of make plots, extracted analog path).
 
 .. image:: pdcurrent_temperature.png
    :width: 480
 
 Power-down current against temperature at tt and at ff_hot process and
-supply (pdcurrent bench of make plots, extracted core).
+supply (pdcurrent bench of make plots, extracted analog path).
 
 Integration rules
 -----------------
@@ -455,7 +455,7 @@ Integration rules
   therefore holds for IREF from 1.6 to 2.2 uA (make iref, doc/iref.rst,
   extracted analog path). The pin sits at 0.24 to 0.41 V at
   2 uA over the corners (operating point of the delay bench at code 7,
-  extracted core, one-off). In power-down the series switch opens and the
+  extracted core of the first release, one-off). In power-down the series switch opens and the
   pin rises towards VDD, so the source must tolerate zero current there.
   The wake counts assume the 0.5 pF of the bench on IREF, which recovers
   with a time constant of about 25 ns; a larger capacitance on the pin

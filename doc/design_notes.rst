@@ -638,6 +638,18 @@ Leaves of the drawn analog path
     15 um. PDI now runs 2.4 um below it, and OUT1 carries 12.1 fF
     (signoff extract signoff/thurcmp_analog.toml thurcmp_analog).
 
+Sequencer as listed cells in the analog configuration
+  signoff/thurcmp_analog.toml first listed the sequencer's two gate-level
+  parts as [[cell]] schematics, as signoff/thurcmp.toml does. In the first
+  fresh-clone CI with the macro, its one row analog_powerdown_hot read 557
+  nA at ff_hot against 1000 nA and still failed, as "met on the schematic",
+  because a configuration of kind analog judges a row only on extracted
+  netlists and those two parts have no layout. The sequencer's logic is not
+  part of the macro, so its gate netlist now comes in through [spice] with
+  the kit's cell netlists, as the schematic blocks do in
+  signoff/thurcmp_core.toml. signoff run signoff/thurcmp_analog.toml then
+  passes, with 556.7 nA at ff_hot.
+
 Delay of the whole extracted path
   The output stage lost its 2 fF cparasitic wire load when it was drawn.
   At ss_hot, code 7 and vcm = 0.1 V the delay bench gives 3.94 ns with the
@@ -872,6 +884,19 @@ Drawn analog path
   thurcmp_analog). The power-down current at 125 C on the extracted macro
   is 555 nA at ff_hot (signoff sim signoff/thurcmp_analog.toml pdcurrent,
   row analog_powerdown_hot, at most 1000 nA).
+
+Offset on the drawn macro
+  With the whole analog path extracted, the 40 fixed-seed samples at
+  ss_cold, ss_hot and ff_hot give a sigma of 1.75 to 2.06 mV, against 1.36 to
+  1.68 mV on the extracted core of the first release (signoff sim
+  signoff/thurcmp.toml offset --samples 40 at each corner). The flat netlist
+  numbers its devices anew, so the same seeds draw other mismatch values for
+  the pair and the load, and every case moves together. 300 samples at tt,
+  code 0 and vcm = 0.1 V give 1.87 mV, with blocks of 40 between 1.71 and
+  2.13 mV (signoff sim signoff/thurcmp.toml offset --samples 300), so the
+  40-sample figure of the first release sat at the low end of its spread.
+  The design is unchanged there, and both the limit (4 mV) and the stretch
+  (2.5 mV) hold.
 
 Corner crossings
   make crossings runs the delay, power-down and wake benches on the
