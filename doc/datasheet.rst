@@ -33,20 +33,20 @@ the top.
 Pins
 ----
 
-======  =========  ===========================================================
-pin     direction  function
-======  =========  ===========================================================
-VDD     supply     1.08 to 1.32 V, one supply for the analog path and the logic
-VSS     supply     ground
-INP     analog in  non-inverting input
-INN     analog in  inverting input
-IREF    analog in  reference current of 2 uA sunk by the macro
-CLK     in         50 MHz sequencer clock, may run in power-down
-PD      in         power-down, asserted high, asynchronous
-CODE2:0 in         speed and power code, 0 slowest, 7 fastest, synchronous to CLK
-OUT     out        comparator decision, low in power-down and while READY is low
-READY   out        high once the wake count of the present code has expired
-======  =========  ===========================================================
+=======  =========  ===========================================================
+pin      direction  function
+=======  =========  ===========================================================
+VDD      supply     1.08 to 1.32 V, one supply for the analog path and the logic
+VSS      supply     ground
+INP      analog in  non-inverting input
+INN      analog in  inverting input
+IREF     analog in  reference current of 2 uA sunk by the macro
+CLK      in         50 MHz sequencer clock, may run in power-down
+PD       in         power-down, asserted high, asynchronous
+CODE2:0  in         speed and power code, 0 slowest, 7 fastest, synchronous to CLK
+OUT      out        comparator decision, low in power-down and while READY is low
+READY    out        high once the wake count of the present code has expired
+=======  =========  ===========================================================
 
 Drawn macro
 -----------
@@ -70,12 +70,12 @@ IREF    bottom    Metal5     x 42.48 to 42.78      reference current source
 PDI     right     Metal4     y 28.25 to 28.55      sequencer PDI
 HOLD    right     Metal4     y 32.00 to 32.30      sequencer HOLD
 OUT     right     Metal4     y 39.25 to 39.55      comparator output
-PD      right     Metal4     y 55.45 to 55.75      the PD pin of the sequencer's always-on part
+PD      right     Metal4     y 55.45 to 55.75      the same PD net as the sequencer
 READY   right     Metal4     y 58.25 to 58.55      sequencer READY output
 VDDC    right     Metal4     y 59.02 to 59.32      supply pins of the sequencer's switched part
-VSS     top       TopMetal1  x 2.5 to 4.5 and      ground grid
+VSS     straps    TopMetal1  x 2.5 to 4.5 and      ground grid
                              32.5 to 34.5
-VDD     top       TopMetal1  x 25.1 to 27.1 and    supply grid
+VDD     straps    TopMetal1  x 25.1 to 27.1 and    supply grid
                              43.2 to 45.2
 ======  ========  =========  ====================  ======================================
 
@@ -116,7 +116,7 @@ ends at 27 C. Delays are the worse of both output edges, for a 100 mV input
 step ending the overdrive past the trip point. Each figure names its run:
 
 - CI: the signoff run of signoff/thurcmp.toml in .ci/run on a fresh clone
-  of commit b5bd9c2.
+  of commit 2ba98fa.
 - corners: signoff sim of the same bench at the other corners (current at
   codes 0 and 7 on the records configuration, offset with 40 samples), run
   for this datasheet.
@@ -143,44 +143,44 @@ the kit's mismatch models to the same netlists.
      - limit
      - run, netlist
    * - delay, code 7, 10 mV overdrive
-     - 2.66
-     - 3.44
-     - 4.42
+     - 2.61
+     - 3.66
+     - 4.67
      - ns
      - 6
      - CI, extracted; crossings (min sf 1.08 V -40 C, schematic; max fs 1.32 V 125 C, extracted)
    * - delay, code 7, 5 mV overdrive
-     - 3.37
-     - 4.58
-     - 6.01
+     - 3.29
+     - 4.86
+     - 6.34
      - ns
      - 4 (stretch, missed)
      - CI, extracted; crossings (min sf 1.08 V -40 C, schematic; max fs 1.32 V 125 C, extracted)
    * - delay, code 7, 2 mV overdrive
-     - 5.66
-     - 6.69
-     - 7.54
+     - 6.12
+     - 7.13
+     - 7.91
      - ns
      - 
      - sweep, extracted
    * - delay, code 0, 10 mV overdrive
-     - 22.3
-     - 29.2
-     - 35.4
+     - 22.6
+     - 31.3
+     - 37.8
      - ns
      - 60
-     - CI, extracted; crossings (max ss 1.32 V 125 C, extracted)
+     - CI, extracted (max ss_hot); crossings (min ff 1.32 V -40 C, schematic)
    * - delay, code 0, 2 mV overdrive
-     - 44.4
-     - 61.8
-     - 71.4
+     - 48.4
+     - 65.6
+     - 75.9
      - ns
      - 
      - sweep, extracted
    * - smallest delay step between codes
-     - 250
-     - 250
-     - 377
+     - 270
+     - 270
+     - 402
      - ps
      - at least 1
      - CI, extracted
@@ -214,8 +214,8 @@ the kit's mismatch models to the same netlists.
      - CI, extracted; crossings, schematic
    * - wake-up, PD release to first correct decision, code 7
      - 161.6
-     - 162.7
-     - 164.2
+     - 162.9
+     - 164.4
      - ns
      - 200
      - CI, extracted; crossings, schematic
@@ -234,16 +234,16 @@ the kit's mismatch models to the same netlists.
      - 
      - CI (delay bench), extracted; crossings, schematic
    * - offset sigma, codes 0 and 7
-     - 1.36
-     - 1.66
-     - 1.68
+     - 1.75
+     - 2.04
+     - 2.06
      - mV
      - 4 at tt (stretch 2.5)
      - CI (tt), corners, extracted
    * - model's code-7 delay against the transistors
-     - 1.9
-     - 3.4
-     - 7.9
+     - 3.6
+     - 4.5
+     - 8.0
      - %
      - 15
      - model, extracted
@@ -296,18 +296,18 @@ tt (make model).
 ====  ===========  ===========  =============  ==================  =========  ==========
 code  supply, tt   delay, tt    delay, worst   delay 2 mV, worst   model, tt  wake count
 ====  ===========  ===========  =============  ==================  =========  ==========
-0     11.0 uA      29.2 ns      35.3 ns        71.4 ns             30.5 ns    12
-1     28.5 uA      10.6 ns      12.6 ns        24.8 ns             11.0 ns    11
-2     45.1 uA      7.13 ns      8.45 ns        16.3 ns             7.47 ns    11
-3     61.0 uA      5.62 ns      6.63 ns        12.8 ns             5.87 ns    11
-4     76.4 uA      4.75 ns      5.58 ns        10.8 ns             4.94 ns    11
-5     91.3 uA      4.17 ns      4.89 ns        9.4 ns              4.33 ns    12
-6     105.8 uA     3.75 ns      4.39 ns        8.3 ns              3.90 ns    12
-7     119.9 uA     3.44 ns      4.05 ns        7.5 ns              3.56 ns    6
+0     11.0 uA      31.3 ns      37.8 ns        75.9 ns             30.5 ns    12
+1     28.5 uA      11.3 ns      13.4 ns        26.4 ns             11.0 ns    11
+2     45.1 uA      7.60 ns      9.02 ns        17.3 ns             7.44 ns    11
+3     61.0 uA      5.98 ns      7.07 ns        13.4 ns             5.85 ns    11
+4     76.4 uA      5.05 ns      5.95 ns        11.3 ns             4.92 ns    11
+5     91.3 uA      4.43 ns      5.22 ns        9.8 ns              4.31 ns    12
+6     105.8 uA     3.99 ns      4.69 ns        8.8 ns              3.88 ns    12
+7     119.9 uA     3.66 ns      4.35 ns        7.9 ns              3.54 ns    6
 ====  ===========  ===========  =============  ==================  =========  ==========
 
 The worst delay at 10 mV is at ss_hot for every code. At 2 mV it is at
-ss_hot for codes 0 and 1 and at ff_hot for the others.
+ss_hot for codes 0 to 2 and at ff_hot for the others.
 
 Offset
 ------
@@ -322,17 +322,19 @@ holds the systematic offset of the nominal design.
 ========  ==============  ==============  ==============  ==============
 corner    code 0, 0.1 V   code 0, 0.35 V  code 7, 0.1 V   code 7, 0.35 V
 ========  ==============  ==============  ==============  ==============
-tt        1.65 / 1.66     1.32 / 1.64     1.00 / 1.49     0.64 / 1.44
-ss_cold   2.15 / 1.68     1.78 / 1.65     3.21 / 1.54     2.16 / 1.49
-ss_hot    2.15 / 1.63     1.66 / 1.62     0.92 / 1.45     0.95 / 1.39
-ff_hot    1.13 / 1.63     0.74 / 1.61     -3.53 / 1.46    -1.44 / 1.36
+tt        1.84 / 2.04     1.51 / 2.02     1.19 / 1.88     0.82 / 1.82
+ss_cold   2.35 / 2.03     1.99 / 2.00     3.43 / 1.91     2.36 / 1.86
+ss_hot    2.35 / 2.03     1.86 / 2.02     1.13 / 1.85     1.16 / 1.77
+ff_hot    1.32 / 2.06     0.94 / 2.05     -3.39 / 1.91    -1.28 / 1.75
 ========  ==============  ==============  ==============  ==============
 
 The tt samples are those of the offset rows in CI (signoff run of
-signoff/thurcmp.toml in a fresh clone of commit b5bd9c2). The other corners
+signoff/thurcmp.toml in a fresh clone of commit 2ba98fa). The other corners
 come from signoff sim offset with 40 fixed-seed samples (as make mc runs it)
 at each corner on the same circuit. The specification limits the sigma to
-4 mV at tt (stretch 2.5 mV); the largest sigma at any corner is 1.68 mV.
+4 mV at tt (stretch 2.5 mV); the largest sigma at any corner is 2.06 mV.
+With 300 samples at tt, code 0 and vcm = 0.1 V the sigma is 1.87 mV, so
+the 40-sample figures carry a spread of about 0.2 mV.
 
 Wake-up
 -------
@@ -397,10 +399,10 @@ model reads at start (+thurcmp_params=FILE).
 ===========  ==================  ==================  =====
 corner       model, vcm 0.1 V    model, vcm 0.35 V   error
 ===========  ==================  ==================  =====
-tt           3.04 (2.95) ns      3.56 (3.44) ns      3.4%
-ss_cold      3.03 (3.03) ns      3.36 (3.30) ns      1.9%
-ss_hot       4.23 (4.05) ns      4.11 (4.02) ns      4.3%
-ff_hot       3.90 (3.62) ns      3.90 (3.82) ns      7.9%
+tt           3.03 (3.17) ns      3.54 (3.66) ns      4.5%
+ss_cold      3.01 (3.28) ns      3.34 (3.54) ns      8.0%
+ss_hot       4.20 (4.35) ns      4.09 (4.29) ns      4.6%
+ff_hot       3.89 (3.87) ns      3.88 (4.03) ns      3.6%
 ===========  ==================  ==================  =====
 
 Each cell gives the model's code-7 delay at 10 mV, worse edge, with the
@@ -472,10 +474,10 @@ Integration rules
   it hold no level.
 - PD reaches the macro's header, discharge and READY pull-down through its
   own pin, so the same PD net must drive both the macro and the sequencer.
-- VDD and VSS come from a grid above TopMetal1. The four straps are joined
-  inside the macro as well (VSS through the substrate ring, VDD through a
-  Metal4 bar over the core), so one connection to each net already powers
-  every leaf.
+- VDD and VSS come from a grid above TopMetal1, which should reach every
+  one of the four straps. The straps of each net are also joined inside the
+  macro (VSS through the substrate ring, VDD through a Metal4 bar over the
+  core), so that the macro is one net each for LVS.
 - OUT drives kit standard-cell inputs. The delays above include a load of
   about 17 fF.
 - The inputs must stay within the common-mode range of 0.1 to 0.35 V for

@@ -663,6 +663,44 @@ Delay of the whole extracted path
   1.65 ns of margin there. OUT1 and OUT2 are the nodes that the speed rework of
   stage 1 budgets.
 
+CI time with the drawn macro
+  Every row of signoff/thurcmp.toml now simulates the extracted macro, and
+  signoff/thurcmp_analog.toml adds the macro's DRC, LVS, extraction, LEF
+  and four power-down runs. The fresh-clone CI of 2ba98fa on an otherwise
+  idle machine took 25.6 minutes wall and 164 processor-minutes (user plus
+  system from /usr/bin/time -v), against 26.9 minutes and 157
+  processor-minutes for b5bd9c2, which shared its first 18 minutes with two
+  record runs. The run-folder times (deck written to log written) of each
+  bench, summed over its runs in the rows:
+
+  =====================  ====  ==============  ==============
+  bench                  runs  a7dc062 and     2ba98fa (s)
+                               b5bd9c2 (s)
+  =====================  ====  ==============  ==============
+  delay                  24    21 to 38 each   21 to 48 each
+  codes                  8     93 to 177 each  123 to 180 each
+  current                2     143 to 203      149 to 152
+  wake                   4     300 to 437      299 to 358
+  function               4     315 to 440      365 to 408
+  pdpulse                3     225 to 308      215 to 272
+  ramp                   1     169 to 237      193
+  model (wall, command)  4     125 to 216      184 to 214
+  offset                 160   6.6 to 9.2 min  452 s in all
+                               in all
+  pdcurrent              5     6.1 to 8.0 min  349 s in all
+                               in all
+  pdcurrent (macro)      4     not run         94 to 114 each
+  delay (core alone)     8     not measured    25 to 52 each
+  =====================  ====  ==============  ==============
+
+  The longest simulation took 6.8 minutes (function at ff_hot).
+  signoff/thurcmp.toml spent 1116 s on its rows and 407 s on its faults,
+  signoff/thurcmp_analog.toml 238 s on its row and 45 s on DRC, LVS,
+  extraction and LEF on two cores, and signoff/thurcmp_core.toml 329 s
+  alongside. The extracted leaves add few nodes, so the benches run about
+  as long as on the extracted core alone; the budget of 30 minutes and 200
+  processor-minutes holds.
+
 Records
 -------
 
@@ -866,7 +904,8 @@ Drawn core
 
   With OUT1 folded beside VSS below the cell (tests/faults/out1_beside_vss.patch,
   141 fF on OUT1) the same run at ss_hot gives 8.03 and 7.86 ns. Every row
-  of signoff/thurcmp.toml now simulates the extracted core; the README gives
+  of signoff/thurcmp.toml then simulated the extracted core, and since the
+  macro was drawn it simulates the extracted analog path; the README gives
   the figures of the last CI run.
 
 Drawn analog path

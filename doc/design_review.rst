@@ -268,7 +268,9 @@ hysteresis mode and the stage-1 rework.
        cores. The bench table of the design notes gives each cut.
      - fresh-clone .ci/run of b5bd9c2: 26.9 minutes wall, 157
        processor-minutes (user plus system), longest simulation 7.3 minutes
-       (function at ff_hot); the bench table of the design notes
+       (function at ff_hot); the bench table of the design notes;
+       with the drawn macro, fresh-clone .ci/run of 2ba98fa: 25.6 minutes
+       wall, 164 processor-minutes, longest simulation 6.8 minutes
      - yes
    * - F2
      - Current at ss_cold, code 0, and wake at ss_cold, codes 0 and 1, stopped

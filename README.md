@@ -77,50 +77,55 @@ positions from the LEF and the rules for VDDC and READY.
 
 Worst case over the four corners of the configuration (tt; ss_cold at 1.08 V,
 -40 C; ss_hot at 1.08 V, 125 C; ff_hot at 1.32 V, 125 C), from `signoff run`
-on both configurations as `make test` ran it in a fresh clone of commit
-b5bd9c2 (.ci/run, 26.9 minutes wall and 157 processor-minutes, user plus
-system from /usr/bin/time -v, on 8 cores shared with two record runs for
-its first 18 minutes; SIGNOFF PASS on both). In signoff/thurcmp.toml the core is the
-extracted layout and the output stage, the power-down switches and the
-sequencer (as synthesised kit cells) are schematics, so signoff labels those
-rows "met on the schematic". The offset rows apply the kit's mismatch models
-to the devices of the extracted core and of the schematic cells alike. The
-model rows compare the real-number model with the transistors at the same
-corner, and the logic and flow rows come from Icarus and the stock OpenROAD
-flow. The datasheet adds the crossings of process, supply and temperature.
+on the three configurations as `make test` ran it in a fresh clone of commit
+2ba98fa (.ci/run, 25.6 minutes wall and 164 processor-minutes, user plus
+system from /usr/bin/time -v, on 8 cores; SIGNOFF PASS on all three). Every
+row of signoff/thurcmp.toml simulates the extracted analog path, the whole
+drawn macro as one flat netlist from its layout, with the sequencer as its
+gate netlist of kit cells; signoff labels those rows "met on the schematic"
+because of the sequencer and the bench's kit cells. The offset rows apply
+the kit's mismatch models to the same netlists. The model rows compare the
+real-number model with the transistors at the same corner, and the logic
+and flow rows come from Icarus and the stock OpenROAD flow. The datasheet
+adds the crossings of process, supply and temperature.
 
 | row | limit | worst | where | source |
 |---|---|---|---|---|
-| delay, code 7, 10 mV overdrive | 6 ns | 4.05 ns | ss_hot, vcm 0.1 V | extracted core |
-| delay, code 7, core alone (thurcmp_core) | 6 ns | 4.05 ns | ss_hot, vcm 0.1 V | extracted core |
-| delay, code 0, 10 mV overdrive | 60 ns | 35.3 ns | ss_hot, vcm 0.35 V | extracted core |
-| smallest delay step between codes | 1 ps | 250 ps | tt, vcm 0.1 V | extracted core |
-| delay, code 7, 5 mV overdrive (stretch) | 4 ns | 5.19 ns, missed | ss_hot, vcm 0.1 V | extracted core |
-| supply current, code 7 | 150 uA | 119.9 uA | tt | extracted core |
-| supply current, code 0 | 12 uA | 11.0 uA | tt | extracted core |
-| power-down current | 100 nA | 10.0 nA | tt | extracted core |
-| power-down current, 125 C | 1000 nA | 556 nA | ff_hot | extracted core |
-| wake-up to first correct decision, code 7 | 200 ns | 164.2 ns | ss_hot | extracted core |
-| output glitches after PD release | 0 | 0 | all corners | extracted core |
-| offset sigma, 40 samples | 4 mV (stretch 2.5 mV) | 1.66 mV | tt, code 0, vcm 0.1 V | extracted core, mismatch models |
-| decision errors, whole circuit | 0 | 0 | all corners | extracted core |
-| own rows: READY errors, OUT glitches and missed OUT edges around PD pulses of 0.1 and 0.3 ns while awake | 0 | 0 | ss_cold, ss_hot, ff_hot | extracted core |
-| own rows: READY or OUT high, wake errors, OUT glitches and misses with VDD ramped in 1 us, PD high | 0 | 0 | ss_cold | extracted core |
-| model's code-7 delay against the transistors | 15% | 7.9% | ff_hot, vcm 0.1 V, rising edge | model, extracted core |
-| own row: smallest delay step between codes in the model | 1 ps | 239 ps | ss_hot | model |
+| delay, code 7, 10 mV overdrive | 6 ns | 4.35 ns | ss_hot, vcm 0.1 V | extracted analog path |
+| delay, code 7, core alone (thurcmp_core) | 6 ns | 3.94 ns | ss_hot, vcm 0.1 V | extracted core, rest schematic |
+| delay, code 0, 10 mV overdrive | 60 ns | 37.8 ns | ss_hot, vcm 0.35 V | extracted analog path |
+| smallest delay step between codes | 1 ps | 270.5 ps | tt, vcm 0.1 V | extracted analog path |
+| delay, code 7, 5 mV overdrive (stretch) | 4 ns | 5.62 ns, missed | ss_hot, vcm 0.1 V | extracted analog path |
+| supply current, code 7 | 150 uA | 119.9 uA | tt | extracted analog path |
+| supply current, code 0 | 12 uA | 11.0 uA | tt | extracted analog path |
+| power-down current | 100 nA | 10.0 nA | tt | extracted analog path |
+| power-down current, 125 C | 1000 nA | 557 nA | ff_hot | extracted analog path |
+| power-down current, 125 C, macro alone (thurcmp_analog) | 1000 nA | 557 nA | ff_hot | extracted analog path |
+| wake-up to first correct decision, code 7 | 200 ns | 164.4 ns | ss_hot | extracted analog path |
+| output glitches after PD release | 0 | 0 | all corners | extracted analog path |
+| offset sigma, 40 samples | 4 mV (stretch 2.5 mV) | 2.04 mV | tt, code 0, vcm 0.1 V | extracted analog path, mismatch models |
+| decision errors, whole circuit | 0 | 0 | all corners | extracted analog path |
+| own rows: READY errors, OUT glitches and missed OUT edges around PD pulses of 0.1 and 0.3 ns while awake | 0 | 0 | ss_cold, ss_hot, ff_hot | extracted analog path |
+| own rows: READY or OUT high, wake errors, OUT glitches and misses with VDD ramped in 1 us, PD high | 0 | 0 | ss_cold | extracted analog path |
+| model's code-7 delay against the transistors | 15% | 8.0% | ss_cold, vcm 0.1 V | model, extracted analog path |
+| own row: smallest delay step between codes in the model | 1 ps | 238 ps | ss_hot | model |
 | failed checks of the bench around the model | 0 | 0 | RTL and model | model |
 | unknown outputs after reset | 0 | 0 | RTL and model | model |
 | setup slack of the routed sequencer, 5% derate | 0 ns | 4.16 ns | core part, slow corner | OpenROAD |
 | hold slack of the routed sequencer, 5% derate | 0 ns | 0.144 ns | always-on part, fast corner | OpenROAD |
 | routing violations of the sequencer | 0 | 0 | both parts | OpenROAD |
 
-The drawn core is 33 x 47.6 um, with 9.3 fF of wiring on OUT1 (signoff's
-extraction). signoff/pending lists what is not met or not built: the
-stretch row at 5 mV, the drawn analog path of the second release, and the
+signoff/thurcmp_analog.toml also checks the macro's DRC in the kit's
+KLayout decks, its LVS against spice/thurcmp_analog.spice and its LEF
+abstract, and signoff/thurcmp_core.toml the core alone. The extracted macro
+carries 12.1 fF of wiring on OUT1 and 14.9 fF on OUT2, against 9.3 and 9.6 fF
+in the core alone, which costs about 0.4 ns at code 7 and ss_hot. signoff/pending lists
+what is not met or not built: the stretch row at 5 mV and the
 specification's own script for two kit rules, which signoff's DRC holds.
 doc/design_notes.rst keeps the per-corner figures, the mismatch runs, the
 processor time of each bench and the recorded attempts at each missed
-budget. doc/datasheet.rst is the integrator's datasheet.
+budget. doc/datasheet.rst is the integrator's datasheet, with the macro's
+pin positions and its integration rules.
 
 ## Use
 
@@ -180,17 +185,17 @@ pending list.
 
 The last nine are records outside CI, on the records configuration except
 make mcdelay, make pdpulse and make ramp. Each runs RECORD_JOBS simulations
-at once (two unless set). On this machine, sharing its eight cores with the
-other records, make wakecounts took about 90 minutes with its corners split
-over three signoff sim calls of four jobs each, make crossings about 85
-minutes with RECORD_JOBS=2 and its last wake runs in a second call of four,
-make iref about 65 minutes with RECORD_JOBS=3, and make attrip about 9
-minutes with RECORD_JOBS=2. From the first release, before the cuts of the
-benches: make pdpulse about 50 minutes with RECORD_JOBS=6, make ramp about
-40 minutes, make mcdelay about 13 minutes, make sweep about 65 minutes with
-RECORD_JOBS=3 and make plots about 26 minutes. doc/crossings.rst,
-doc/wake_counts.rst, doc/iref.rst and doc/attrip.rst are the generated
-tables of the last runs.
+at once (two unless set). On this machine's eight cores, on the drawn macro,
+make crossings took about 25 minutes with RECORD_JOBS=6 beside make attrip
+(about 10 minutes with RECORD_JOBS=2), and make iref about 31 minutes and
+make sweep about 58 minutes with RECORD_JOBS=4 each, side by side, then
+make plots about 10 minutes with RECORD_JOBS=8. From earlier runs:
+make wakecounts about 90 minutes with its corners split over three signoff
+sim calls of four jobs each, and, before the cuts of the benches, make
+pdpulse about 50 minutes with RECORD_JOBS=6, make ramp about 40 minutes and
+make mcdelay about 13 minutes. doc/crossings.rst, doc/wake_counts.rst,
+doc/iref.rst, doc/attrip.rst and doc/sweep.rst are the generated tables of
+the last runs, and each names its commit.
 
 ## Tools
 
