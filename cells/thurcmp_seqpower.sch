@@ -8,7 +8,7 @@ T {header: two in series for the stack effect on the off current, 4u for the clo
 T {decap: about 0.6 pF halves the clock-edge dip, empty while the header is off} 400 -150 0 0 0.2 0.2 {}
 T {discharge: minimum width, it sinks only the header off current} 0 170 0 0 0.2 0.2 {}
 T {READY pull-down: 4u keeps READY below VDD/2 through a 1 us ramp at ss_cold} 400 170 0 0 0.2 0.2 {}
-T {filter: rhigh alone, about 75 kOhm into the pull-down gate, so a 0.1 ns PD pulse lifts it by 0.13 V} 400 200 0 0 0.2 0.2 {}
+T {filter: rhigh alone, about 80 kOhm (54 squares) into the pull-down gate, so a 0.1 ns PD pulse lifts it by at most 0.13 V} 400 200 0 0 0.2 0.2 {}
 T {at ss_cold and adds no capacitance on the PD pin} 400 230 0 0 0.2 0.2 {}
 C {ipin.sym} -200 0 0 0 {name=p1 lab=PD}
 C {iopin.sym} -200 40 0 0 {name=p2 lab=VDDC}

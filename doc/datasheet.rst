@@ -278,7 +278,8 @@ code  tt             ss_cold        ss_hot         ff_hot
 ====  =============  =============  =============  =============
 
 The excess exists only within some tens of microvolts of the threshold
-(at tt and code 0 the current is above 11 uA over about 70 uV of input),
+(at tt and code 0 it was above 11 uA over about 70 uV of input in a one-off
+reading of the first release's fine sweep),
 so an input that crosses the threshold adds little charge. An input that
 rests at the threshold, for example a slow signal with no noise, draws up
 to four times the code-0 supply at tt and up to 155 uA at ff_hot. The

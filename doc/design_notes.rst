@@ -650,6 +650,13 @@ Sequencer as listed cells in the analog configuration
   signoff/thurcmp_core.toml. signoff run signoff/thurcmp_analog.toml then
   passes, with 556.7 nA at ff_hot.
 
+Plot data rejected the bench reference
+  make plots on the drawn macro stopped after its simulations: the plot
+  script reads every .param of a run deck as a plain number, and the bench
+  parts had given the reference as 2u since the IREF record made it a
+  parameter. The parameter is now written 2e-6, the same value, and make
+  plots ran again from its simulations.
+
 Delay of the whole extracted path
   The output stage lost its 2 fF cparasitic wire load when it was drawn.
   At ss_hot, code 7 and vcm = 0.1 V the delay bench gives 3.94 ns with the
@@ -660,8 +667,13 @@ Delay of the whole extracted path
   first of these runs, and the rest comes after OUT1: OUT2 carries 14.9 fF of wiring against 9.6 fF in the core alone,
   since it runs from the core's trunk to the clamp in the switches and on
   to the output stage, about 32 um in Metal4 and Metal5. The row keeps
-  1.65 ns of margin there. OUT1 and OUT2 are the nodes that the speed rework of
-  stage 1 budgets.
+  1.65 ns of margin there. The plan budgets 10 fF of wiring on OUT1 in the
+  drawn core, which the core alone meets (9.3 fF); in the macro OUT1 carries
+  12.1 fF, over that figure, mostly the 27 um Metal4 run from the core's
+  trunk to the power-down clamp Mco1 and its coupling to VSS, INN and the
+  neighbouring tracks. It was not moved here; OUT1 and OUT2 are the nodes
+  that the speed rework of stage 1 budgets, with the clamp's place among
+  them.
 
 CI time with the drawn macro
   Every row of signoff/thurcmp.toml now simulates the extracted macro, and
@@ -707,14 +719,16 @@ Records
 Current at the trip point
   make attrip sweeps INP through the trip of thurcmp_analog in DC at every
   code, at the four corners and at vcm = 0.1, 0.225 and 0.35 V, on the
-  extracted core, VDD pin and reference together, sequencer not included
-  (doc/attrip.rst, generated). With OUT at VDD/2 the macro draws 49.3 uA at
-  code 0 and 164.3 uA at code 7 at tt, against 9.5 and 118.8 uA with the
-  decision settled. The excess, about 40 to 45 uA at tt at every code, is
+  extracted analog path, VDD pin and reference together, the sequencer's
+  logic not included (doc/attrip.rst, generated, made at f8b6259). With OUT
+  at VDD/2 the macro draws 49.4 uA at code 0 and 164.4 uA at code 7 at tt,
+  against 9.5 and 118.8 uA with the decision settled (49.3 and 164.3 uA in
+  the first release's record on the extracted core). The excess, about 40 to 45 uA at tt at every code, is
   the crowbar current of the sg13g2_buf_2 on OUT while INV sits at its
   threshold. It grows with the supply and the process, from about 3 uA at
   ss_cold to about 145 uA at ff_hot (1.32 V). At tt and code 0 the current
-  is above 11 uA over about 70 uV of input only. The first release
+  was above 11 uA over about 70 uV of input only (a one-off reading of the
+  fine sweep of the first release; the bench keeps no sweep data). The first release
   recorded 12.7 uA at the trip (15.1 uA peak) from one DC run with coarser
   steps, which stepped over the spike: the same bench with 0.5 mV steps
   reads a peak of 10.3 uA. The sweep now closes in on the trip in 0.1 uV
@@ -727,18 +741,15 @@ Reference current range
   make iref runs the delay bench at codes 0 and 7 (10 mV, and 5 mV at code
   7), the current bench at codes 0 and 7 and the wake bench at code 7 with
   the bench reference at 1.6 and 2.4 uA, at the four corners, on the
-  extracted core (doc/iref.rst, generated). Every delay, wake-up and glitch
-  row holds at both ends: the code-7 delay is at most 4.57 ns (ss_hot,
-  1.6 uA), the code-0 delay at most 42.21 ns (ss_hot, 1.6 uA), the
-  wake-up at most 164.5 ns, with no glitch. The supply follows IREF. At tt
-  the code-0 supply reads 9.3 uA at 1.6 uA and 12.7 uA at 2.4 uA, over the
-  12 uA of the specification above about 2.23 uA, and the code-7 supply
-  100.1 and 139.0 uA. The datasheet therefore states 1.6 to 2.2 uA as the
-  range in which every row holds. The delay runs of the record were made
-  with the delay deck before its first wait was removed, and the current
-  runs partly before the windows of the current deck moved 300 ns earlier.
-  Both changes leave the figures as printed (see CI time of the second
-  release), so the table names the later commit.
+  extracted analog path (doc/iref.rst, generated, made at 55039f4). Every
+  delay, wake-up and glitch row holds at both ends: the code-7 delay is at
+  most 4.88 ns (ss_hot, 1.6 uA), the code-0 delay at most 45.21 ns (ss_hot,
+  1.6 uA), the wake-up at most 164.8 ns, with no glitch. The supply follows
+  IREF. At tt the code-0 supply reads 9.3 uA at 1.6 uA and 12.7 uA at
+  2.4 uA, over the 12 uA of the specification above about 2.23 uA, and the
+  code-7 supply 100.1 and 139.0 uA. The datasheet therefore states 1.6 to
+  2.2 uA as the range in which every row holds. The first release's record,
+  on the extracted core, gave 4.57 and 42.21 ns and the same currents.
 
 Wake-up counts
   make wakecounts ran the wake bench with its awake reference path at every
@@ -943,21 +954,15 @@ Corner crossings
   1.32 V) and temperature (-40, 125 C), and at tt at both supply ends, all
   through signoff sim on records/thurcmp.toml, whose corners hold the
   crossings (doc/crossings.rst, generated). The slowest crossing of each
-  delay row is then run again on the extracted core. No binding row is
-  missed at any crossing. The worst figures are a code-7 delay of 4.34 ns
-  (fs, 1.32 V, 125 C; 4.42 ns on the extracted core), a code-0 delay of
-  33.69 ns (ss, 1.32 V, 125 C; 35.40 ns extracted), 557 nA in power-down
-  (ff, 1.32 V, 125 C) and a first correct decision 163.8 ns after the
-  release. The 5 mV stretch row is missed at 16 of the 18 crossings, up to
-  5.98 ns (6.01 ns extracted). The nominal trip runs from -3.61 to
-  +3.51 mV. At fs, 1.08 V, 125 C the delays equal those of the former
-  record, which ran on a header written by scripts/corner_run.tcl (4.33,
-  32.86 and 5.88 ns). The wake runs at sf, fs and tt were completed by a
-  second signoff sim call with the same options beside the first, and all
-  wake runs were made with the former clock during the supply ramp and the
-  ideal reference sink, which the fix leaves with the same code-7 wake-up
-  at the four corners. The delay and power-down runs were made before the first wait of
-  the delay deck was removed, which leaves the delays as printed.
+  delay row is then run again on the extracted analog path. No binding row
+  is missed at any crossing. The worst figures of the run at f8b6259 are a
+  code-7 delay of 4.30 ns (fs, 1.32 V, 125 C; 4.67 ns on the extracted
+  analog path), a code-0 delay of 33.40 ns (ss, 1.32 V, 125 C; 37.72 ns
+  extracted), 557 nA in power-down (ff, 1.32 V, 125 C) and a first correct
+  decision 163.7 ns after the release. The 5 mV stretch row is missed at 16
+  of the 18 crossings, up to 5.92 ns (6.34 ns extracted). The nominal trip
+  runs from -3.61 to +3.51 mV. The record of the first release, with the
+  core alone extracted, gave 4.42, 35.40 and 6.01 ns at the same crossings.
 
 PD pulses and power-down entries while awake
   make pdpulse: PD pulses of 0.1, 0.3, 1 and 5 ns at four CLK phases, and
@@ -1044,17 +1049,18 @@ Model against the transistors
 
 Delay against overdrive
   make sweep ran all 64 cases (eight codes, both ends of the common mode,
-  four corners, 2 to 50 mV, both edges) with no failed run, in 65 minutes
-  with three runs at once (doc/sweep.rst). The worst code-7 delay is
-  4.05 ns at 10 mV (ss_hot) and 7.54 ns at 2 mV (ff_hot, falling edge,
-  vcm = 0.35 V). At code 0 and 2 mV it is 71.4 ns at ss_hot.
+  four corners, 2 to 50 mV, both edges) on the extracted analog path with
+  no failed run, in 58 minutes with four runs at once (doc/sweep.rst, made
+  at 62891f4). The worst code-7 delay is 4.35 ns at 10 mV (ss_hot) and
+  7.91 ns at 2 mV (ff_hot, falling edge, vcm = 0.35 V). At code 0 and 2 mV
+  it is 75.9 ns at ss_hot. The first release's record, on the extracted
+  core, gave 4.05, 7.54 and 71.4 ns.
 
 Supply current at the corners
-  signoff sim current at codes 0 and 7, larger of both decision states,
-  extracted core: 102.4, 109.6 and 138.0 uA at code 7 at ss_cold, ss_hot
-  and ff_hot, and 10.3 and 15.0 uA at code 0 at ss_hot and ff_hot, against
-  119.9 and 11.0 uA at tt in CI. The ss_cold case at code 0 did not run
-  (see the design failures). The limits hold at tt only.
+  signoff sim current at codes 0 and 7 on records/thurcmp.toml, larger of
+  both decision states, extracted analog path: 102.4, 109.6 and 138.0 uA at
+  code 7 at ss_cold, ss_hot and ff_hot, and 9.6, 10.3 and 15.0 uA at code 0,
+  against 119.9 and 11.0 uA at tt in CI. The limits hold at tt only.
 
 Sequencer through the OpenROAD flow
   make flow, both parts at the flow's slow and fast Liberty corners with a
