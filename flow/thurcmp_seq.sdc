@@ -21,8 +21,8 @@ set outside [at_mean_arrival $clock]
 # The two parts share each crossing between them half and half. RUNNING leaves on the falling
 # edge, so its crossing has half a period, also shared half and half.
 if {$core} {
-  set pins [get_ports {CODE[*]}]
-  set crossings [get_ports {CODE_Q* READY SAME}]
+  set pins [get_ports {CODE[*] HYST[*]}]
+  set crossings [get_ports {CODE_Q* HYST_Q* READY SAME}]
   set_input_delay {*}$outside -max [expr {0.2 * $period}] $pins
   set_input_delay {*}$outside -min [expr {0.05 * $period}] $pins
   set_input_delay {*}$outside -clock_fall -max [expr {0.25 * $period}] [get_ports RESET_B]
@@ -31,7 +31,7 @@ if {$core} {
   set_output_delay {*}$outside -min 0.0 $crossings
 } else {
   set crossings [get_ports CORE_*]
-  set pins [get_ports {CODE_Q* PDI HOLD READY}]
+  set pins [get_ports {CODE_Q* HYST_Q* PDI HOLD READY}]
   set_input_delay {*}$outside -max [expr {0.5 * $period}] $crossings
   set_input_delay {*}$outside -min [expr {0.05 * $period}] $crossings
   set_output_delay {*}$outside -max [expr {0.2 * $period}] $pins

@@ -51,6 +51,6 @@ hierarchy -check
 tee -o $out/thurcmp_seq.stat stat -liberty $liberty
 
 # cell budget of both parts
-select -assert-max 44 t:*
+select -assert-max 50 t:*
 
 write_verilog -noattr -noexpr $out/thurcmp_seq.v

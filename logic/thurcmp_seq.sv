@@ -3,7 +3,9 @@ module thurcmp_seq (
   input  logic       CLK,
   input  logic       PD,
   input  logic [2:0] CODE,
+  input  logic [1:0] HYST,
   output logic [2:0] CODE_Q,
+  output logic [1:0] HYST_Q,
   output logic       PDI,
   output logic       HOLD,
   output logic       READY
@@ -15,11 +17,13 @@ module thurcmp_seq (
   wire       gated_clock;
   wire       running;      // second synchroniser stage, releases the core
   wire [2:0] core_code;
+  wire [1:0] core_hyst;
   wire       core_ready;
   wire       core_same;
 
   thurcmp_seq_always always_on (
     .CODE_Q    (CODE_Q),
+    .HYST_Q    (HYST_Q),
     .PDI       (PDI),
     .HOLD      (HOLD),
     .READY     (READY),
@@ -28,17 +32,20 @@ module thurcmp_seq (
     .CLK       (CLK),
     .PD        (PD),
     .CORE_CODE (core_code),
+    .CORE_HYST (core_hyst),
     .CORE_READY(core_ready),
     .CORE_SAME (core_same)
   );
 
   thurcmp_seq_core core (
     .CODE_Q (core_code),
+    .HYST_Q (core_hyst),
     .READY  (core_ready),
     .SAME   (core_same),
     .CLK    (gated_clock),
     .RESET_B(running),
-    .CODE   (CODE)
+    .CODE   (CODE),
+    .HYST   (HYST)
   );
 
 endmodule

@@ -1,6 +1,7 @@
 // Always-on part of the wake-up sequencer, which stays on VDD while the core is switched off.
 module thurcmp_seq_always (
   output logic [2:0] CODE_Q,
+  output logic [1:0] HYST_Q,
   output logic       PDI,
   output logic       HOLD,
   output logic       READY,
@@ -9,8 +10,9 @@ module thurcmp_seq_always (
   input  logic       CLK,
   input  logic       PD,
   input  logic [2:0] CORE_CODE,
+  input  logic [1:0] CORE_HYST,
   input  logic       CORE_READY,
-  input  logic       CORE_SAME     // CODE equals the core CODE_Q
+  input  logic       CORE_SAME     // CODE and HYST equal the core CODE_Q and HYST_Q
 );
 
   logic parked_clock;
@@ -18,6 +20,7 @@ module thurcmp_seq_always (
   logic falling_clock;
   logic release_b;                 // first synchroniser stage reset, low while PD is high
   logic awake;                     // first synchroniser stage
+  logic running_buffered;          // RUNNING for the CODE_Q and HYST_Q clamps
   logic high;
 
   // CLOCK GATE
@@ -36,7 +39,7 @@ module thurcmp_seq_always (
   );
 
   // The gate stays open until the core is released and then until it holds READY for the
-  // current code.
+  // current code and hysteresis setting.
   sg13g2_nand3_1 enable_clamp (
     .Y(clock_enable),
     .A(CORE_READY),
@@ -86,22 +89,42 @@ module thurcmp_seq_always (
   // Every core output enters a NAND stack together with RUNNING. While RUNNING is low its NMOS
   // blocks the pull-down, so a floating or half-powered core output can neither change an output
   // nor draw a crowbar current.
+  // The clamps of CODE_Q and HYST_Q take RUNNING through a buffer. On RUNNING itself they would
+  // make nine loads, over the Liberty fanout limit of 8, and the flow cannot buffer pins of cells
+  // that it must keep as written.
+  sg13g2_buf_1 running_buffer (
+    .X(running_buffered),
+    .A(RUNNING)
+  );
+
   sg13g2_and2_1 code_clamp0 (
     .X(CODE_Q[0]),
     .A(CORE_CODE[0]),
-    .B(RUNNING)
+    .B(running_buffered)
   );
 
   sg13g2_and2_1 code_clamp1 (
     .X(CODE_Q[1]),
     .A(CORE_CODE[1]),
-    .B(RUNNING)
+    .B(running_buffered)
   );
 
   sg13g2_and2_1 code_clamp2 (
     .X(CODE_Q[2]),
     .A(CORE_CODE[2]),
-    .B(RUNNING)
+    .B(running_buffered)
+  );
+
+  sg13g2_and2_1 hyst_clamp0 (
+    .X(HYST_Q[0]),
+    .A(CORE_HYST[0]),
+    .B(running_buffered)
+  );
+
+  sg13g2_and2_1 hyst_clamp1 (
+    .X(HYST_Q[1]),
+    .A(CORE_HYST[1]),
+    .B(running_buffered)
   );
 
   // READY follows RUNNING alone. With the inverted PD as a third input, a 0.3 ns PD pulse at

@@ -1,13 +1,15 @@
-// Switched core of the wake-up sequencer with the code register and the settling counter.
+// Switched core of the wake-up sequencer, which holds CODE_Q, HYST_Q and the settling counter.
 module thurcmp_seq_core
   import thurcmp_seq_pkg::*;
 (
   output logic [2:0] CODE_Q,
+  output logic [1:0] HYST_Q,
   output logic       READY,
-  output logic       SAME,      // CODE equals CODE_Q
+  output logic       SAME,      // CODE and HYST equal CODE_Q and HYST_Q
   input  logic       CLK,
   input  logic       RESET_B,
-  input  logic [2:0] CODE
+  input  logic [2:0] CODE,
+  input  logic [1:0] HYST
 );
 
   // COUNTER
@@ -23,10 +25,10 @@ module thurcmp_seq_core
   endfunction
 
   // The reset state lies WAKE_CYCLES of code 0 (the reset value of CODE_Q) before LAST. The first
-  // edge after the release then steps it to the start state of code 0, and every other code is
-  // loaded as a code change, so no extra state is needed to mark that edge. ORIGIN is chosen for
-  // the smallest netlist.
-  localparam logic [4:0] ORIGIN = 5'b00110;
+  // edge after the release then steps it to the start state of code 0, and every other code or
+  // HYST is loaded as a change, which gives the same state at code 0, so no extra state is needed
+  // to mark that edge. ORIGIN is chosen for the smallest netlist.
+  localparam logic [4:0] ORIGIN = 5'b00000;
 
   function automatic logic [4:0] last_state();
     logic [4:0] state = ORIGIN;
@@ -51,21 +53,25 @@ module thurcmp_seq_core
 
   localparam logic [39:0] START = start_states();  // code 7 in the top five bits
 
-  logic       code_change;
+  logic       setting_change;
   logic [4:0] count;
 
-  assign code_change = CODE != CODE_Q;
-  assign SAME        = !code_change;
+  assign setting_change = {CODE, HYST} != {CODE_Q, HYST_Q};
+  assign SAME           = !setting_change;
 
   // SEQUENCE
   always_ff @(posedge CLK or negedge RESET_B)
     if (!RESET_B) begin
       CODE_Q <= '0;
+      HYST_Q <= '0;
       count  <= ORIGIN;
       READY  <= 1'b0;
     end else begin
       CODE_Q <= CODE;
-      if (code_change) begin
+      HYST_Q <= HYST;
+      // A change of HYST alone restarts the count of the present code, so OUT is held while the
+      // hysteresis current settles.
+      if (setting_change) begin
         count <= START[5*CODE +: 5];
         READY <= 1'b0;
       end else begin

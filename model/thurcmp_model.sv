@@ -7,12 +7,14 @@ module thurcmp_model (
   input  logic       CLK,
   input  logic       PD,
   input  logic [2:0] CODE,
+  input  logic [1:0] HYST,
   output logic       OUT,
   output logic       READY,
   output real        IDD_UA    // analog path and IREF; the sequencer is not included
 );
 
   wire [2:0] code_q;
+  wire [1:0] hyst_q;
   wire       pdi;
   wire       hold;
 
@@ -20,7 +22,9 @@ module thurcmp_model (
     .CLK   (CLK),
     .PD    (PD),
     .CODE  (CODE),
+    .HYST  (HYST),
     .CODE_Q(code_q),
+    .HYST_Q(hyst_q),
     .PDI   (pdi),
     .HOLD  (hold),
     .READY (READY)
@@ -30,6 +34,7 @@ module thurcmp_model (
     .INP   (INP),
     .INN   (INN),
     .CODE_Q(code_q),
+    .HYST_Q(hyst_q),
     .PDI   (pdi),
     .HOLD  (hold),
     .OUT   (OUT),

@@ -86,35 +86,74 @@ test gate_spice-2.7 {inout port fails} -body {
 # SEQUENCER NETLIST
 # The hand-written top must use the generated parts with their exact pin counts, and the
 # generated file must leave the top to it.
-proc subcircuit_pins {path} {
+proc subcircuit_ports {path} {
   set channel [open $path r]
   set text [regsub -all {\n\+} [read $channel] { }]
   close $channel
-  set pins [dict create]
+  set ports [dict create]
   foreach line [split $text \n] {
-    if {[regexp -nocase {^\s*\.subckt\s+(\S+)\s+(.*)$} $line -> name ports]} {
-      dict set pins [string tolower $name] [llength $ports]
+    if {[regexp -nocase {^\s*\.subckt\s+(\S+)\s+(.*)$} $line -> name names]} {
+      dict set ports [string tolower $name] [regexp -all -inline {\S+} $names]
     }
   }
-  return $pins
+  return $ports
 }
 
-test gate_spice-3.1 {sequencer top instantiates the generated parts} -body {
+proc subcircuit_pins {path} {
+  return [dict map {name ports} [subcircuit_ports $path] {llength $ports}]
+}
+
+# Returns the instance lines of the top that use a generated part, as instance, part and nodes.
+proc part_instances {} {
+  global root
   set generated [subcircuit_pins [file join $root build logic thurcmp_seq.sp]]
-  set top [file join $root spice thurcmp_seq.spice]
-  set channel [open $top r]
+  set channel [open [file join $root spice thurcmp_seq.spice] r]
   set text [regsub -all {\n\+} [read $channel] { }]
   close $channel
-  set uses {}
+  set instances {}
   foreach line [split $text \n] {
     set words [regexp -all -inline {\S+} $line]
     set cell [string tolower [lindex $words end]]
     if {[string match -nocase x* [lindex $words 0]] && [dict exists $generated $cell]} {
-      lappend uses $cell [expr {[llength $words] - 2 == [dict get $generated $cell]}]
+      lappend instances [list [lindex $words 0] $cell [lrange $words 1 end-1]]
     }
   }
-  list [dict keys $generated] [lsort -stride 2 $uses] [dict get [subcircuit_pins $top] thurcmp_seq]
-} -result {{thurcmp_seq_always thurcmp_seq_core} {thurcmp_seq_always 1 thurcmp_seq_core 1} 14}
+  return $instances
+}
+
+test gate_spice-3.1 {sequencer top instantiates the generated parts} -body {
+  set generated [subcircuit_pins [file join $root build logic thurcmp_seq.sp]]
+  set uses {}
+  foreach instance [part_instances] {
+    lassign $instance name cell nodes
+    lappend uses $cell [expr {[llength $nodes] == [dict get $generated $cell]}]
+  }
+  set top [subcircuit_ports [file join $root spice thurcmp_seq.spice]]
+  list [dict keys $generated] [lsort -stride 2 $uses] [dict get $top thurcmp_seq]
+} -result {{thurcmp_seq_always thurcmp_seq_core} {thurcmp_seq_always 1 thurcmp_seq_core 1}\
+  {CLK PD CODE0 CODE1 CODE2 HYST0 HYST1 CODE_Q0 CODE_Q1 CODE_Q2 HYST_Q0 HYST_Q1 PDI HOLD READY VDDC\
+  VDD VSS}}
+
+# A bit of CODE or HYST wired to the wrong port of a part passes the pin count, so the nodes on
+# those ports are compared by name.
+test gate_spice-3.2 {code and hysteresis bits reach the ports of the same name} -body {
+  set ports [subcircuit_ports [file join $root build logic thurcmp_seq.sp]]
+  set wiring {}
+  foreach instance [part_instances] {
+    lassign $instance name cell nodes
+    foreach port [dict get $ports $cell] node $nodes {
+      if {[regexp {CODE|HYST} $port]} {
+        lappend wiring $name.$port $node
+      }
+    }
+  }
+  lsort -stride 2 $wiring
+} -result {xalways.CODE_Q0 CODE_Q0 xalways.CODE_Q1 CODE_Q1 xalways.CODE_Q2 CODE_Q2\
+  xalways.CORE_CODE0 core_code0 xalways.CORE_CODE1 core_code1 xalways.CORE_CODE2 core_code2\
+  xalways.CORE_HYST0 core_hyst0 xalways.CORE_HYST1 core_hyst1 xalways.HYST_Q0 HYST_Q0\
+  xalways.HYST_Q1 HYST_Q1 xcore.CODE0 CODE0 xcore.CODE1 CODE1 xcore.CODE2 CODE2\
+  xcore.CODE_Q0 core_code0 xcore.CODE_Q1 core_code1 xcore.CODE_Q2 core_code2 xcore.HYST0 HYST0\
+  xcore.HYST1 HYST1 xcore.HYST_Q0 core_hyst0 xcore.HYST_Q1 core_hyst1}
 
 # A skipped test counts as a failure.
 set failed [expr {$::tcltest::numTests(Failed) + $::tcltest::numTests(Skipped)}]

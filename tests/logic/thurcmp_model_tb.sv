@@ -16,6 +16,7 @@ module thurcmp_model_tb;
   logic       CLK = 1'b0;
   logic       PD;
   logic [2:0] CODE = 3'd0;
+  logic [1:0] HYST = 2'd0;
   wire        OUT;
   wire        READY;
   real        IDD_UA;
@@ -31,6 +32,7 @@ module thurcmp_model_tb;
     .CLK   (CLK),
     .PD    (PD),
     .CODE  (CODE),
+    .HYST  (HYST),
     .OUT   (OUT),
     .READY (READY),
     .IDD_UA(IDD_UA)
@@ -113,13 +115,14 @@ module thurcmp_model_tb;
   endtask
 
   // Enters power-down 7 ns after a rising edge, with OUT high when the macro was awake.
-  task automatic power_down(input logic [2:0] code);
+  task automatic power_down(input logic [2:0] code, input logic [1:0] hyst = 2'd0);
     @(posedge CLK);
     #7 PD = 1'b1;
     #(OUTPUT_LAG);
     check(OUT === 1'b0 && READY === 1'b0,
           $sformatf("PD entered: OUT=%b READY=%b", OUT, READY));
     CODE = code;
+    HYST = hyst;
     repeat (4) @(posedge CLK);
     #1 check(OUT === 1'b0 && READY === 1'b0,
              $sformatf("power-down: OUT=%b READY=%b", OUT, READY));
@@ -155,6 +158,24 @@ module thurcmp_model_tb;
     check(ready_edge == 1 + wake(code),
           $sformatf("%s: READY rose at edge %0d, expected %0d", what, ready_edge,
                     1 + wake(code)));
+  endtask
+
+  // Changes HYST just after a rising edge while awake. READY and OUT drop at the loading edge,
+  // and READY returns 1 + WAKE_CYCLES edges after the change, as for a code change.
+  task automatic change_hyst(input logic [1:0] hyst, input string what);
+    int launch;
+    int ready_edge;
+    @(posedge CLK);
+    #1 HYST = hyst;
+    launch = edges;
+    @(posedge CLK);
+    #(OUTPUT_LAG) check(READY === 1'b0 && OUT === 1'b0 && dut.hyst_q === hyst,
+                        $sformatf("%s: READY=%b OUT=%b HYST_Q=%b after the loading edge", what,
+                                  READY, OUT, dut.hyst_q));
+    watch(launch, ready_edge);
+    check(ready_edge == 1 + wake(CODE),
+          $sformatf("%s at code %0d: READY rose at edge %0d, expected %0d", what, CODE,
+                    ready_edge, 1 + wake(CODE)));
   endtask
 
   // A short PD pulse while awake restarts the whole count.
@@ -216,6 +237,22 @@ module thurcmp_model_tb;
     #1 CODE = 5;
     repeat (3) @(posedge CLK);
     change_code(2, "change from 5 to 2 while counting");
+
+    // wake-up with the widest hysteresis, then a change of HYST while awake and OUT high
+    @(posedge CLK);
+    set_input(1'b0);
+    power_down(7, 3);
+    release_at(1.0, "register release at hyst 3");
+    check(dut.hyst_q === 2'd3, $sformatf("hyst 3 sampled: HYST_Q=%b", dut.hyst_q));
+    @(posedge CLK);
+    decide(1'b1, "code 7 at hyst 3");
+    change_hyst(1, "hyst change from 3 to 1");
+    @(posedge CLK);
+    decide(1'b0, "code 7 after the hyst change");
+    decide(1'b1, "code 7 after the hyst change");
+    power_down(4);
+    check(dut.hyst_q === 2'd0, $sformatf("power-down: HYST_Q=%b", dut.hyst_q));
+    release_at(1.0, "register release after hyst 1");
 
     // short PD pulses while awake, OUT high
     CODE = 4;

@@ -10,6 +10,7 @@ module thurcmp_reset_tb;
   logic       CLK = 1'b0;
   logic       PD;                 // unknown until asserted
   logic [2:0] CODE;               // unknown throughout
+  logic [1:0] HYST;               // unknown throughout
   wire        OUT;
   wire        READY;
   real        IDD_UA;
@@ -22,6 +23,7 @@ module thurcmp_reset_tb;
     .CLK   (CLK),
     .PD    (PD),
     .CODE  (CODE),
+    .HYST  (HYST),
     .OUT   (OUT),
     .READY (READY),
     .IDD_UA(IDD_UA)
@@ -31,10 +33,10 @@ module thurcmp_reset_tb;
 
   // The outputs of the macro and those of the sequencer that drive the analog model.
   function automatic int count_unknowns();
-    logic [6:0] outputs;
+    logic [8:0] outputs;
     int count = 0;
-    outputs = {OUT, READY, dut.code_q, dut.pdi, dut.hold};
-    for (int bit_index = 0; bit_index < 7; bit_index++)
+    outputs = {OUT, READY, dut.code_q, dut.hyst_q, dut.pdi, dut.hold};
+    for (int bit_index = 0; bit_index < $bits(outputs); bit_index++)
       if (outputs[bit_index] !== 1'b0 && outputs[bit_index] !== 1'b1)
         count++;
     return count;
@@ -43,8 +45,8 @@ module thurcmp_reset_tb;
   task automatic judge(input string what);
     int count = count_unknowns();
     if (count != 0)
-      $display("%s: %0d unknown (OUT=%b READY=%b CODE_Q=%b PDI=%b HOLD=%b)", what, count, OUT,
-               READY, dut.code_q, dut.pdi, dut.hold);
+      $display("%s: %0d unknown (OUT=%b READY=%b CODE_Q=%b HYST_Q=%b PDI=%b HOLD=%b)", what,
+               count, OUT, READY, dut.code_q, dut.hyst_q, dut.pdi, dut.hold);
     unknowns += count;
   endtask
 
