@@ -22,6 +22,7 @@ xclock clk vbench bench_clock
 vpd pd_source 0 pwl(0 {vdd} 151n {vdd} 151.1n 0)
 xpdbuf pd pd_source vbench 0 sg13g2_buf_1
 xcode code0 code1 code2 vbench bench_code code={code}
+xhyst hyst0 hyst1 vbench bench_hyst
 
 * INPUTS
 * INP sits 50 mV above INN, then 50 mV below.
@@ -31,7 +32,7 @@ vinn inn_source 0 {vcm_level}
 rinn inn_source inn 1k
 
 * DEVICE AND LOAD
-xdut inp inn iref clk pd code0 code1 code2 out ready vdd 0 thurcmp
+xdut inp inn iref clk pd code0 code1 code2 hyst0 hyst1 out ready vdd 0 thurcmp
 xload out vbench bench_load
 
 .control

@@ -25,6 +25,7 @@ vcode code_source 0 pwl(0 {vdd} 971n {vdd} 971.1n 0)
 xcode0 code0 code_source vbench 0 sg13g2_buf_1
 xcode1 code1 code_source vbench 0 sg13g2_buf_1
 xcode2 code2 code_source vbench 0 sg13g2_buf_1
+xhyst hyst0 hyst1 vbench bench_hyst
 
 * INPUTS
 * INN moves from 0.1 V to 0.35 V between 580 and 630 ns. INP sits 30 mV above or below it,
@@ -62,7 +63,7 @@ vstrobe strobe 0 pwl(0 0
 + 3050n 0 3050.1n {vdd} 3051n {vdd} 3051.1n 0)
 
 * DEVICE AND LOAD
-xdut inp inn iref clk pd code0 code1 code2 out ready vdd 0 thurcmp
+xdut inp inn iref clk pd code0 code1 code2 hyst0 hyst1 out ready vdd 0 thurcmp
 xload out vbench bench_load
 
 .control

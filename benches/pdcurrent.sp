@@ -21,6 +21,7 @@ xclkbuf clk clock_source vbench 0 sg13g2_buf_1
 vpd pd_source 0 pwl(0 0 1n 0 1.1n {vdd})
 xpdbuf pd pd_source vbench 0 sg13g2_buf_1
 xcode code0 code1 code2 vbench bench_code code=7
+xhyst hyst0 hyst1 vbench bench_hyst
 
 * INPUTS
 vinp inp_source 0 {vcm_level + 0.05}
@@ -29,7 +30,7 @@ vinn inn_source 0 {vcm_level}
 rinn inn_source inn 1k
 
 * DEVICE AND LOAD
-xdut inp inn iref clk pd code0 code1 code2 out ready vdd 0 thurcmp
+xdut inp inn iref clk pd code0 code1 code2 hyst0 hyst1 out ready vdd 0 thurcmp
 xload out vbench bench_load
 
 .control

@@ -55,6 +55,7 @@ xentry3 pd19 pd18 bench_pd_pulse start=5500n phase=10n width=100n
 xentry4 pd_source pd19 bench_pd_pulse start=5860n phase=15n width=100n
 rpd pd_source pd 1k
 xcode code0 code1 code2 vbench bench_code code={code}
+xhyst hyst0 hyst1 vbench bench_hyst
 
 * INPUTS
 * INP rests 30 mV above INN (decision 1) or below it (decision 0) for the whole run.
@@ -65,7 +66,7 @@ rinn inn_source inn 1k
 bexpect expect 0 v = v(inp_source) > vcm_level ? vdd : 0
 
 * DEVICE AND LOAD
-xdut inp inn iref clk pd code0 code1 code2 out ready vdd 0 thurcmp
+xdut inp inn iref clk pd code0 code1 code2 hyst0 hyst1 out ready vdd 0 thurcmp
 xload out vbench bench_load
 
 .control

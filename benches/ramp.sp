@@ -30,6 +30,7 @@ vpd pd_source 0 pwl(0 {vdd} {release} {vdd} {release + 100p} 0 {release + 400n} 
 + {release + 400.1n} {vdd} {release + 600n} {vdd} {release + 600.1n} 0)
 xpdbuf pd pd_source vdd 0 sg13g2_buf_1
 xcode code0 code1 code2 vdd bench_code code={code}
+xhyst hyst0 hyst1 vdd bench_hyst
 
 * INPUTS
 * INP sits 30 mV above INN through the ramp and the first wake-up, so that a released OUT would
@@ -43,7 +44,7 @@ rinn inn_source inn 1k
 bexpect expect 0 v = v(sign) > 0 ? vdd : 0
 
 * DEVICE AND LOAD
-xdut inp inn iref clk pd code0 code1 code2 out ready vdd 0 thurcmp
+xdut inp inn iref clk pd code0 code1 code2 hyst0 hyst1 out ready vdd 0 thurcmp
 xload out vdd bench_load
 
 * LOGIC REFERENCE

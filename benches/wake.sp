@@ -61,6 +61,7 @@ vpd pd_source 0 pwl(0 {vdd} {case0 + 211n} {vdd} {case0 + 211.1n} 0
 + {case5 + 1n} 0 {case5 + 1.1n} {vdd} {case5 + 221n} {vdd} {case5 + 221.1n} 0)
 xpdbuf pd pd_source vbench 0 sg13g2_buf_1
 xcode code0 code1 code2 vbench bench_code code={code}
+xhyst hyst0 hyst1 vbench bench_hyst
 
 * INPUTS
 * Per case, INP rests 10 mV above the trip, 10 mV below, or 90 mV below with a 100 mV step
@@ -77,7 +78,7 @@ rinn inn_source inn 1k
 bexpect expect 0 v = v(inp_source) > trip_level ? vdd : 0
 
 * DEVICE AND LOAD
-xdut inp inn iref clk pd code0 code1 code2 out ready vdd 0 thurcmp
+xdut inp inn iref clk pd code0 code1 code2 hyst0 hyst1 out ready vdd 0 thurcmp
 xload out vbench bench_load
 .endif
 
@@ -95,8 +96,8 @@ rreference_inp reference_inp_source reference_inp 1k
 rreference_inn inn_source reference_inn 1k
 vreference_pd reference_pd 0 0
 xreference reference_inp reference_inn reference_iref reference_code0 reference_code1
-+ reference_code2 reference_pd reference_pd reference_pd reference_out 0 reference_vddc reference_supply 0
-+ thurcmp_analog
++ reference_code2 0 0 reference_pd reference_pd reference_pd reference_out 0 reference_vddc
++ reference_supply 0 thurcmp_analog
 xreference_code reference_code0 reference_code1 reference_code2 reference_supply bench_code
 + code={code}
 xreference_load reference_out reference_supply bench_load

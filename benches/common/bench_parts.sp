@@ -30,6 +30,14 @@ xbuf1 code1 b1 vdd 0 sg13g2_buf_1
 xbuf2 code2 b2 vdd 0 sg13g2_buf_1
 .ends
 
+* HYSTERESIS PINS
+.subckt bench_hyst hyst0 hyst1 vdd hyst=0
+vb0 b0 0 {vdd * (hyst - 2 * floor(hyst / 2))}
+vb1 b1 0 {vdd * floor(hyst / 2)}
+xbuf0 hyst0 b0 vdd 0 sg13g2_buf_1
+xbuf1 hyst1 b1 vdd 0 sg13g2_buf_1
+.ends
+
 * OUTPUT LOAD
 .subckt bench_load out vdd
 xflop q qn clk out reset vdd 0 sg13g2_dfrbp_1
