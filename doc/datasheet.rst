@@ -44,6 +44,8 @@ IREF     analog in  reference current of 2 uA sunk by the macro
 CLK      in         50 MHz sequencer clock, may run in power-down
 PD       in         power-down, asserted high, asynchronous
 CODE2:0  in         speed and power code, 0 slowest, 7 fastest, synchronous to CLK
+HYST1:0  in         hysteresis width, 0 none, 1 about 10 mV, 2 about 20 mV,
+                    3 about 40 mV, synchronous to CLK
 OUT      out        comparator decision, low in power-down and while READY is low
 READY    out        high once the wake count of the present code has expired
 =======  =========  ===========================================================
@@ -349,6 +351,12 @@ count of the code. An asynchronous release adds at most one edge. A change
 of CODE while awake drops READY and OUT at the next rising edge and restarts
 the count for the new code, so READY returns 1 + N edges after the change.
 
+HYST is sampled on the same edges as CODE. A change of HYST while awake, with
+or without a change of CODE, also drops READY and OUT at the next rising edge
+and restarts the count of the code then in force, so READY returns 1 + N
+edges after the change with N the count of that code. Power-down clears the
+sampled HYST, and the first edge after a release takes it again.
+
 ====  ============  ===========================  ===================
 code  wake count N  READY after release (edges)  at 50 MHz (ns)
 ====  ============  ===========================  ===================
@@ -441,8 +449,9 @@ Integration rules
   through ramps of 1 and 10 us at ss_cold and ff_hot (make ramp). A ramp
   with PD low was not simulated, and the READY pull-down acts only with PD
   high.
-- CODE is sampled on the rising CLK edge and must meet the sequencer's setup
-  and hold to CLK. A change while awake restarts the wake count.
+- CODE and HYST are sampled on the rising CLK edge and must meet the
+  sequencer's setup and hold to CLK. A change of either while awake restarts
+  the wake count.
 - PD may be asynchronous. Pulses down to 0.1 ns while awake either are
   ignored or restart the full count, and OUT makes no edge that READY and
   the input do not ask for (make pdpulse).

@@ -713,6 +713,22 @@ CI time with the drawn macro
   as long as on the extracted core alone; the budget of 30 minutes and 200
   processor-minutes holds.
 
+Sequencer with HYST: cell budget and RUNNING's fanout
+  With HYST_Q added, Yosys gave 49 cells against the budget of 44 in
+  logic/synth.tcl (34 in the core, 15 in the always-on part). A sweep of
+  the counter's reset state over all 31 legal values (one-off Yosys runs)
+  gave 32 to 40 core cells, and the all-zero state gives 32, so ORIGIN is
+  now 5'b00000 and the budget 50.
+
+  The flow then stopped in global placement (RSZ-3006). RUNNING drove the
+  two new HYST_Q clamps as well, eight cell pins and its port, which is over
+  the Liberty's default fanout of 8, and the resizer may not buffer pins of
+  the always-on cells, which are dont_touch. The five CODE_Q and HYST_Q
+  clamps now take RUNNING through an sg13g2_buf_1 of their own, which
+  brings the sequencer to 48 cells. make flow then routed both parts with
+  no violations, 4.06 ns of setup slack (core part, slow corner) and
+  0.144 ns of hold slack (always-on part, fast corner).
+
 Records
 -------
 

@@ -50,9 +50,9 @@ over corners and codes while each clamp carries under 0.3 uA at the trip.
                               v
                   inverter (pull-up ~Ib) -INV-> sg13g2_buf_2 -> OUT
 
- CLK, PD, CODE[2:0] ---> sequencer ---> CODE_Q[2:0], PDI, HOLD, READY
-                         (always-on synchroniser and clock gate,
-                          core on VDDC behind the macro's PMOS header)
+ CLK, PD, CODE[2:0], HYST[1:0] ---> sequencer ---> CODE_Q[2:0], HYST_Q[1:0], PDI, HOLD, READY
+                                    (always-on synchroniser and clock gate,
+                                     core on VDDC behind the macro's PMOS header)
 ```
 
 ## Pins
@@ -65,6 +65,7 @@ over corners and codes while each clamp carries under 0.3 uA at the trip.
 | CLK | in | 50 MHz sequencer clock; may run in power-down |
 | PD | in | power-down, asserted high, asynchronous; must be high while VDD ramps |
 | CODE[2:0] | in | speed and power code, 0 slowest, 7 fastest, synchronous to CLK |
+| HYST[1:0] | in | hysteresis width, 0 none, 1 about 10 mV, 2 about 20 mV, 3 about 40 mV, synchronous to CLK |
 | OUT | out | high when INP is above INN; low in power-down and while READY is low |
 | READY | out | high once the wake count of the current code has expired |
 
