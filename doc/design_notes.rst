@@ -729,6 +729,51 @@ Sequencer with HYST: cell budget and RUNNING's fanout
   no violations, 4.06 ns of setup slack (core part, slow corner) and
   0.144 ns of hold slack (always-on part, fast corner).
 
+Hysteresis circuit: first cut kept out of the core
+  We drew the hysteresis leaf first as a SPICE prototype around the
+  schematic core (stage 1 with TAIL and D1 brought out, the decision copy of
+  the output inverter beside stage 2) and judged it by DC sweeps of INP up
+  and down with 0.05 to 0.1 mV steps at tt, ss_cold, ss_hot and ff_hot,
+  codes 0 and 7, vcm 0.1, 0.2 and 0.35 V (one-off runs outside the
+  project's decks, schematic level). The prototype had a replica pair at
+  1/25 of the input pair's W/L fed by a PBIAS copy, its gates 4.7, 9.5 and
+  19 mV apart across taps of an rppd string (8 x 25 kOhm) that carries a
+  0.1 uA copy of NREF through a PMOS mirror, an NMOS mirror forming the
+  replica's difference current, and a 25-times copy of that current sunk
+  from D1 while the decision is high and from OUT1 while it is low (the
+  same balance as a current steered into OUT1 or D1, with 0.3 V more
+  headroom than a PMOS from TAIL at vcm 0.1 V). It is not in the core, and
+  HYST_Q is not wired to the analog path, for three reasons found on the
+  way:
+
+  - At HYST 0 the two steering switches, both half on while the decision
+    copy passes its trip, joined D1 to OUT1 and gave 2.7 mV of hysteresis
+    at code 0 (tt, vcm 0.35 V). At ff_hot, HYST 1, the same path held a
+    stable DC state with OUT2 at 0.53 V. The fix that worked: each switch
+    gate is gated by the enable, and the two gates have a dead band (a
+    high-threshold inverter into one NOR, a low-threshold NOR for the other),
+    so both are never on together.
+  - The NMOS mirror that subtracts the replica's two currents saw drains
+    40 to 70 mV apart (the difference current's diode against the mirror
+    diode), and this kit's NMOS changes its current by about 3% per 100 mV
+    of drain voltage in weak inversion even at L = 10 to 20 um. That moved
+    the HYST 1 width by +40% to -40% as the diode sizes changed. Sizing the
+    difference diode for equal current density at HYST 2 (mirror 2u/4u,
+    diode 1u/8u) brought tt and ss_cold to within 30% at every level.
+  - At 125 C the long NMOS devices of that mirror sit at 0.08 to 0.1 V on
+    0.1 uA (code 0), below four thermal voltages, so the mirror left
+    saturation. ss_hot and ff_hot read 17 to 23 mV at HYST 1 (limit
+    13.5 mV) while HYST 3 stayed at 37 to 48 mV.
+
+  The next cut keeps the enable gating and the dead band and changes the
+  subtraction so that both mirror devices see one drain voltage at every
+  corner, with a cascode whose gate is taken from the bottom of the rppd
+  string, or a replica of stage 1 whose output is held at its diode by a
+  feedback current. In operating points of the prototype at tt, code 0,
+  with INP 50 mV above and below INN, the supply at HYST 3 was 0.39 and
+  0.38 uA over HYST 0, inside the 0.5 uA budget, with the replica's tail
+  fed from VDD.
+
 Records
 -------
 

@@ -244,7 +244,10 @@ F9), and then the plan of the second release (N1 to N5). N1 to N4 are
 answered by the drawn macro, the hysteresis mode and the stage-1 rework of
 the second release, so their runs are named here and built with those
 parts. The drawn macro is built, so N1 is covered; N2 to N4 wait for the
-hysteresis mode and the stage-1 rework.
+hysteresis mode and the stage-1 rework. The sequencer already samples HYST,
+but the first cut of the hysteresis circuit is not in the core (design
+notes, section Hysteresis circuit: first cut kept out of the core), so N2
+and N3 have no run yet.
 
 .. list-table::
    :header-rows: 1

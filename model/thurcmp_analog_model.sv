@@ -7,7 +7,6 @@ module thurcmp_analog_model #(
   input  real        INP,
   input  real        INN,
   input  logic [2:0] CODE_Q,
-  input  logic [1:0] HYST_Q,   // hysteresis width, not modelled yet
   input  logic       PDI,      // high: powered down, OUT low
   input  logic       HOLD,     // high: OUT held low
   output logic       OUT,

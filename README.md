@@ -65,7 +65,7 @@ over corners and codes while each clamp carries under 0.3 uA at the trip.
 | CLK | in | 50 MHz sequencer clock; may run in power-down |
 | PD | in | power-down, asserted high, asynchronous; must be high while VDD ramps |
 | CODE[2:0] | in | speed and power code, 0 slowest, 7 fastest, synchronous to CLK |
-| HYST[1:0] | in | hysteresis width, 0 none, 1 about 10 mV, 2 about 20 mV, 3 about 40 mV, synchronous to CLK |
+| HYST[1:0] | in | hysteresis select, synchronous to CLK; sampled by the sequencer, which restarts the wake count when it changes; the analog hysteresis circuit is not built yet, so the pins have no effect on the decision (tie low) |
 | OUT | out | high when INP is above INN; low in power-down and while READY is low |
 | READY | out | high once the wake count of the current code has expired |
 
