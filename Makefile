@@ -94,12 +94,12 @@ flow-test:
 
 # NETLISTS
 NETLIST := build/netlist
-CELLS := thurcmp_bias thurcmp_stage1 thurcmp_stage2 thurcmp_core thurcmp_output thurcmp_pdsw thurcmp_seqpower
+CELLS := thurcmp_bias thurcmp_stage1 thurcmp_stage2 thurcmp_hyst thurcmp_core thurcmp_output thurcmp_pdsw thurcmp_seqpower
 XSCHEMRC := $(KIT)/libs.tech/xschem/xschemrc
 
 netlist: $(CELLS:%=$(NETLIST)/%.spice)
 
-$(NETLIST)/thurcmp_core.spice: cells/thurcmp_bias.sch cells/thurcmp_stage1.sch cells/thurcmp_stage2.sch
+$(NETLIST)/thurcmp_core.spice: cells/thurcmp_bias.sch cells/thurcmp_stage1.sch cells/thurcmp_stage2.sch cells/thurcmp_hyst.sch
 
 # Xschem can exit 1 without a netlist when $HOME/.xschem is missing, so it is created first.
 # Undo is kept in memory, so no temporary undo directory is made on disk for each run.

@@ -23,7 +23,7 @@ vinp inp 0 {vcm}
 vinn inn 0 {vcm}
 
 * DEVICE AND LOAD
-xdut inp inn iref code0 code1 code2 pdi pdi hold out 0 vddc vdd 0 thurcmp_analog
+xdut inp inn iref code0 code1 code2 0 0 pdi pdi hold out 0 vddc vdd 0 thurcmp_analog
 xload out vbench bench_load
 
 .control

@@ -20,7 +20,7 @@ vinn inn_source 0 {vcm}
 rinn inn_source inn 1k
 
 * DEVICE AND LOAD
-xdut inp inn iref code0 code1 code2 pdi pdi hold out 0 vddc vdd 0 thurcmp_analog
+xdut inp inn iref code0 code1 code2 0 0 pdi pdi hold out 0 vddc vdd 0 thurcmp_analog
 xload out vdd bench_load
 
 .control

@@ -29,7 +29,7 @@ rinn inn_source inn 1k
 
 * LOAD AND DEVICE
 xload out vdd bench_load
-xdut inp inn iref code0 code1 code2 pdi pdi hold out 0 vddc vdd 0 thurcmp_analog
+xdut inp inn iref code0 code1 code2 0 0 pdi pdi hold out 0 vddc vdd 0 thurcmp_analog
 
 .control
 set num_threads=1

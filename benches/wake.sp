@@ -96,8 +96,8 @@ rreference_inp reference_inp_source reference_inp 1k
 rreference_inn inn_source reference_inn 1k
 vreference_pd reference_pd 0 0
 xreference reference_inp reference_inn reference_iref reference_code0 reference_code1
-+ reference_code2 reference_pd reference_pd reference_pd reference_out 0 reference_vddc reference_supply 0
-+ thurcmp_analog
++ reference_code2 0 0 reference_pd reference_pd reference_pd reference_out 0 reference_vddc
++ reference_supply 0 thurcmp_analog
 xreference_code reference_code0 reference_code1 reference_code2 reference_supply bench_code
 + code={code}
 xreference_load reference_out reference_supply bench_load

@@ -17,6 +17,8 @@ C {opin.sym} 0 360 0 0 {name=p10 lab=OUT1}
 C {opin.sym} 0 400 0 0 {name=p11 lab=OUT2}
 C {iopin.sym} 0 440 0 0 {name=p12 lab=VDD}
 C {iopin.sym} 0 480 0 0 {name=p13 lab=VSS}
+C {ipin.sym} 0 520 0 0 {name=p14 lab=HYST0}
+C {ipin.sym} 0 560 0 0 {name=p15 lab=HYST1}
 C {thurcmp_bias.sym} 400 200 0 0 {name=xbias}
 C {lab_pin.sym} 300 140 0 0 {name=l1 sig_type=std_logic lab=NREF}
 C {lab_pin.sym} 300 180 0 0 {name=l2 sig_type=std_logic lab=CODE0}
@@ -42,3 +44,20 @@ C {lab_pin.sym} 900 160 0 0 {name=l19 sig_type=std_logic lab=PDIB}
 C {lab_pin.sym} 1100 200 0 0 {name=l20 sig_type=std_logic lab=OUT2}
 C {lab_pin.sym} 1000 120 0 0 {name=l21 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1000 280 0 0 {name=l22 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 800 180 0 1 {name=l40 sig_type=std_logic lab=TAIL}
+C {lab_pin.sym} 800 220 0 1 {name=l41 sig_type=std_logic lab=D1}
+C {lab_pin.sym} 1100 220 0 1 {name=l42 sig_type=std_logic lab=DEC}
+C {thurcmp_hyst.sym} 1400 600 0 0 {name=xhyst}
+C {lab_pin.sym} 1300 530 0 0 {name=l43 sig_type=std_logic lab=INP}
+C {lab_pin.sym} 1300 550 0 0 {name=l44 sig_type=std_logic lab=INN}
+C {lab_pin.sym} 1300 570 0 0 {name=l45 sig_type=std_logic lab=NREF}
+C {lab_pin.sym} 1300 590 0 0 {name=l46 sig_type=std_logic lab=PBIAS}
+C {lab_pin.sym} 1300 610 0 0 {name=l47 sig_type=std_logic lab=HYST0}
+C {lab_pin.sym} 1300 630 0 0 {name=l48 sig_type=std_logic lab=HYST1}
+C {lab_pin.sym} 1300 650 0 0 {name=l49 sig_type=std_logic lab=DEC}
+C {lab_pin.sym} 1300 670 0 0 {name=l50 sig_type=std_logic lab=PDI}
+C {lab_pin.sym} 1500 530 0 1 {name=l51 sig_type=std_logic lab=TAIL}
+C {lab_pin.sym} 1500 550 0 1 {name=l52 sig_type=std_logic lab=D1}
+C {lab_pin.sym} 1500 570 0 1 {name=l53 sig_type=std_logic lab=OUT1}
+C {lab_pin.sym} 1400 480 0 0 {name=l54 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1400 720 0 0 {name=l55 sig_type=std_logic lab=VSS}

@@ -30,6 +30,8 @@ B 5 -122.5 -62.5 -117.5 -57.5 {name=NREF dir=in}
 B 5 -122.5 -22.5 -117.5 -17.5 {name=CODE0 dir=in}
 B 5 -122.5 -2.5 -117.5 2.5 {name=CODE1 dir=in}
 B 5 -122.5 17.5 -117.5 22.5 {name=CODE2 dir=in}
+B 5 -122.5 -42.5 -117.5 -37.5 {name=HYST0 dir=in}
+B 5 -122.5 37.5 -117.5 42.5 {name=HYST1 dir=in}
 B 5 -122.5 57.5 -117.5 62.5 {name=PDI dir=in}
 B 5 -122.5 77.5 -117.5 82.5 {name=PDIB dir=in}
 B 5 117.5 -42.5 122.5 -37.5 {name=PBIAS dir=out}
@@ -43,6 +45,8 @@ T {NREF} -95 -66 0 0 0.2 0.2 {}
 T {CODE0} -95 -26 0 0 0.2 0.2 {}
 T {CODE1} -95 -6 0 0 0.2 0.2 {}
 T {CODE2} -95 14 0 0 0.2 0.2 {}
+T {HYST0} -95 -46 0 0 0.2 0.2 {}
+T {HYST1} -95 34 0 0 0.2 0.2 {}
 T {PDI} -95 54 0 0 0.2 0.2 {}
 T {PDIB} -95 74 0 0 0.2 0.2 {}
 T {PBIAS} 95 -46 0 1 0.2 0.2 {}

@@ -11,6 +11,8 @@ C {ipin.sym} 0 120 0 0 {name=p4 lab=PDI}
 C {opin.sym} 0 160 0 0 {name=p5 lab=OUT1}
 C {iopin.sym} 0 200 0 0 {name=p6 lab=VDD}
 C {iopin.sym} 0 240 0 0 {name=p7 lab=VSS}
+C {iopin.sym} 0 280 0 0 {name=p8 lab=TAIL}
+C {iopin.sym} 0 320 0 0 {name=p9 lab=D1}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=Msw
 l=0.13u
 w=8u
@@ -32,7 +34,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 220 150 0 0 {name=l5 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 220 150 0 0 {name=l5 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 180 120 0 0 {name=l6 sig_type=std_logic lab=PBIAS}
 C {lab_pin.sym} 220 90 0 0 {name=l7 sig_type=std_logic lab=ns}
 C {lab_pin.sym} 220 120 0 0 {name=l8 sig_type=std_logic lab=VDD}
@@ -45,7 +47,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 520 150 0 0 {name=l9 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 520 150 0 0 {name=l9 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 480 120 0 0 {name=l10 sig_type=std_logic lab=PBIAS}
 C {lab_pin.sym} 520 90 0 0 {name=l11 sig_type=std_logic lab=ns}
 C {lab_pin.sym} 520 120 0 0 {name=l12 sig_type=std_logic lab=VDD}
@@ -58,7 +60,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 820 150 0 0 {name=l13 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 820 150 0 0 {name=l13 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 780 120 0 0 {name=l14 sig_type=std_logic lab=PBIAS}
 C {lab_pin.sym} 820 90 0 0 {name=l15 sig_type=std_logic lab=ns}
 C {lab_pin.sym} 820 120 0 0 {name=l16 sig_type=std_logic lab=VDD}
@@ -71,7 +73,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1120 150 0 0 {name=l17 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 1120 150 0 0 {name=l17 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 1080 120 0 0 {name=l18 sig_type=std_logic lab=PBIAS}
 C {lab_pin.sym} 1120 90 0 0 {name=l19 sig_type=std_logic lab=ns}
 C {lab_pin.sym} 1120 120 0 0 {name=l20 sig_type=std_logic lab=VDD}
@@ -84,7 +86,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1420 150 0 0 {name=l21 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 1420 150 0 0 {name=l21 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 1380 120 0 0 {name=l22 sig_type=std_logic lab=PBIAS}
 C {lab_pin.sym} 1420 90 0 0 {name=l23 sig_type=std_logic lab=ns}
 C {lab_pin.sym} 1420 120 0 0 {name=l24 sig_type=std_logic lab=VDD}
@@ -97,10 +99,10 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 220 290 0 0 {name=l25 sig_type=std_logic lab=d1}
+C {lab_pin.sym} 220 290 0 0 {name=l25 sig_type=std_logic lab=D1}
 C {lab_pin.sym} 180 260 0 0 {name=l26 sig_type=std_logic lab=INP}
-C {lab_pin.sym} 220 230 0 0 {name=l27 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 220 260 0 0 {name=l28 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 220 230 0 0 {name=l27 sig_type=std_logic lab=TAIL}
+C {lab_pin.sym} 220 260 0 0 {name=l28 sig_type=std_logic lab=TAIL}
 T {pair 30u/0.3u: low VSG and small drain C, bulk on tail, own n-well} 240 250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 260 0 0 {name=Mn
 l=0.3u
@@ -112,8 +114,8 @@ spiceprefix=X
 }
 C {lab_pin.sym} 520 290 0 0 {name=l29 sig_type=std_logic lab=OUT1}
 C {lab_pin.sym} 480 260 0 0 {name=l30 sig_type=std_logic lab=INN}
-C {lab_pin.sym} 520 230 0 0 {name=l31 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 520 260 0 0 {name=l32 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 520 230 0 0 {name=l31 sig_type=std_logic lab=TAIL}
+C {lab_pin.sym} 520 260 0 0 {name=l32 sig_type=std_logic lab=TAIL}
 T {pair, OUT1 side} 540 250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 400 0 0 {name=Mld
 l=1u
@@ -123,8 +125,8 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 220 370 0 0 {name=l33 sig_type=std_logic lab=d1}
-C {lab_pin.sym} 180 400 0 0 {name=l34 sig_type=std_logic lab=d1}
+C {lab_pin.sym} 220 370 0 0 {name=l33 sig_type=std_logic lab=D1}
+C {lab_pin.sym} 180 400 0 0 {name=l34 sig_type=std_logic lab=D1}
 C {lab_pin.sym} 220 430 0 0 {name=l35 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 220 400 0 0 {name=l36 sig_type=std_logic lab=VSS}
 T {load 12u/1u: >3 um2 and L 1u for matching, low VGS for pair headroom, 2 fingers to halve drain C} 240 390 0 0 0.2 0.2 {}
@@ -137,7 +139,7 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 C {lab_pin.sym} 520 370 0 0 {name=l37 sig_type=std_logic lab=OUT1}
-C {lab_pin.sym} 480 400 0 0 {name=l38 sig_type=std_logic lab=d1}
+C {lab_pin.sym} 480 400 0 0 {name=l38 sig_type=std_logic lab=D1}
 C {lab_pin.sym} 520 430 0 0 {name=l39 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 520 400 0 0 {name=l40 sig_type=std_logic lab=VSS}
 T {load, OUT1 side} 540 390 0 0 0.2 0.2 {}
@@ -149,7 +151,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 220 510 0 0 {name=l43 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 220 510 0 0 {name=l43 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 180 540 0 0 {name=l44 sig_type=std_logic lab=GL}
 C {lab_pin.sym} 220 570 0 0 {name=l45 sig_type=std_logic lab=OUT1}
 C {lab_pin.sym} 220 540 0 0 {name=l46 sig_type=std_logic lab=VSS}
@@ -175,9 +177,9 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 820 510 0 0 {name=l51 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 820 510 0 0 {name=l51 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 780 540 0 0 {name=l52 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 820 570 0 0 {name=l53 sig_type=std_logic lab=d1}
+C {lab_pin.sym} 820 570 0 0 {name=l53 sig_type=std_logic lab=D1}
 C {lab_pin.sym} 820 540 0 0 {name=l54 sig_type=std_logic lab=VSS}
 T {off dummy of Mcl on the diode side, equal C on d1} 840 530 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 540 0 0 {name=Mdh
@@ -188,7 +190,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1120 570 0 0 {name=l55 sig_type=std_logic lab=d1}
+C {lab_pin.sym} 1120 570 0 0 {name=l55 sig_type=std_logic lab=D1}
 C {lab_pin.sym} 1080 540 0 0 {name=l56 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1120 510 0 0 {name=l57 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1120 540 0 0 {name=l58 sig_type=std_logic lab=VDD}

@@ -11,6 +11,7 @@ C {ipin.sym} 0 120 0 0 {name=p4 lab=PDIB}
 C {opin.sym} 0 160 0 0 {name=p5 lab=OUT2}
 C {iopin.sym} 0 200 0 0 {name=p6 lab=VDD}
 C {iopin.sym} 0 240 0 0 {name=p7 lab=VSS}
+C {opin.sym} 0 280 0 0 {name=p8 lab=DEC}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=Msw
 l=0.13u
 w=4u
@@ -76,3 +77,54 @@ C {lab_pin.sym} 180 400 0 0 {name=l18 sig_type=std_logic lab=PDIB}
 C {lab_pin.sym} 220 430 0 0 {name=l19 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 220 400 0 0 {name=l20 sig_type=std_logic lab=VSS}
 T {foot switch, stacks the CS leakage in power-down} 240 390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 600 0 0 {name=Mds
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 220 630 0 0 {name=l101 sig_type=std_logic lab=vdec}
+C {lab_pin.sym} 180 600 0 1 {name=l102 sig_type=std_logic lab=PDI}
+C {lab_pin.sym} 220 570 0 0 {name=l103 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 220 600 0 0 {name=l104 sig_type=std_logic lab=VDD}
+T {decision copy of the output inverter at half scale: switches where OUT does} 240 590 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 720 0 0 {name=Mdl
+l=1u
+w=4u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 220 750 0 0 {name=l105 sig_type=std_logic lab=ndec}
+C {lab_pin.sym} 180 720 0 1 {name=l106 sig_type=std_logic lab=PBIAS}
+C {lab_pin.sym} 220 690 0 0 {name=l107 sig_type=std_logic lab=vdec}
+C {lab_pin.sym} 220 720 0 0 {name=l108 sig_type=std_logic lab=VDD}
+T {half PBIAS unit: pull-up of Ib/2, no crowbar with OUT2 parked at code 0} 240 710 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 840 0 0 {name=Mdu
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 220 870 0 0 {name=l109 sig_type=std_logic lab=DEC}
+C {lab_pin.sym} 180 840 0 1 {name=l110 sig_type=std_logic lab=OUT2}
+C {lab_pin.sym} 220 810 0 0 {name=l111 sig_type=std_logic lab=ndec}
+C {lab_pin.sym} 220 840 0 0 {name=l112 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 960 0 0 {name=Mdd
+l=0.13u
+w=0.25u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 220 930 0 0 {name=l113 sig_type=std_logic lab=DEC}
+C {lab_pin.sym} 180 960 0 1 {name=l114 sig_type=std_logic lab=OUT2}
+C {lab_pin.sym} 220 990 0 0 {name=l115 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 220 960 0 0 {name=l116 sig_type=std_logic lab=VSS}
+T {half the output stage's 0.5u pull-down} 240 950 0 0 0.2 0.2 {}

@@ -18,7 +18,7 @@ vhold hold 0 0
 * carries the PBIAS diode alone.
 vpdi_off pdi_off 0 {vdd}
 xref_bias nref_bias vbench bench_reference
-xcore_bias in_bias in_bias nref_bias code0 code1 code2 pdi_off pdib pbias_bias out1_bias out2_bias vbias 0 thurcmp_core
+xcore_bias in_bias in_bias nref_bias code0 code1 code2 0 0 pdi_off pdib pbias_bias out1_bias out2_bias vbias 0 thurcmp_core
 vin_bias in_bias 0 {vcm_level}
 
 * ANALOG PATH
@@ -26,7 +26,7 @@ vinp inp 0 {vcm_level + side * 0.05}
 vinn inn 0 {vcm_level}
 xref iref_source vbench bench_reference
 viref iref_source iref 0
-xcore inp inn nref code0 code1 code2 pdi pdib pbias out1 out2 vdd 0 thurcmp_core
+xcore inp inn nref code0 code1 code2 0 0 pdi pdib pbias out1 out2 vdd 0 thurcmp_core
 xpdsw pdi pdib hold iref nref pbias out1 out2 vinv inv vdd 0 thurcmp_pdsw
 xoutput out2 pbias vinv inv out vdd 0 thurcmp_output
 

@@ -17,7 +17,7 @@ vin in 0 0.225
 * OUT2 falls for a rising OUT and rises one window later, each over the time of a full swing at
 * the slope that stage 2 gives with OUT1 100 mV past its trip.
 xref iref vbench bench_reference
-xcore in in nref code0 code1 code2 pdi pdib pbias out1 out2_core vdd 0 thurcmp_core
+xcore in in nref code0 code1 code2 0 0 pdi pdib pbias out1 out2_core vdd 0 thurcmp_core
 xpdsw pdi pdib hold iref nref pbias out1 out2 vinv inv vdd 0 thurcmp_pdsw
 xoutput out2 pbias vinv inv out vdd 0 thurcmp_output
 xload out vbench bench_load

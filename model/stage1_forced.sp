@@ -16,7 +16,7 @@ vhold hold 0 0
 vinp inp 0 {inp_level}
 vinn inn 0 {vcm_level}
 xref iref vbench bench_reference
-xcore inp inn nref code0 code1 code2 pdi pdib pbias out1 out2 vdd 0 thurcmp_core
+xcore inp inn nref code0 code1 code2 0 0 pdi pdib pbias out1 out2 vdd 0 thurcmp_core
 xpdsw pdi pdib hold iref nref pbias out1 out2 vinv inv vdd 0 thurcmp_pdsw
 xoutput out2 pbias vinv inv out vdd 0 thurcmp_output
 vout1 out1 0 0.3

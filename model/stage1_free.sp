@@ -19,7 +19,7 @@ rinp inp_source inp 1k
 vinn inn_source 0 {vcm_level}
 rinn inn_source inn 1k
 xref iref vbench bench_reference
-xcore inp inn nref code0 code1 code2 pdi pdib pbias out1 out2 vdd 0 thurcmp_core
+xcore inp inn nref code0 code1 code2 0 0 pdi pdib pbias out1 out2 vdd 0 thurcmp_core
 xpdsw pdi pdib hold iref nref pbias out1 out2 vinv inv vdd 0 thurcmp_pdsw
 xoutput out2 pbias vinv inv out vdd 0 thurcmp_output
 
