@@ -1,14 +1,14 @@
 * thurcmp delay at one code, common mode and overdrive, both output edges
 .include $ROOT/spice/thurcmp_analog.spice
 .include $ROOT/benches/common/bench_parts.sp
-.param overdrive=0.01
+.param overdrive=0.01 hyst=0 half_band=0
 * Every wait is over three times the slowest delay that a row measures at its code. Waits half
 * as long again moved the code-0 fall at ss_hot by 29 ps, because OUT1 still settles on its high
 * clamp. The first step needs no wait, since the transient starts from the operating point of
 * the input before it.
 .param trip_level={vcm} settle={30n + (7 - code) * 30n} window={20n + (7 - code) * 20n} lead=5n
 .csparam vcm_level={vcm} mid={vdd / 2} settle={settle} window={window} max_step={20p * (8 - code)}
-.csparam lead={lead}
+.csparam lead={lead} hyst_level={hyst}
 
 * SUPPLY AND REFERENCE
 vdd vdd 0 {vdd}
@@ -16,23 +16,26 @@ xref iref vdd bench_reference
 
 * CONTROL PINS
 xcode code0 code1 code2 vdd bench_code code={code}
+xhyst hyst0 hyst1 vdd bench_hyst hyst={hyst}
 vpd pd_s 0 0
 xpdbuf pdi pd_s vdd 0 sg13g2_buf_1
 xholdbuf hold pd_s vdd 0 sg13g2_buf_1
 
 * INPUTS
 * INP is the trip level plus a step source. Each step lasts 100 ps and ends the overdrive past
-* the trip.
+* the trip. With hysteresis the trip level is the centre of the band and each step ends the
+* overdrive past the edge of the band that the last decision set.
 vtrip trip 0 {trip_level}
-vstep inp_s trip dc 0 pwl(0 {overdrive - 0.1} {lead} {overdrive - 0.1} {lead + 100p} {overdrive}
-+ {lead + window} {overdrive} {lead + settle + window} {0.1 - overdrive} {lead + 2 * settle + window}
-+ {0.1 - overdrive} {lead + 2 * settle + window + 100p} {-overdrive})
+vstep inp_s trip dc 0 pwl(0 {half_band + overdrive - 0.1} {lead} {half_band + overdrive - 0.1}
++ {lead + 100p} {half_band + overdrive} {lead + window} {half_band + overdrive}
++ {lead + settle + window} {0.1 - overdrive - half_band} {lead + 2 * settle + window}
++ {0.1 - overdrive - half_band} {lead + 2 * settle + window + 100p} {-overdrive - half_band})
 rinp inp_s inp 1k
 vinn inn_s 0 {vcm}
 rinn inn_s inn 1k
 
 * DEVICE AND LOAD
-xdut inp inn iref code0 code1 code2 0 0 pdi pdi hold out 0 vddc vdd 0 thurcmp_analog
+xdut inp inn iref code0 code1 code2 hyst0 hyst1 pdi pdi hold out 0 vddc vdd 0 thurcmp_analog
 xload out vdd bench_load
 
 .control
@@ -40,20 +43,44 @@ set num_threads=1
 save v(out) v(xdut.out1)
 
 * TRIP POINT
-let low = vcm_level - 0.15
-let high = vcm_level + 0.15
-dc vtrip $&low $&high 1m
-meas dc coarse when v(out)=$&mid
-let low = coarse - 2m
-let high = coarse + 2m
-dc vtrip $&low $&high 20u
-meas dc trip when v(out)=$&mid
-meas dc out1_trip find v(xdut.out1) when v(out)=$&mid
-let trip_mv = (trip - vcm_level) * 1000
-print trip_mv out1_trip
-set trip_level = "$&trip"
-set out1_level = "$&out1_trip"
-alterparam trip_level = $trip_level
+if hyst_level > 0
+  * Both edges of the band, by sweeps up and down that start in the decision they leave
+  let low = vcm_level - 0.06
+  let high = vcm_level + 0.06
+  dc vtrip $&low $&high 50u
+  meas dc up when v(out)=$&mid rise=1
+  meas dc out1_trip find v(xdut.out1) when v(out)=$&mid rise=1
+  set up_text = "$&up"
+  set out1_level = "$&out1_trip"
+  dc vtrip $&high $&low -50u
+  meas dc down when v(out)=$&mid fall=1
+  set down_text = "$&down"
+  setplot const
+  let trip = ($up_text + $down_text) / 2
+  let half = ($up_text - $down_text) / 2
+  let trip_mv = (trip - vcm_level) * 1000
+  let band_mv = 2000 * half
+  print trip_mv band_mv
+  set trip_level = "$&trip"
+  set half_text = "$&half"
+  alterparam trip_level = $trip_level
+  alterparam half_band = $half_text
+else
+  let low = vcm_level - 0.15
+  let high = vcm_level + 0.15
+  dc vtrip $&low $&high 1m
+  meas dc coarse when v(out)=$&mid
+  let low = coarse - 2m
+  let high = coarse + 2m
+  dc vtrip $&low $&high 20u
+  meas dc trip when v(out)=$&mid
+  meas dc out1_trip find v(xdut.out1) when v(out)=$&mid
+  let trip_mv = (trip - vcm_level) * 1000
+  print trip_mv out1_trip
+  set trip_level = "$&trip"
+  set out1_level = "$&out1_trip"
+  alterparam trip_level = $trip_level
+end
 
 * STEPS
 * Scalars go in the const plot, so that the transient sees them.

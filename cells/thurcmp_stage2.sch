@@ -89,11 +89,11 @@ C {lab_pin.sym} 220 630 0 0 {name=l101 sig_type=std_logic lab=vdec}
 C {lab_pin.sym} 180 600 0 1 {name=l102 sig_type=std_logic lab=PDI}
 C {lab_pin.sym} 220 570 0 0 {name=l103 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 220 600 0 0 {name=l104 sig_type=std_logic lab=VDD}
-T {decision copy of the output inverter at half scale: switches where OUT does} 240 590 0 0 0.2 0.2 {}
+T {decision copy of the output inverter at twice its size: DEC switches ahead of INV and OUT} 240 590 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 720 0 0 {name=Mdl
 l=1u
-w=4u
-ng=1
+w=16u
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -102,10 +102,10 @@ C {lab_pin.sym} 220 750 0 0 {name=l105 sig_type=std_logic lab=ndec}
 C {lab_pin.sym} 180 720 0 1 {name=l106 sig_type=std_logic lab=PBIAS}
 C {lab_pin.sym} 220 690 0 0 {name=l107 sig_type=std_logic lab=vdec}
 C {lab_pin.sym} 220 720 0 0 {name=l108 sig_type=std_logic lab=VDD}
-T {half PBIAS unit: pull-up of Ib/2, no crowbar with OUT2 parked at code 0} 240 710 0 0 0.2 0.2 {}
+T {two PBIAS units: 2 Ib at most, only with OUT2 parked at the trip} 240 710 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 840 0 0 {name=Mdu
 l=0.13u
-w=1u
+w=2u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -117,7 +117,7 @@ C {lab_pin.sym} 220 810 0 0 {name=l111 sig_type=std_logic lab=ndec}
 C {lab_pin.sym} 220 840 0 0 {name=l112 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 960 0 0 {name=Mdd
 l=0.13u
-w=0.25u
+w=1u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -127,4 +127,4 @@ C {lab_pin.sym} 220 930 0 0 {name=l113 sig_type=std_logic lab=DEC}
 C {lab_pin.sym} 180 960 0 1 {name=l114 sig_type=std_logic lab=OUT2}
 C {lab_pin.sym} 220 990 0 0 {name=l115 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 220 960 0 0 {name=l116 sig_type=std_logic lab=VSS}
-T {half the output stage's 0.5u pull-down} 240 950 0 0 0.2 0.2 {}
+T {twice the output stage's pull-down} 240 950 0 0 0.2 0.2 {}
