@@ -277,6 +277,27 @@ attrip: netlist layout
 	tclsh scripts/attrip_table.tcl $(ATTRIP_RUNS) doc/attrip.rst "$(call RECORD_LABEL,attrip)" "$(ATTRIP_CODES)" \
 	  "$(ATTRIP_VCMS)" $(ATTRIP_CORNERS)
 
+# HYSTERESIS
+# DC sweeps of thurcmp_analog through the band at every code and both ends of the common mode at
+# the corners of the specification, and at codes 0 and 7 at every crossing, on the schematic.
+HYST_RUNS := $(RECORDS)/hysteresis
+HYST_CORNERS := tt ss_cold ss_hot ff_hot
+HYST_CODES := 0 1 2 3 4 5 6 7
+HYST_VCMS := 0.1 0.35
+
+.PHONY: hysteresis
+
+hysteresis: netlist logic
+	rm -rf $(HYST_RUNS)
+	-signoff sim $(RECORDS_CONFIG) hysteresis --corner $(call list_of,$(HYST_CORNERS)) --at code=$(call list_of,$(HYST_CODES)) \
+	  --at vcm=$(call list_of,$(HYST_VCMS)) --schematic -j $(RECORD_JOBS) --out $(HYST_RUNS)/corners
+	-signoff sim $(RECORDS_CONFIG) hysteresis --corner $(call list_of,$(CROSSINGS)) --at code=0,7 \
+	  --at vcm=$(call list_of,$(HYST_VCMS)) --schematic -j $(RECORD_JOBS) --out $(HYST_RUNS)/crossings
+	tclsh scripts/hysteresis_table.tcl $(HYST_RUNS)/corners doc/hysteresis.rst "$(call RECORD_LABEL,hysteresis)" \
+	  "$(HYST_CODES)" "$(HYST_VCMS)" $(HYST_CORNERS)
+	tclsh scripts/hysteresis_table.tcl $(HYST_RUNS)/crossings doc/hysteresis_crossings.rst \
+	  "$(call RECORD_LABEL,hysteresis)" "0 7" "$(HYST_VCMS)" $(CROSSINGS)
+
 # Code-7 delay with mismatch, each sample at its own trip point, both ends of the common mode.
 mcdelay: netlist
 	signoff sim $(CONFIG) delay --corner ss_hot --samples 20 --at code=7 --at vcm=0.1,0.35 -j $(RECORD_JOBS) \

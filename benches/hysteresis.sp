@@ -77,7 +77,7 @@ print supply_h0_high_ua supply_h0_low_ua supply_h3_less_h0_high_ua supply_h3_les
 
 * EACH LEVEL
 * The sweep up starts 40 mV below the HYST 0 trip and the sweep down 40 mV above it, so each
-* starts in the decision that it must then leave. Steps of 50 uV resolve the fold to 25 uV.
+* starts in the decision that it must then leave. Steps of 0.1 mV resolve each fold to 0.1 mV.
 let level = 0
 while level < 4
   set level_text = "$&level"
@@ -88,10 +88,10 @@ while level < 4
   alterparam level = $level_text
   alterparam offset = 0
   reset
-  dc voffset $low_text $high_text 50u
+  dc voffset $low_text $high_text 100u
   meas dc up when v(out)=$&mid rise=1
   set up_text = "$&up"
-  dc voffset $high_text $low_text -50u
+  dc voffset $high_text $low_text -100u
   meas dc down when v(out)=$&mid fall=1
   set down_text = "$&down"
   setplot const

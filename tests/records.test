@@ -389,4 +389,59 @@ test attrip-2.2 {a run outside the codes asked, or of another bench, fails} -bod
     [lindex [attrip_table [makeDirectory attrip_empty] 0 0.1 tt] 0]
 } -result {1 1 1 1 1}
 
+# HYSTERESIS
+proc hysteresis_run {folder at code vcm trip widths centres {netlist schematic}} {
+  set log "trip0_mv = $trip\n"
+  foreach level {1 2 3} width $widths centre $centres {
+    append log "width_h${level}_mv = $width\ncentre_h${level}_mv = $centre\n"
+  }
+  sim_run $folder hysteresis $at [list code $code vcm $vcm] [list run.log $log] $netlist
+}
+
+proc hysteresis_table {folder codes vcms corners} {
+  set output [file join $folder hysteresis.rst]
+  lassign [script hysteresis_table.tcl [list $folder $output "a test run" $codes $vcms {*}$corners]] status stdout message
+  set text [expr {[file exists $output] ? [viewFile $output] : ""}]
+  return [list $status $text $message]
+}
+
+test hysteresis-1.1 {rows per run, spread in both orders, a width outside its band named} -body {
+  set folder [makeDirectory hysteresis_known]
+  hysteresis_run $folder {tt 1.2 27} 0 0.1 1.2 {9.9 19.7 39.4} {-0.1 -0.3 -0.5}
+  hysteresis_run $folder {tt 1.2 27} 7 0.1 0.7 {14.0 18.3 36.2} {0.2 0.3 0.9}
+  hysteresis_run $folder {ff 1.32 125} 0 0.1 -3.6 {8.6 22.6 30.0} {1.1 1.3 1.8}
+  hysteresis_run $folder {ff 1.32 125} 7 0.1 -1.8 {11.2 17.0 44.1} {0.4 0.2 -0.2}
+  lassign [hysteresis_table $folder {0 7} 0.1 {tt ff_hot}] status text
+  list $status [table_rows $text] [string match "*width_h1_mv = 14.0 mV at tt, code 7, vcm = 0.1 V*" [regsub -all {\s+} $text " "]]
+} -result {0 {{level | smallest (mV) | largest (mV) | band (mV)} {HYST 1 | 8.60 | 14.00 | 6.5 to 13.5} {HYST 2 | 17.00 | 22.60 | 13 to 27} {HYST 3 | 30.00 | 44.10 | 26 to 54} {code | vcm (V) | trip (mV) | width 1, 2, 3 (mV) | centre 1, 2, 3 (mV)} {0 | 0.1 | +1.20 | 9.90, 19.70, 39.40 | -0.10, -0.30, -0.50} {7 | 0.1 | +0.70 | 14.00, 18.30, 36.20 | +0.20, +0.30, +0.90} {code | vcm (V) | trip (mV) | width 1, 2, 3 (mV) | centre 1, 2, 3 (mV)} {0 | 0.1 | -3.60 | 8.60, 22.60, 30.00 | +1.10, +1.30, +1.80} {7 | 0.1 | -1.80 | 11.20, 17.00, 44.10 | +0.40, +0.20, -0.20}} 1}
+
+test hysteresis-2.1 {a missing run and a garbled figure fail, and the table says so} -body {
+  set folder [makeDirectory hysteresis_missing]
+  hysteresis_run $folder {tt 1.2 27} 0 0.1 1.2 {9.9 19.7 39.4} {-0.1 -0.3 -0.5}
+  hysteresis_run $folder {tt 1.2 27} 7 0.1 0.7 {nan 18.3 36.2} {0.2 0.3 0.9}
+  lassign [hysteresis_table $folder {0 7} {0.1 0.35} tt] status text message
+  set flat [regsub -all {\s+} $text " "]
+  list $status [string match "*- 7 - 0.1 - not run - not run - not run*" $flat] \
+    [string match "*width_h1_mv: 'nan' is not a number*" $flat] \
+    [string match "*no run at tt, code 0, vcm = 0.35 V*" $flat] [string match "hysteresis: *" $message]
+} -result {1 1 1 1 1}
+
+test hysteresis-2.2 {a repeated run, another bench, mixed netlists or no runs fail} -body {
+  set folder [makeDirectory hysteresis_twice]
+  hysteresis_run $folder {tt 1.2 27} 0 0.1 1.2 {9.9 19.7 39.4} {-0.1 -0.3 -0.5}
+  hysteresis_run $folder {tt 1.2 27} 0 0.1 1.2 {9.9 19.7 39.4} {-0.1 -0.3 -0.5}
+  set first [hysteresis_table $folder 0 0.1 tt]
+  set folder [makeDirectory hysteresis_bench]
+  sim_run $folder current {tt 1.2 27} {code 0 vcm 0.1} {run.log "idd_ua = 10\n"}
+  set second [hysteresis_table $folder 0 0.1 tt]
+  set folder [makeDirectory hysteresis_mixed]
+  hysteresis_run $folder {tt 1.2 27} 0 0.1 1.2 {9.9 19.7 39.4} {-0.1 -0.3 -0.5}
+  hysteresis_run $folder {tt 1.2 27} 7 0.1 1.2 {9.9 19.7 39.4} {-0.1 -0.3 -0.5} extracted
+  set third [hysteresis_table $folder {0 7} 0.1 tt]
+  list [lindex $first 0] [string match "*repeats tt, code 0, vcm = 0.1 V" [lindex $first 2]] \
+    [lindex $second 0] [string match "*is a run of current, not of the hysteresis bench" [lindex $second 2]] \
+    [lindex $third 0] [string match "*both the schematic and the extracted*" [lindex $third 2]] \
+    [lindex [hysteresis_table [makeDirectory hysteresis_empty] 0 0.1 tt] 0]
+} -result {1 1 1 1 1 1 1}
+
 cleanupTests
