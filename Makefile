@@ -362,6 +362,7 @@ sweep-test:
 PLOTS := $(RECORDS)/plots
 PLOT_CODES := 0 1 2 3 4 5 6 7
 PLOT_TEMPS := -40 27 85 125
+HYST_PLOT_TEMPS := -40 0 27 85 125
 PLOT_SWEEP := $(SWEEP)/plot/overdrive_ss_hot.dat $(SWEEP)/plot/overdrive_tt.dat $(SWEEP)/plot/code_tt.dat
 plot = gnuplot -e "$(1); output='doc/$(2).png'; run='$(3)'" plots/$(4).gp
 
@@ -377,14 +378,18 @@ plots: netlist layout logic
 	-signoff sim $(CONFIG) pdcurrent --corner tt,ff_hot --at temp=$(call list_of,$(PLOT_TEMPS)) -j $(RECORD_JOBS) \
 	  --out $(PLOTS)/pdcurrent
 	-signoff sim $(CONFIG) wake --corner tt --at code=7 -j $(RECORD_JOBS) --out $(PLOTS)/wake
+	-signoff sim $(CONFIG) hysteresis --corner tt --at temp=$(call list_of,$(HYST_PLOT_TEMPS)) --at code=0,7 --at vcm=0.1 \
+	  -j $(RECORD_JOBS) --out $(PLOTS)/hysteresis
 	tclsh scripts/plot_data.tcl current $(PLOTS)/current $(PLOTS)/current.dat "$(PLOT_CODES)"
 	tclsh scripts/plot_data.tcl pdcurrent $(PLOTS)/pdcurrent $(PLOTS)/pdcurrent.dat "$(PLOT_TEMPS)" tt ff_hot
 	tclsh scripts/plot_data.tcl wake $(PLOTS)/wake $(PLOTS)/wake.dat 380 640
+	tclsh scripts/plot_data.tcl hysteresis $(PLOTS)/hysteresis $(PLOTS)/hysteresis.dat "$(HYST_PLOT_TEMPS)" "0 7"
 	$(call plot,data='$(SWEEP)/plot/overdrive_ss_hot.dat',delay_overdrive_ss_hot,make sweep at ss_hot$(comma) plotted by make plots,overdrive)
 	$(call plot,data='$(SWEEP)/plot/overdrive_tt.dat',delay_overdrive_tt,make sweep at tt$(comma) plotted by make plots,overdrive)
 	$(call plot,sweep='$(SWEEP)/plot/code_tt.dat'; current='$(PLOTS)/current.dat',delay_current_code,make sweep and make plots (current bench)$(comma) both at tt,code)
 	$(call plot,data='$(PLOTS)/pdcurrent.dat',pdcurrent_temperature,make plots$(comma) pdcurrent bench at tt and ff_hot,pdcurrent)
 	$(call plot,data='$(PLOTS)/wake.dat',wake_code7,make plots$(comma) wake bench at tt,wake)
+	$(call plot,data='$(PLOTS)/hysteresis.dat',hysteresis_temperature,make plots$(comma) hysteresis bench at tt,hysteresis)
 
 # TEST
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))

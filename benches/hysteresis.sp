@@ -28,7 +28,7 @@ xload out vdd bench_load
 
 .control
 set num_threads=1
-save v(out) i(vdd)
+save v(out) i(vdd) v(inp) v(inn) v(inp_s) v(inn_s)
 
 * HYST 0 TRIP
 * A coarse sweep finds the trip, a fine one resolves it to 20 uV.
@@ -61,6 +61,10 @@ while level < 4
   op
   let supply = -1e6 * i(vdd)
   set high_supply = "$&supply"
+  let inp_current = 1e9 * (v(inp_s) - v(inp)) / 1k
+  let inn_current = 1e9 * (v(inn_s) - v(inn)) / 1k
+  set inp_text = "$&inp_current"
+  set inn_text = "$&inn_current"
   alterparam offset = $low_text
   reset
   op
@@ -69,11 +73,14 @@ while level < 4
   setplot const
   let supply_h{$level_text}_high_ua = $high_supply
   let supply_h{$level_text}_low_ua = $low_supply
+  let inp_h{$level_text}_na = $inp_text
+  let inn_h{$level_text}_na = $inn_text
   let level = level + 3
 end
 let supply_h3_less_h0_high_ua = supply_h3_high_ua - supply_h0_high_ua
 let supply_h3_less_h0_low_ua = supply_h3_low_ua - supply_h0_low_ua
 print supply_h0_high_ua supply_h0_low_ua supply_h3_less_h0_high_ua supply_h3_less_h0_low_ua
+print inp_h0_na inn_h0_na inp_h3_na inn_h3_na
 
 * EACH LEVEL
 * The sweep up starts 40 mV below the HYST 0 trip and the sweep down 40 mV above it, so each

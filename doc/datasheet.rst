@@ -44,9 +44,8 @@ IREF     analog in  reference current of 2 uA sunk by the macro
 CLK      in         50 MHz sequencer clock, may run in power-down
 PD       in         power-down, asserted high, asynchronous
 CODE2:0  in         speed and power code, 0 slowest, 7 fastest, synchronous to CLK
-HYST1:0  in         hysteresis select, synchronous to CLK; sampled by the
-                    sequencer only, since this release has no hysteresis
-                    circuit (tie low)
+HYST1:0  in         hysteresis width, 0 none, 1 about 10 mV, 2 about 20 mV,
+                    3 about 40 mV, synchronous to CLK
 OUT      out        comparator decision, low in power-down and while READY is low
 READY    out        high once the wake count of the present code has expired
 =======  =========  ===========================================================

@@ -729,50 +729,74 @@ Sequencer with HYST: cell budget and RUNNING's fanout
   no violations, 4.06 ns of setup slack (core part, slow corner) and
   0.144 ns of hold slack (always-on part, fast corner).
 
-Hysteresis circuit: first cut kept out of the core
-  We drew the hysteresis leaf first as a SPICE prototype around the
-  schematic core (stage 1 with TAIL and D1 brought out, the decision copy of
-  the output inverter beside stage 2) and judged it by DC sweeps of INP up
-  and down with 0.05 to 0.1 mV steps at tt, ss_cold, ss_hot and ff_hot,
-  codes 0 and 7, vcm 0.1, 0.2 and 0.35 V (one-off runs outside the
-  project's decks, schematic level). The prototype had a replica pair at
-  1/25 of the input pair's W/L fed by a PBIAS copy, its gates 4.7, 9.5 and
-  19 mV apart across taps of an rppd string (8 x 25 kOhm) that carries a
-  0.1 uA copy of NREF through a PMOS mirror, an NMOS mirror forming the
-  replica's difference current, and a 25-times copy of that current sunk
-  from D1 while the decision is high and from OUT1 while it is low (the
-  same balance as a current steered into OUT1 or D1, with 0.3 V more
-  headroom than a PMOS from TAIL at vcm 0.1 V). It is not in the core, and
-  HYST_Q is not wired to the analog path, for three reasons found on the
-  way:
+Hysteresis: the width followed the subtraction, not the resistor
+  thurcmp_hyst takes the hysteresis current Ih out of stage 1's own
+  current, a replica of the input pair sets it, and a decision copy of the
+  output inverter (DEC) steers it. We judged each version by DC sweeps of
+  INP up and down through the band (0.05 to 0.1 mV steps) at tt, ss_cold,
+  ss_hot and ff_hot, codes 0 and 7 and vcm 0.1 and 0.35 V, first on a SPICE
+  prototype of the leaf around the schematic core (one-off runs outside the
+  project's decks), then on the schematic through benches/hysteresis.sp.
 
-  - At HYST 0 the two steering switches, both half on while the decision
-    copy passes its trip, joined D1 to OUT1 and gave 2.7 mV of hysteresis
-    at code 0 (tt, vcm 0.35 V). At ff_hot, HYST 1, the same path held a
-    stable DC state with OUT2 at 0.53 V. The fix that worked: each switch
-    gate is gated by the enable, and the two gates have a dead band (a
-    high-threshold inverter into one NOR, a low-threshold NOR for the other),
-    so both are never on together.
-  - The NMOS mirror that subtracts the replica's two currents saw drains
-    40 to 70 mV apart (the difference current's diode against the mirror
-    diode), and this kit's NMOS changes its current by about 3% per 100 mV
-    of drain voltage in weak inversion even at L = 10 to 20 um. That moved
-    the HYST 1 width by +40% to -40% as the diode sizes changed. Sizing the
-    difference diode for equal current density at HYST 2 (mirror 2u/4u,
-    diode 1u/8u) brought tt and ss_cold to within 30% at every level.
-  - At 125 C the long NMOS devices of that mirror sit at 0.08 to 0.1 V on
-    0.1 uA (code 0), below four thermal voltages, so the mirror left
-    saturation. ss_hot and ff_hot read 17 to 23 mV at HYST 1 (limit
-    13.5 mV) while HYST 3 stayed at 37 to 48 mV.
+  The first cut had a replica at 1/25 of the pair's W/L with a tail of its
+  own from PBIAS, gates 5 to 20 mV apart on a string fed with 0.1 uA from
+  NREF above an NMOS diode, an NMOS mirror that subtracted the replica's two
+  currents into a diode, and 25 copies of that diode sinking from D1 (high)
+  or OUT1 (low). A sink at D1 or OUT1 is the same balance as a source into
+  the other node, and it keeps 0.3 V more headroom at vcm = 0.1 V than a
+  PMOS from TAIL into OUT1. Five faults came out of it, each fixed in turn:
 
-  The next cut keeps the enable gating and the dead band and changes the
-  subtraction so that both mirror devices see one drain voltage at every
-  corner, with a cascode whose gate is taken from the bottom of the rppd
-  string, or a replica of stage 1 whose output is held at its diode by a
-  feedback current. In operating points of the prototype at tt, code 0,
-  with INP 50 mV above and below INN, the supply at HYST 3 was 0.39 and
-  0.38 uA over HYST 0, inside the 0.5 uA budget, with the replica's tail
-  fed from VDD.
+  - At HYST 0 the two steering switches, both half on while DEC passed its
+    trip, joined D1 to OUT1 and gave 2.7 mV of hysteresis (tt, code 0,
+    vcm 0.35 V); at ff_hot the same path held a stable DC state with OUT2
+    at 0.53 V. Fix: each switch gate is a NOR with the enable, and the two
+    gates have a dead band (a high-threshold inverter before one NOR, a
+    low-threshold NOR for the other), so the switches are never on together.
+  - The subtracting mirror's output sat 40 to 70 mV from its diode, and
+    this kit's NMOS in weak inversion moves about 3% per 100 mV of drain
+    voltage even at L = 10 to 20 um. HYST 1 read +40% or -40% as the diode
+    sizes changed. Fix: an amplifier (Ib/16, PMOS input) holds the
+    replica's output node at the mirror's diode voltage and takes the
+    difference current through Mf, whose gate also drives the output arrays.
+  - At 125 C the long NMOS at 0.1 uA sat at 0.08 to 0.1 V, under four
+    thermal voltages, and with the replica's gates at a fixed 0.09 V (ff_hot)
+    its drain-source fell to 0.1 V. HYST 1 read 17 to 23 mV at ss_hot and
+    ff_hot against 13.5. Fix: the replica moved onto TAIL, a quarter finger
+    of the pair (1.25u/0.3u) at each gate, so it runs at the pair's own
+    density and headroom with twelve times the current of the first cut.
+  - With the replica on TAIL its gates must sit at the pair's common mode.
+    A half-finger PMOS diode on TAIL with a forced 0.16 uA sensed it, but
+    the forcing NMOS changed its current by 25% between vcm 0.1 and 0.35 V,
+    and the widths at 0.35 V read 1.5 times those at 0.1 V. Its drain
+    clamped to VDD in power-down also forward-biased the well on TAIL and
+    moved the HYST 0 trip by -23 mV at ff_hot. Fix: two strings centred on
+    INP and INN themselves, half the replica on each, so the replica's
+    density follows the pair at both trips (within cosh(V/2nUT), 4% at
+    HYST 3); the replica's gates are clamped to TAIL when off.
+  - The band's centre sat up to 2.9 mV above the HYST 0 trip at ff_hot,
+    because OUT1 sits above D1 at the trip (0.11 against 0.09 V at code 0)
+    and an equal sink draws more from OUT1. Fix: 14 copies sink from D1 and
+    12 from OUT1; the centre is then within 1.8 mV at every corner.
+
+  Two more came from the transient rows. On the noisy ramp at ss_hot, HYST
+  1, OUT made two extra edges: a 1 ns dip of the noise past the trip flipped
+  OUT, but the decision copy, at half the output inverter's size and with
+  the NOR gates on it, had not yet reached the level that steers Ih, so the
+  band was not there when the input came back. At the output inverter's own
+  size it still let a runt through at HYST 3. Fix: the copy is twice the
+  output inverter's size (two PBIAS units at most, only while OUT2 sits at
+  the trip), so DEC switches ahead of INV and OUT. And the supply at HYST 3
+  was 0.46 uA over HYST 0 at code 0 with a separate PMOS and NMOS leg for
+  the string bottoms; the bottoms now come from their own 0.1 uA NREF
+  stacks, which brings it to 0.38 uA.
+
+  The strings' current sources do not match exactly, and the difference
+  leaves through the input pins: at HYST 3 the schematic gave 5 to 6 nA out
+  of INP and INN at tt, vcm 0.35 V, and 16 and 34 nA at ff_hot, vcm 0.1 V,
+  against under 1 nA at HYST 0. After a HYST change or a wake-up the
+  amplifier slews Ih in, so the band settles in about 0.6 us at ff_hot and
+  1.3 us at ss_cold at code 0 (prototype transients); the decision is valid
+  throughout.
 
 Records
 -------

@@ -1,6 +1,7 @@
 # usage: tclsh scripts/plot_data.tcl current RUNS OUTPUT.dat CODES
 #        tclsh scripts/plot_data.tcl pdcurrent RUNS OUTPUT.dat TEMPS CORNER...
 #        tclsh scripts/plot_data.tcl wake RUNS OUTPUT.dat FROM_NS TO_NS
+#        tclsh scripts/plot_data.tcl hysteresis RUNS OUTPUT.dat TEMPS CODES
 # RUNS is the --out folder of signoff sim on that bench. Each data file starts with a comment
 # line naming the netlist of the runs, which the plots put in their titles.
 
@@ -158,6 +159,37 @@ proc plot_data::wake {runs output from to} {
   write $output [netlist [list $path]] {time_ns pd ready out} $rows
 }
 
+# HYSTERESIS WIDTH
+# The band at HYST 1, 2 and 3 of the hysteresis bench at tt against temperature, a column for
+# each code and level.
+proc plot_data::hysteresis {runs output temps codes} {
+  set all [runs $runs hysteresis tt]
+  set rows {}
+  set paths {}
+  set header [list temp]
+  foreach code $codes {
+    foreach level {1 2 3} {
+      lappend header width_h${level}_code$code
+    }
+  }
+  foreach temp $temps {
+    set row [list $temp]
+    foreach code $codes {
+      set path [pick $all tt [dict create temp $temp code $code]]
+      lappend paths $path
+      foreach level {1 2 3} {
+        set width [waves::log_figure [file join $path run.log] width_h${level}_mv]
+        if {$width <= 0} {
+          waves::fail "$path: width_h${level}_mv = $width is not a positive width"
+        }
+        lappend row $width
+      }
+    }
+    lappend rows $row
+  }
+  write $output [netlist $paths] $header $rows
+}
+
 waves::main plot_data {
   set arguments [lassign $argv kind runs output]
   switch -- $kind {
@@ -166,6 +198,12 @@ waves::main plot_data {
         waves::fail "usage: plot_data.tcl current RUNS OUTPUT.dat CODES"
       }
       plot_data::current $runs $output [lindex $arguments 0]
+    }
+    hysteresis {
+      if {[llength $arguments] != 2 || [llength [lindex $arguments 0]] == 0 || [llength [lindex $arguments 1]] == 0} {
+        waves::fail "usage: plot_data.tcl hysteresis RUNS OUTPUT.dat TEMPS CODES"
+      }
+      plot_data::hysteresis $runs $output {*}$arguments
     }
     pdcurrent {
       if {[llength $arguments] < 2 || [llength [lindex $arguments 0]] == 0} {
@@ -181,7 +219,7 @@ waves::main plot_data {
       plot_data::wake $runs $output [waves::number $from FROM_NS] [waves::number $to TO_NS]
     }
     default {
-      waves::fail "unknown kind '$kind', expected current, pdcurrent or wake"
+      waves::fail "unknown kind '$kind', expected current, pdcurrent, wake or hysteresis"
     }
   }
 }

@@ -251,6 +251,40 @@ test plot_data-1.2 {a missing current or code fails} -body {
   list $status [string match "*no figure idd_ua" $message] $status2 [string match "*0 runs at tt with code 0*" $message2]
 } -result {1 1 1 1}
 
+proc hysteresis_log {widths} {
+  set log "trip0_mv = 1.2\n"
+  foreach level {1 2 3} width $widths {
+    append log "width_h${level}_mv = $width\ncentre_h${level}_mv = 0.1\n"
+  }
+  return $log
+}
+
+test plot_data-3.1 {hysteresis width by temperature, a column for each code and level} -body {
+  set runs [makeDirectory plot_hysteresis]
+  bench_run $runs hysteresis tt_code_7_temp_125 125 {vdd 1.2 code 7} [hysteresis_log {11.0 21.5 43.0}]
+  bench_run $runs hysteresis tt_code_0_temp_-40 -40 {vdd 1.2 code 0} [hysteresis_log {9.0 18.0 36.5}]
+  bench_run $runs hysteresis tt_code_7_temp_-40 -40 {vdd 1.2 code 7} [hysteresis_log {8.5 17.0 34.0}]
+  bench_run $runs hysteresis tt_code_0_temp_125 125 {vdd 1.2 code 0} [hysteresis_log {10.5 21.0 42.5}]
+  set output [file join $runs hysteresis.dat]
+  list [script plot_data.tcl [list hysteresis $runs $output "-40 125" "0 7"]] [read_file $output]
+} -result {{0 {} {}} {# extracted analog path
+temp width_h1_code0 width_h2_code0 width_h3_code0 width_h1_code7 width_h2_code7 width_h3_code7
+-40 9.0 18.0 36.5 8.5 17.0 34.0
+125 10.5 21.0 42.5 11.0 21.5 43.0
+}}
+
+test plot_data-3.2 {a missing run, a missing or negative width fails} -body {
+  set runs [makeDirectory plot_hysteresis_bad]
+  bench_run $runs hysteresis tt_code_0_temp_27 27 {vdd 1.2 code 0} [hysteresis_log {9.0 -18.0 36.5}]
+  bench_run $runs hysteresis tt_code_7_temp_27 27 {vdd 1.2 code 7} [regsub -line {^width_h3_mv.*$} [hysteresis_log {9.0 18.0 36.5}] {}]
+  set output [file join $runs hysteresis.dat]
+  lassign [script plot_data.tcl [list hysteresis $runs $output 27 0]] status - message
+  lassign [script plot_data.tcl [list hysteresis $runs $output 27 7]] status2 - message2
+  lassign [script plot_data.tcl [list hysteresis $runs $output -40 0]] status3 - message3
+  list $status [string match "*width_h2_mv = -18.0 is not a positive width" $message] \
+    $status2 [string match "*no figure width_h3_mv" $message2] $status3 [string match "*0 runs at tt*" $message3]
+} -result {1 1 1 1 1 1}
+
 test plot_data-2.1 {power-down current by temperature, a column for each corner} -body {
   set runs [makeDirectory plot_pdcurrent]
   set log [read_case plot_pdcurrent_runlog.txt]

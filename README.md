@@ -35,6 +35,15 @@ OUT1, the output of the first stage, is bounded on both sides about 160 to
 VSS are biased by replicas of the stage-2 NMOS, so the bound follows the trip
 over corners and codes while each clamp carries under 0.3 uA at the trip.
 
+HYST[1:0] selects a band of about 10, 20 or 40 mV around the threshold.
+The hysteresis leaf takes a current out of stage 1's own current and sinks
+it from D1 while the decision is high and from OUT1 while it is low, so
+the trip moves against the last decision. A replica of the input pair on
+stage 1's tail, with its gates on rppd strings centred on INP and INN, sets
+that current, so the width follows the strings' resistance and not the
+pair's transconductance. A copy of the output inverter (DEC) steers it on
+the same edge as OUT. HYST 0 switches the whole leaf off.
+
 ```
    IREF (2 uA in)            CODE_Q[2:0]
       |                          |
@@ -44,7 +53,11 @@ over corners and codes while each clamp carries under 0.3 uA at the trip.
    |    PMOS diode PBIAS                            |   |   PBIAS, OUT1 low,       |
    |  stage 1: PMOS pair, tail 5 Ib, NMOS mirror,   |   |   OUT2 high              |
    |    OUT1 clamps with replica bias               |   |   HOLD: VINV, INV low    |
-   |  stage 2: NMOS common source, PMOS load 2 Ib   |   +--------------------------+
+   |  stage 2: NMOS common source, PMOS load 2 Ib,  |   +--------------------------+
+   |    decision copy DEC                           |
+   |  hysteresis: replica of the pair on strings    |
+   |    at INP and INN, current steered by DEC      |
+   |    into D1 or OUT1                             |
    +==========================+=====================+
                               | OUT2
                               v
@@ -65,7 +78,7 @@ over corners and codes while each clamp carries under 0.3 uA at the trip.
 | CLK | in | 50 MHz sequencer clock; may run in power-down |
 | PD | in | power-down, asserted high, asynchronous; must be high while VDD ramps |
 | CODE[2:0] | in | speed and power code, 0 slowest, 7 fastest, synchronous to CLK |
-| HYST[1:0] | in | hysteresis select, synchronous to CLK; sampled by the sequencer, which restarts the wake count when it changes; the analog hysteresis circuit is not built yet, so the pins have no effect on the decision (tie low) |
+| HYST[1:0] | in | hysteresis width, 0 none, 1 about 10 mV, 2 about 20 mV, 3 about 40 mV, synchronous to CLK; a change while awake restarts the wake count of the present code |
 | OUT | out | high when INP is above INN; low in power-down and while READY is low |
 | READY | out | high once the wake count of the current code has expired |
 
@@ -177,6 +190,7 @@ pending list.
 | make crossings | delay, power-down and wake-up benches at the 18 crossings of process (sf and fs included), supply and temperature on the records configuration, and the slowest crossing of each delay row again on the extracted macro, into doc/crossings.rst |
 | make iref | delay, supply and wake-up benches with IREF at 1.6 and 2.4 uA at the four corners, into doc/iref.rst |
 | make attrip | supply current with the input swept through the trip point, every code, four corners, into doc/attrip.rst |
+| make hysteresis | the hysteresis bench at every code and both ends of the common mode at the four corners, and at codes 0 and 7 at the 18 crossings, on the schematic, into doc/hysteresis.rst and doc/hysteresis_crossings.rst |
 | make mcdelay | the code-7 delay with 20 mismatch samples at ss_hot |
 | make pdpulse | PD pulses of 0.1 to 5 ns and power-down entries at four CLK phases, at ss_cold, ss_hot and ff_hot |
 | make ramp | VDD ramped in 1 and 10 us with PD high, then two wake-ups, at ss_cold and ff_hot |
