@@ -56,7 +56,11 @@ $(MODEL)/delay_tb.vvp: model/thurcmp_analog_model.sv model/delay_tb.sv
 	@mkdir -p $(MODEL)
 	iverilog -g2012 -o $@ -s delay_tb $^
 
-model: netlist layout $(MODEL)/delay_tb.vvp
+$(MODEL)/hysteresis_tb.vvp: model/thurcmp_analog_model.sv model/hysteresis_tb.sv
+	@mkdir -p $(MODEL)
+	iverilog -g2012 -o $@ -s hysteresis_tb $^
+
+model: netlist layout $(MODEL)/delay_tb.vvp $(MODEL)/hysteresis_tb.vvp
 	signoff sim $(CONFIG) model --corner $(SIM_CORNER) -j $(JOBS) --out $(MODEL)/$(SIM_CORNER)
 	$(if $(filter tt,$(SIM_CORNER)),cp $(MODEL_RUN)/thurcmp_model.params tests/cases/model_tt.params)
 

@@ -7,6 +7,7 @@ module thurcmp_analog_model #(
   input  real        INP,
   input  real        INN,
   input  logic [2:0] CODE_Q,
+  input  logic [1:0] HYST_Q,   // hysteresis level, 0 none
   input  logic       PDI,      // high: powered down, OUT low
   input  logic       HOLD,     // high: OUT held low
   output logic       OUT,
@@ -20,6 +21,9 @@ module thurcmp_analog_model #(
   localparam int OD_SMALL = 0;
   localparam int OD_LARGE = 1;
   localparam int POINTS = 13;
+  localparam int LEVELS = 4;  // HYST 0 to 3
+  localparam int CODE_LOW = 0;  // codes of the hysteresis block runs
+  localparam int CODE_HIGH = 7;
 
   // Distances of OUT1 past the trip in the stage-2 table, as the parameter names spell them
   function automatic string out1_past_name(input int point);
@@ -164,6 +168,7 @@ module thurcmp_analog_model #(
   real c_out2[8][2];               // [code][direction], F
   real dv_out2[8][2];              // OUT2 from rest to the inverter's trip, V
   real t_out[8][2];                // s
+  real hyst_shift[LEVELS][2][2][2];  // trip less the HYST 0 trip, [level][code end][vcm][direction], V
 
   function automatic string direction_name(input int direction);
     return direction == RISE ? "rise" : "fall";
@@ -211,6 +216,16 @@ module thurcmp_analog_model #(
         end
       end
     end
+
+    // HYST 0 is the single trip, so only levels 1 to 3 have parameters.
+    for (int level = 1; level < LEVELS; level++)
+      for (int end_index = 0; end_index < 2; end_index++)
+        for (int vcm = LOW; vcm <= HIGH; vcm++)
+          for (int direction = RISE; direction <= FALL; direction++) begin
+            tail = $sformatf("%s_h%0d_code%0d_%s", direction_name(direction), level,
+                             end_index == 0 ? CODE_LOW : CODE_HIGH, vcm_name(vcm));
+            hyst_shift[level][end_index][vcm][direction] = 1e-3 * parameter_value({"hyst_", tail, "_mv"});
+          end
     loaded = 1;
   endtask
 
@@ -233,6 +248,15 @@ module thurcmp_analog_model #(
   function automatic real stage_value(input real low_small, input real high_small, input real low_large,
                                       input real high_large, input real vcm, input real vod);
     return in_od(in_vcm(low_small, high_small, vcm), in_vcm(low_large, high_large, vcm), vod);
+  endfunction
+
+  // Shift of the active trip for a level, in the common mode as the trip offset and linear in
+  // the code between the two codes of the block runs, as the bias current is.
+  function automatic real trip_shift(input int level, input int code, input int direction, input real vcm);
+    real at_low_code, at_high_code;
+    at_low_code = in_vcm(hyst_shift[level][0][LOW][direction], hyst_shift[level][0][HIGH][direction], vcm);
+    at_high_code = in_vcm(hyst_shift[level][1][LOW][direction], hyst_shift[level][1][HIGH][direction], vcm);
+    return at_low_code + (at_high_code - at_low_code) * (code - CODE_LOW) / real'(CODE_HIGH - CODE_LOW);
   endfunction
 
   function automatic real max_real(input real a, input real b);
@@ -320,6 +344,9 @@ module thurcmp_analog_model #(
   // after t_1 + t_2. While that delay runs, every input change sets its end again from the
   // overdrive at that time, and a change back across the trip cancels it. HOLD clamps only the
   // output stage, so the path keeps deciding behind it.
+  // With hysteresis the trip is the rising one while `settled` is low and the falling one while
+  // it is high, as the circuit steers its hysteresis current from OUT2. A pending crossing does
+  // not move the trip, so a short excursion past it is cancelled at the same trip.
   bit decision = 0;                // the comparison itself, without delay
   logic settled = 1'b0;
   bit pending = 0;
@@ -329,6 +356,7 @@ module thurcmp_analog_model #(
   real vcm_now;
   real offset_now;
   int code_now = 7;
+  int level_now = 0;
 
   task automatic wait_and_settle(input int this_generation, input realtime due, input bit level);
     #(due - $realtime);
@@ -344,14 +372,16 @@ module thurcmp_analog_model #(
     load_parameters();
   end
 
-  always @(INP, INN, CODE_Q, PDI, loaded) begin
+  always @(INP, INN, CODE_Q, HYST_Q, PDI, settled, loaded) begin
     bit wanted;
     real vod;
     int direction;
     if (loaded) begin
       code_now = (^CODE_Q) === 1'bx ? 7 : CODE_Q;
+      level_now = (^HYST_Q) === 1'bx ? 0 : HYST_Q;
       vcm_now = (INP + INN) / 2.0;
-      offset_now = in_vcm(trip_offset[code_now][LOW], trip_offset[code_now][HIGH], vcm_now);
+      offset_now = in_vcm(trip_offset[code_now][LOW], trip_offset[code_now][HIGH], vcm_now)
+                   + trip_shift(level_now, code_now, settled === 1'b1 ? FALL : RISE, vcm_now);
       wanted = (INP - INN) > offset_now;
       vod = INP - INN - offset_now;
       if (vod < 0.0) vod = -vod;
@@ -364,7 +394,7 @@ module thurcmp_analog_model #(
         pending = 0;
         decision = wanted;
         settled = 1'b0;
-      end else if ((^{PDI, CODE_Q}) === 1'bx) begin
+      end else if ((^{PDI, CODE_Q, HYST_Q}) === 1'bx) begin
         pending = 0;
         decision = wanted;
         settled = 1'bx;

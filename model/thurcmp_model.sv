@@ -14,7 +14,7 @@ module thurcmp_model (
 );
 
   wire [2:0] code_q;
-  wire [1:0] hyst_q;   // sampled width, not yet taken by the analog model
+  wire [1:0] hyst_q;
   wire       pdi;
   wire       hold;
 
@@ -34,6 +34,7 @@ module thurcmp_model (
     .INP   (INP),
     .INN   (INN),
     .CODE_Q(code_q),
+    .HYST_Q(hyst_q),
     .PDI   (pdi),
     .HOLD  (hold),
     .OUT   (OUT),

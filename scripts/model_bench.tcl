@@ -51,27 +51,32 @@ proc block_deck {name extra {level ""}} {
   return $path
 }
 
-# The delay testbench with the corner's header and netlist and the row's parameters, at its own
-# 10 mV overdrive, since the model is compared on the 10 mV step alone.
-proc delay_deck {vcm} {
+# A transistor testbench of benches/ with the corner's header and netlist and the given
+# parameters. The netlist holds thurcmp_analog, so the deck's own schematic of it goes.
+proc transistor_deck {bench parameters name} {
   global root directory header netlist
-  set lines [split [read_text [file join $root benches delay.sp]] \n]
-  if {[lsearch -exact $lines ".param overdrive=0.01"] < 0} {
-    model::fail "benches/delay.sp has no line .param overdrive=0.01"
-  }
+  set lines [split [read_text [file join $root benches $bench.sp]] \n]
   set text [lindex $lines 0]\n
-  append text ".include $header\n.param code=7 vcm=$vcm\n.include $netlist\n"
-
-  # The netlist holds the extracted thurcmp_analog, so the deck's own schematic of it goes.
+  append text ".include $header\n.param $parameters\n.include $netlist\n"
   set analog [lsearch -exact $lines {.include $ROOT/spice/thurcmp_analog.spice}]
   if {$analog < 0} {
-    model::fail "benches/delay.sp has no line .include \$ROOT/spice/thurcmp_analog.spice"
+    model::fail "benches/$bench.sp has no line .include \$ROOT/spice/thurcmp_analog.spice"
   }
   set lines [lreplace $lines $analog $analog]
   append text [string map [list {$ROOT} $root] [join [lrange $lines 1 end] \n]]
-  set path [file join $directory delay_vcm$vcm.sp]
+  set path [file join $directory $name.sp]
   write_text $path $text
   return $path
+}
+
+# The delay testbench at its own 10 mV overdrive, since the model is compared on the 10 mV step
+# alone.
+proc delay_deck {vcm} {
+  global root
+  if {[lsearch -exact [split [read_text [file join $root benches delay.sp]] \n] ".param overdrive=0.01"] < 0} {
+    model::fail "benches/delay.sp has no line .param overdrive=0.01"
+  }
+  return [transistor_deck delay "code=7 vcm=$vcm" delay_vcm$vcm]
 }
 
 # Runs one deck and returns the figures it printed. ngspice's messages go to their own file,
@@ -111,6 +116,38 @@ proc finish_deck {job} {
   puts stderr [format "%s: %.0f s" [file tail $path] [expr {([clock milliseconds] - $started) / 1000.0}]]
   model::read_figures [file rootname $path].err
   return [model::read_figures $log]
+}
+
+# Runs lanes of decks side by side, the decks of each lane one after another, and returns the
+# figures of each deck by its path.
+proc run_lanes {lanes} {
+  set running {}
+  foreach lane $lanes {
+    if {[llength $lane] > 0} {
+      lappend running [list [start_deck [lindex $lane 0]] [lrange $lane 1 end]]
+    }
+  }
+  set results [dict create]
+  while {[llength $running] > 0} {
+    after 250
+    set still {}
+    foreach entry $running {
+      lassign $entry job rest
+      set channel [lindex $job 0]
+      fconfigure $channel -blocking 0
+      read $channel
+      if {![eof $channel]} {
+        lappend still $entry
+        continue
+      }
+      dict set results [lindex $job 1] [finish_deck $job]
+      if {[llength $rest] > 0} {
+        lappend still [list [start_deck [lindex $rest 0]] [lrange $rest 1 end]]
+      }
+    }
+    set running $still
+  }
+  return $results
 }
 
 proc merge {figures more} {
@@ -162,7 +199,8 @@ model::main_guard end_running {
 
   # BLOCK RUNS
   # At most three decks run at once: the delay testbench beside the stage-2 runs, then stage 1 at
-  # each common-mode end beside the output stage and the bias.
+  # each common-mode end beside the output stage, then three lanes of stage 1, the bias and the
+  # hysteresis runs.
   set figures [run_deck [block_deck stage2_free {}]]
   set stage2_levels {}
   dict for {name value} $figures {
@@ -200,12 +238,20 @@ model::main_guard end_running {
       lappend starts ".csparam out1_fall_start_$tail=$value"
     }
   }
-  set jobs [list [start_deck [block_deck bias {}]]]
+
+  # The hysteresis runs share the last three lanes with stage 1 and the bias: the transistors'
+  # hysteresis testbench at code 7 and vcm = 0.1 V, and the block runs at each common-mode end.
+  set hysteresis_deck [transistor_deck hysteresis "code=7 vcm=0.1" hysteresis_code7_vcm0.1]
+  set lanes [list [list $hysteresis_deck [block_deck bias {}]]]
   foreach vcm {0.1 0.35} {
-    lappend jobs [start_deck [block_deck stage1_forced [concat $trips $starts] $vcm]]
+    lappend lanes [list [block_deck stage1_forced [concat $trips $starts] $vcm] [block_deck hysteresis {} $vcm]]
   }
-  foreach job $jobs {
-    set figures [merge $figures [finish_deck $job]]
+  dict for {path more} [run_lanes $lanes] {
+    if {$path eq $hysteresis_deck} {
+      set hysteresis_transistors $more
+    } else {
+      set figures [merge $figures $more]
+    }
   }
 
   # PARAMETER FILE
@@ -230,6 +276,18 @@ model::main_guard end_running {
   }
   set model [model::read_delays $model_log]
 
+  # HYSTERESIS OF THE MODEL
+  set compiled [file join $directory hysteresis_tb.vvp]
+  if {[catch {exec iverilog -g2012 -o $compiled -s hysteresis_tb \
+      [file join $root model thurcmp_analog_model.sv] [file join $root model hysteresis_tb.sv] 2>@1} message]} {
+    model::fail "iverilog failed: $message"
+  }
+  set hysteresis_log [file join $directory hysteresis_tb.log]
+  if {[catch {exec vvp -n $compiled +thurcmp_params=$parameter_file > $hysteresis_log 2>@1} message]} {
+    model::fail "the model's hysteresis testbench failed ($message), see $hysteresis_log"
+  }
+  set widths [model::read_widths $hysteresis_log]
+
   # COMPARISON
   set errors {}
   foreach vcm {0.1 0.35} {
@@ -252,6 +310,16 @@ model::main_guard end_running {
     puts [format "delay7_error_${tag}_pct = %.3f" [lindex $errors end]]
   }
   puts [format "delay7_error_pct = %.3f" [model::worst $errors max]]
+
+  # HYSTERESIS WIDTH
+  # Code 7 and vcm = 0.1 V, where the transistors' testbench ran.
+  foreach level $model::levels {
+    set transistor_width($level) [model::figure $hysteresis_transistors width_h${level}_mv \
+      "hysteresis testbench, code 7, vcm = 0.1 V"]
+    puts [format "transistors_width${level}_mv = %.3f" $transistor_width($level)]
+    puts [format "model_width${level}_mv = %.3f" [dict get $widths $level 7 low width]]
+  }
+  puts [format "width_error_pct = %.3f" [model::error_pct [dict get $widths 3 7 low width] $transistor_width(3)]]
 
   # EVERY CODE
   set steps {}

@@ -3,6 +3,8 @@ namespace eval model {
   variable directions {rise fall}
   variable tags {low high}
   variable overdrives {od5 0.005 od10 0.01}
+  variable levels {1 2 3}
+  variable hysteresis_codes {0 7}
 }
 
 source [file join [file dirname [info script]] waves.tcl]
@@ -98,6 +100,57 @@ proc model::read_delays {path} {
   return $delays
 }
 
+# Reads the lines of the model's hysteresis testbench, such as
+# "model hyst = 3 code = 7 vcm = 0.10 rise_mv = 19.2 fall_mv = -17.4 width_mv = 36.6", into a
+# dict by level, code and common-mode end.
+proc model::read_widths {path} {
+  if {![file isfile $path] || ![file readable $path]} {
+    fail "cannot read $path"
+  }
+  set channel [open $path r]
+  set lines [split [read $channel] \n]
+  close $channel
+
+  set widths [dict create]
+  set failures {}
+  foreach line $lines {
+    if {[regexp {^model hysteresis failures = (\S+)$} $line -> text]} {
+      set failures [number $text "$path failures"]
+      continue
+    }
+    if {![string match "model hyst = *" $line]} {
+      continue
+    }
+    set pattern {^model hyst = ([0-3]) code = ([0-7]) vcm = (\S+) rise_mv = (\S+) fall_mv = (\S+) width_mv = (\S+)$}
+    if {![regexp $pattern $line -> level code vcm rise fall width]} {
+      fail "$path: garbled line '$line'"
+    }
+    set tag [vcm_tag [number $vcm "$path vcm"]]
+    if {[dict exists $widths $level $code $tag]} {
+      fail "$path: HYST $level, code $code, vcm $tag given twice"
+    }
+    foreach name {rise fall width} {
+      dict set widths $level $code $tag $name [number [set $name] "$path HYST $level code $code $name"]
+    }
+  }
+  if {$failures eq ""} {
+    fail "$path: no failure count, the testbench did not finish"
+  }
+  if {$failures != 0} {
+    fail "$path: [format %g $failures] ramps without an output edge"
+  }
+  foreach level [concat 0 $model::levels] {
+    foreach code {0 3 7} {
+      foreach tag $model::tags {
+        if {![dict exists $widths $level $code $tag]} {
+          fail "$path: no trip points at HYST $level, code $code, vcm $tag"
+        }
+      }
+    }
+  }
+  return $widths
+}
+
 proc model::vcm_tag {vcm} {
   if {abs($vcm - 0.1) < 1e-6} {
     return low
@@ -110,10 +163,10 @@ proc model::vcm_tag {vcm} {
 
 # RESULTS
 
-# Error of the model against the transistors in percent of the transistors' delay.
+# Error of the model against the transistors in percent of the transistors' figure.
 proc model::error_pct {model transistors} {
   if {$transistors <= 0} {
-    fail "transistor delay $transistors ns is not positive"
+    fail "transistor figure $transistors is not positive"
   }
   return [expr {abs($model - $transistors) / $transistors * 100.0}]
 }
@@ -224,6 +277,31 @@ proc model::parameters {figures vdd} {
           positive $held "OUT1 held past the trip, $tail"
           dict set parameters a1_$tail [expr {$held / $od}]
         }
+      }
+    }
+  }
+  return [dict merge $parameters [hysteresis_parameters $figures]]
+}
+
+# Shifts of the rising (up) and falling (down) trip of each HYST level from the HYST 0 trip of
+# the same block run, in mV, at the codes of the block runs and both common-mode ends.
+proc model::hysteresis_parameters {figures} {
+  variable levels
+  variable hysteresis_codes
+  variable tags
+  set parameters [dict create]
+  foreach code $hysteresis_codes {
+    foreach tag $tags {
+      set name code${code}_$tag
+      set trip0 [figure $figures hyst_trip0_${name}_v]
+      foreach level $levels {
+        set up [figure $figures hyst_up_h${level}_${name}_v]
+        set down [figure $figures hyst_down_h${level}_${name}_v]
+        if {!($up > $down)} {
+          fail "HYST $level, $name: the rising trip $up V is not above the falling trip $down V"
+        }
+        dict set parameters hyst_rise_h${level}_${name}_mv [expr {1000.0 * ($up - $trip0)}]
+        dict set parameters hyst_fall_h${level}_${name}_mv [expr {1000.0 * ($down - $trip0)}]
       }
     }
   }

@@ -5,6 +5,7 @@ module control_tb;
   real INP;
   real INN;
   logic [2:0] CODE_Q;
+  logic [1:0] HYST_Q = 2'd0;
   logic PDI;
   logic HOLD;
   logic OUT;

@@ -40,6 +40,16 @@ proc edited_parameters {name index text} {
   return [write_file $name [join $lines \n]\n]
 }
 
+# Index of the line of the round parameter file that sets name.
+proc parameter_line {name} {
+  global cases
+  set index [lsearch -glob [read_lines [file join $cases model_round.params]] "$name *"]
+  if {$index < 0} {
+    error "model_round.params has no line $name"
+  }
+  return $index
+}
+
 # Compiles the model with its delay testbench once.
 set compiled [file join $work delay_tb.vvp]
 exec iverilog -g2012 -o $compiled -s delay_tb [file join $root model thurcmp_analog_model.sv] \
@@ -219,8 +229,148 @@ test model-2.1 {PDI and HOLD force OUT low, a short dip is cancelled, the supply
   regexp -line -inline {^control failures = .*$} $output
 } -result {{control failures = 0}}
 
+# HYSTERESIS PARAMETERS
+# Block-run figures at code 0 and 7, both ends, with the HYST 0 trip 1 mV above INN and each
+# band centred on it.
+proc hysteresis_figures {} {
+  set figures [dict create]
+  foreach code {0 7} {
+    foreach tag {low high} {
+      dict set figures hyst_trip0_code${code}_${tag}_v 0.001
+      foreach level {1 2 3} {
+        set half [expr {0.005 * 2 ** ($level - 1)}]
+        dict set figures hyst_up_h${level}_code${code}_${tag}_v [expr {0.001 + $half}]
+        dict set figures hyst_down_h${level}_code${code}_${tag}_v [expr {0.001 - $half}]
+      }
+    }
+  }
+  return $figures
+}
+
+test hysteresis-1.1 {trip shifts in mV from the HYST 0 trip} -body {
+  set parameters [model::hysteresis_parameters [hysteresis_figures]]
+  list [dict size $parameters] \
+    [format %.3f [dict get $parameters hyst_rise_h1_code0_low_mv]] \
+    [format %.3f [dict get $parameters hyst_fall_h1_code0_low_mv]] \
+    [format %.3f [dict get $parameters hyst_rise_h3_code7_high_mv]] \
+    [format %.3f [dict get $parameters hyst_fall_h3_code7_high_mv]]
+} -result {24 5.000 -5.000 20.000 -20.000}
+
+test hysteresis-1.2 {a missing trip fails by name} -body {
+  model::hysteresis_parameters [dict remove [hysteresis_figures] hyst_down_h2_code7_low_v]
+} -returnCodes error -result {log: no figure hyst_down_h2_code7_low_v}
+
+test hysteresis-1.3 {a missing HYST 0 trip fails by name} -body {
+  model::hysteresis_parameters [dict remove [hysteresis_figures] hyst_trip0_code0_high_v]
+} -returnCodes error -result {log: no figure hyst_trip0_code0_high_v}
+
+test hysteresis-1.4 {a falling trip above the rising one fails} -body {
+  set figures [hysteresis_figures]
+  dict set figures hyst_down_h1_code0_low_v 0.007
+  model::hysteresis_parameters $figures
+} -returnCodes error -match glob -result {HYST 1, code0_low: the rising trip 0.006 V is not above the falling trip 0.007 V}
+
+# HYSTERESIS TESTBENCH LOG
+set good_width_lines {}
+foreach vcm {0.10 0.35} {
+  foreach code {0 3 7} {
+    foreach level {0 1 2 3} {
+      set half [expr {$level == 0 ? 0 : 5 * 2 ** ($level - 1)}]
+      lappend good_width_lines "model hyst = $level code = $code vcm = $vcm rise_mv = $half.0100 fall_mv = -$half.0200 width_mv = [expr {2 * $half}].0300"
+    }
+  }
+}
+
+test widths-1.1 {trip points by level, code and common-mode end} -body {
+  set widths [model::read_widths [write_file good_widths.log [testbench_log [concat $good_width_lines {{model hysteresis failures = 0}}]]]]
+  list [dict get $widths 3 7 low width] [dict get $widths 1 0 high rise] [dict get $widths 2 3 low fall]
+} -result {40.03 5.01 -10.02}
+
+test widths-1.2 {a garbled line fails} -body {
+  set lines [lreplace $good_width_lines 5 5 "model hyst = 1 code = 3 vcm = 0.10 rise_mv = 5,01 fall_mv = -5 width_mv = 10"]
+  model::read_widths [write_file garbled_widths.log [testbench_log [concat $lines {{model hysteresis failures = 0}}]]]
+} -returnCodes error -match glob -result {*HYST 1 code 3 rise: '5,01' is not a number}
+
+test widths-1.3 {a line without its width fails} -body {
+  set lines [lreplace $good_width_lines 5 5 "model hyst = 1 code = 3 vcm = 0.10 rise_mv = 5 fall_mv = -5"]
+  model::read_widths [write_file short_line_widths.log [testbench_log [concat $lines {{model hysteresis failures = 0}}]]]
+} -returnCodes error -match glob -result {*garbled line 'model hyst = 1 code = 3*'}
+
+test widths-1.4 {a missing level fails} -body {
+  model::read_widths [write_file missing_widths.log [testbench_log [concat [lrange $good_width_lines 0 end-1] {{model hysteresis failures = 0}}]]]
+} -returnCodes error -match glob -result {*no trip points at HYST 3, code 7, vcm high}
+
+test widths-1.5 {a level given twice fails} -body {
+  set lines [concat $good_width_lines [lrange $good_width_lines 0 0] {{model hysteresis failures = 0}}]
+  model::read_widths [write_file twice_widths.log [testbench_log $lines]]
+} -returnCodes error -match glob -result {*HYST 0, code 0, vcm low given twice}
+
+test widths-1.6 {an unfinished testbench fails} -body {
+  model::read_widths [write_file unfinished_widths.log [testbench_log $good_width_lines]]
+} -returnCodes error -match glob -result {*no failure count*}
+
+test widths-1.7 {a ramp without an edge fails} -body {
+  model::read_widths [write_file failed_widths.log [testbench_log [concat $good_width_lines {{model hysteresis failures = 2}}]]]
+} -returnCodes error -match glob -result {*2 ramps without an output edge}
+
+# MODEL HYSTERESIS
+# The round parameters shift the trips of HYST 1 by +5 and -5 mV from a HYST 0 trip at INN,
+# and those of HYST 2 by +10 and -10 mV at code 0 and +14 and -6 mV at code 7. The ramps step
+# 10 uV every 400 ns, and OUT lags the trip by a few tens of microvolts.
+set hysteresis_compiled [file join $work hysteresis_tb.vvp]
+exec iverilog -g2012 -o $hysteresis_compiled -s hysteresis_tb [file join $root model thurcmp_analog_model.sv] \
+  [file join $root model hysteresis_tb.sv]
+
+proc run_hysteresis {arguments} {
+  global hysteresis_compiled
+  set status 0
+  if {[catch {exec vvp -n $hysteresis_compiled {*}$arguments 2>@1} output options]} {
+    set code [dict get $options -errorcode]
+    set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : "($output)"}]
+  }
+  return [list $status $output]
+}
+
+proc round_trips {arguments} {
+  global cases
+  lassign [run_hysteresis [concat +thurcmp_params=[file join $cases model_round.params] $arguments]] status output
+  set widths [model::read_widths [write_file round_widths.log $output]]
+  set result [list $status]
+  foreach {level code tag rise fall} {1 0 low 5 -5 1 7 high 5 -5 0 7 low 0 0 2 0 high 10 -10 2 7 low 14 -6
+      2 3 low 11.714 -8.286 3 7 low 20 -20} {
+    lappend result [near [dict get $widths $level $code $tag rise] $rise 0.06] \
+      [near [dict get $widths $level $code $tag fall] $fall 0.06]
+  }
+  return $result
+}
+
+test model-3.1 {a ramp up switches at +5 mV and a ramp down at -5 mV, up first} -body {
+  round_trips {}
+} -result {0 1 1 1 1 1 1 1 1 1 1 1 1 1 1}
+
+test model-3.2 {the same trips with the ramp down first} -body {
+  round_trips +down_first
+} -result {0 1 1 1 1 1 1 1 1 1 1 1 1 1 1}
+
+test model-3.3 {a missing hysteresis line fails by name} -body {
+  set path [edited_parameters missing_hyst.params [parameter_line hyst_fall_h2_code7_high_mv] ""]
+  run_hysteresis [list +thurcmp_params=$path]
+} -match glob -result {1 *has no parameter hyst_fall_h2_code7_high_mv*}
+
+set garbled_index [parameter_line hyst_rise_h1_code0_low_mv]
+test model-3.4 {a garbled hysteresis value fails} -body {
+  set path [edited_parameters garbled_hyst.params $garbled_index "hyst_rise_h1_code0_low_mv 5mV"]
+  run_hysteresis [list +thurcmp_params=$path]
+} -match glob -result "1 *line [expr {$garbled_index + 1}]: '5mV' is not a number*"
+
+test model-3.5 {a hysteresis line with three fields fails} -body {
+  set index [parameter_line hyst_fall_h3_code0_low_mv]
+  set path [edited_parameters three_hyst.params $index "hyst_fall_h3_code0_low_mv -20 mV"]
+  run_hysteresis [list +thurcmp_params=$path]
+} -match glob -result {1 *'hyst_fall_h3_code0_low_mv -20 mV' is not 'name value'*}
+
 # A skipped test counts as a failure.
 set failed [expr {$::tcltest::numTests(Failed) + $::tcltest::numTests(Skipped)}]
-file delete {*}[lsort -unique $written]
+file delete {*}[lsort -unique $written] $hysteresis_compiled
 cleanupTests
 exit [expr {$failed > 0}]
