@@ -10,6 +10,11 @@ module thurcmp_model_tb;
   localparam real OVERDRIVE = 0.05;       // V
   localparam real OUTPUT_LAG = 5.0;       // ns, HOLD or PDI to OUT, about 2.2 ns at code 0
   localparam real DECISION_LIMIT = 60.0;  // ns, the code-0 delay limit
+  localparam real RAMP_SPAN = 0.06;       // V, either side of INN
+  localparam real RAMP_STEP = 20.0;       // ns per input sample
+  localparam real RAMP_RATE = 5e-6;       // V/ns
+  localparam int  NOISE_UV = 2000;        // rms
+  localparam real HYST_SETTLE = 1500.0;   // ns, band settled after a wake-up or a HYST change
 
   real        INP = VCM - OVERDRIVE;
   real        INN = VCM;
@@ -194,7 +199,60 @@ module thurcmp_model_tb;
                     2 + wake(CODE)));
   endtask
 
+  // HYSTERESIS RAMPS
+  // INP ramps through the threshold from one side of INN to the other, a sample every RAMP_STEP
+  // with Gaussian noise from a fixed seed, so every run draws the same samples. The ramp counts
+  // the OUT edges until OUT has settled at its end and notes INP - INN at the first one.
+  int seed = 7331;
+  int ramp_edges = 0;
+  bit counting = 1'b0;
+  real first_edge_mv;
+
+  always @(OUT)
+    if (counting && (OUT === 1'b0 || OUT === 1'b1)) begin
+      if (ramp_edges == 0) first_edge_mv = 1000.0 * (INP - INN);
+      ramp_edges++;
+    end
+
+  task automatic ramp(input bit up, input int noise_uv, output int edges, output real edge_mv);
+    int steps;
+    real from;
+    real to;
+    from = up ? -RAMP_SPAN : RAMP_SPAN;
+    to = -from;
+    steps = int'(2.0 * RAMP_SPAN / (RAMP_RATE * RAMP_STEP));
+    ramp_edges = 0;
+    first_edge_mv = 0.0;
+    counting = 1'b1;
+    for (int step = 0; step <= steps; step++) begin
+      INP = INN + from + (to - from) * step / steps;
+      if (noise_uv > 0) INP += 1e-6 * $dist_normal(seed, 0, noise_uv);
+      #(RAMP_STEP);
+    end
+    INP = INN + to;
+    #(DECISION_LIMIT);
+    counting = 1'b0;
+    edges = ramp_edges;
+    edge_mv = first_edge_mv;
+  endtask
+
+  // Starts a ramp from its far side, once the band has settled.
+  task automatic park(input bit high);
+    INP = high ? INN + RAMP_SPAN : INN - RAMP_SPAN;
+    #(HYST_SETTLE);
+  endtask
+
+  function automatic real magnitude(input real value);
+    return value < 0.0 ? -value : value;
+  endfunction
+
   // SEQUENCE
+  int edges_up;
+  int edges_down;
+  real rise_mv;
+  real fall_mv;
+  real single_trip_mv;
+
   initial begin
     $timeformat(-9, 2, " ns", 0);
 
@@ -260,6 +318,51 @@ module thurcmp_model_tb;
     check(OUT === 1'b1, $sformatf("code 4 settled: OUT=%b", OUT));
     pulse_pd(2.0, "2 ns PD pulse");
     pulse_pd(0.2, "0.2 ns PD pulse");
+
+    // single trip at HYST 0, and the noisy ramps chatter there, so they would show a band that
+    // is missing
+    @(posedge CLK);
+    set_input(1'b0);
+    power_down(7, 0);
+    release_at(1.0, "register release at hyst 0");
+    park(1'b0);
+    ramp(1'b1, 0, edges_up, rise_mv);
+    ramp(1'b0, 0, edges_down, fall_mv);
+    single_trip_mv = (rise_mv + fall_mv) / 2.0;
+    check(edges_up == 1 && edges_down == 1 && magnitude(rise_mv - fall_mv) < 1.0 && magnitude(single_trip_mv) < 2.0,
+          $sformatf("hyst 0: %0d and %0d edges, trips %.2f and %.2f mV", edges_up, edges_down, rise_mv, fall_mv));
+    $display("hyst 0, code 7: trips %.2f mV up and %.2f mV down", rise_mv, fall_mv);
+    ramp(1'b1, NOISE_UV, edges_up, rise_mv);
+    ramp(1'b0, NOISE_UV, edges_down, fall_mv);
+    $display("hyst 0, code 7, noisy ramps: %0d edges up, %0d down", edges_up, edges_down);
+    check(edges_up > 1 && edges_down > 1,
+          $sformatf("hyst 0 with noise: %0d and %0d edges, expected more than one each", edges_up, edges_down));
+
+    // HYST 3 from a wake-up with the input above the band, then the band on clean ramps
+    set_input(1'b1);
+    power_down(7, 3);
+    release_at(1.0, "register release at hyst 3");
+    park(1'b1);
+    ramp(1'b0, 0, edges_down, fall_mv);
+    ramp(1'b1, 0, edges_up, rise_mv);
+    $display("hyst 3, code 7, after wake-up: trips %.2f mV up and %.2f mV down", rise_mv, fall_mv);
+    check(edges_up == 1 && edges_down == 1 && rise_mv - fall_mv > 26.0 && rise_mv - fall_mv < 54.0
+          && magnitude((rise_mv + fall_mv) / 2.0 - single_trip_mv) < 2.0,
+          $sformatf("hyst 3 after wake-up: %0d and %0d edges, trips %.2f and %.2f mV", edges_down, edges_up,
+                    fall_mv, rise_mv));
+
+    // one edge per crossing of a noisy ramp at HYST 1, 2 and 3
+    for (int level = 1; level < 4; level++) begin
+      change_hyst(level, $sformatf("hyst change to %0d", level));
+      park(1'b1);
+      ramp(1'b0, NOISE_UV, edges_down, fall_mv);
+      ramp(1'b1, NOISE_UV, edges_up, rise_mv);
+      $display("hyst %0d, code 7, noisy ramps: %0d edges down at %.2f mV, %0d up at %.2f mV", level, edges_down,
+               fall_mv, edges_up, rise_mv);
+      check(edges_up == 1 && edges_down == 1,
+            $sformatf("hyst %0d with noise: %0d edges down and %0d up, expected one each", level, edges_down,
+                      edges_up));
+    end
 
     // power-down entered with OUT high, clock running
     power_down(7);
