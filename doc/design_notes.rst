@@ -395,6 +395,13 @@ Testbench: Icarus reads a settled control as unknown
   The model tests with an XOR reduction against x instead, as the
   gate-level sequencer testbench already does.
 
+Testbench: the hysteresis ramps moved the input 1 ns after READY
+  The first hysteresis section of the bench around the model set its input
+  as soon as the PD-pulse case before it had seen READY high, 1 ns after the
+  edge, and the check one output lag after READY read OUT low at code 4.
+  This is the cause of the earlier failure of the same bench, so the fix is
+  the same: the section waits for one more clock edge before it moves INP.
+
 OpenROAD flow of the sequencer
   The stock core ring of the ihp-sg13g2 platform does not fit a block of
   this size (PDN-0185), so each part has Metal1 rails strapped on TopMetal1,
@@ -1107,6 +1114,59 @@ Model against the transistors
   corners. Its code-0 delay is 30.5 ns at tt against 29.2 ns on transistors
   (make sweep). Each corner's bench took 144 to 172 s with three decks at
   once on a shared machine.
+
+Hysteresis in the model
+  The model keeps the decision at the input of the output stage as its
+  state, which is where the circuit takes DEC from OUT2. While that state is
+  low it compares against the rising trip, while it is high against the
+  falling trip, and the delay equation takes the overdrive past the trip in
+  use. A crossing that is still pending leaves the trip where it is, so a
+  short excursion is cancelled at the same trip, as in the circuit, where
+  the hysteresis current moves only once OUT2 has switched. Each trip is the
+  HYST 0 trip plus a shift per level and direction, taken from DC sweeps up
+  and down of the core with the output stage (model/hysteresis.sp) at codes
+  0 and 7 and both ends of the common mode, in 0.1 mV steps. The shift is
+  interpolated in the common mode like the trip offset, and linearly in the
+  code between codes 0 and 7, because the bias current is linear in the
+  code. At HYST 0 the shift is zero, and the delay testbench and the control
+  test of the model printed the same lines as before with the tt parameters.
+  The model applies a new level at once, while the circuit's band settles
+  within about 1.5 us after a change of HYST or a wake-up, so the bench
+  around the model judges the band from 1.5 us after READY.
+
+  The model bench at tt on the schematic (signoff sim model --corner tt
+  --schematic) read these widths at code 7 and vcm = 0.1 V, the model's
+  from ramps of 10 uV every 400 ns in model/hysteresis_tb.sv:
+
+  =====  ==========  ===========
+  HYST   model       transistors
+  =====  ==========  ===========
+  1      9.41 mV     9.45 mV
+  2      18.44 mV    18.40 mV
+  3      36.65 mV    36.65 mV
+  =====  ==========  ===========
+
+  The block runs gave shifts of +4.85 to +5.15 and -4.45 to -5.55 mV at
+  HYST 1, and +18.55 to +20.65 and -18.05 to -22.95 mV at HYST 3, over both
+  codes and both ends of the common mode. The code-7 delay error (2.4%) and
+  the smallest code step (270 ps) read as in the same bench on the
+  schematic before the change. Run alone, the two block runs took about
+  14.5 s of processor time each and the transistors' hysteresis deck
+  at code 7 35 s, and Icarus takes about 3 s more. They run in three lanes
+  beside stage 1 and the bias in the last step of the bench. On two cores
+  of the shared machine the whole bench took 153 s and 274 processor-seconds
+  against 111 s and 201 processor-seconds before, though the unchanged
+  output and stage-1 decks also ran a fifth slower in that run.
+  Other corners have not been run.
+
+  In the bench around the model, at code 7 and tt parameters, INP ramps
+  through the threshold at 5 mV/us with a Gaussian sample of 2 mV rms
+  every 20 ns. At HYST 0 the fixed seed gave 19 edges up and 21 down, and
+  at HYST 1 to 3 one edge per crossing. Over seeds 1 to 100 (one-off runs of
+  a copy of the bench that takes the seed as an argument) HYST 2 and 3
+  gave one edge per crossing every time, and HYST 1 (9.4 mV wide) gave a
+  second edge with 3 seeds, so HYST 1 holds against this noise with little
+  margin.
 
 Delay against overdrive
   make sweep ran all 64 cases (eight codes, both ends of the common mode,

@@ -160,7 +160,7 @@ pending list.
 | make netlist | xschem netlists of the leaf cells into build/netlist |
 | make logic | Yosys synthesis of the sequencer to kit cells and its SPICE gate netlist |
 | make logic-test | Icarus testbench on the RTL and the gate netlist, and the netlist converter's tests |
-| make model CORNER=tt | the model bench at one corner: block runs, parameter file, model against the delay bench |
+| make model CORNER=tt | the model bench at one corner: block runs, parameter file, model against the delay and hysteresis benches |
 | make logic-bench | the self-checking bench of the RTL sequencer around the model, and the reset test |
 | make flow | both parts of the sequencer placed and routed by the stock OpenROAD flow, with slack and violations |
 | make measure-test, records-test, wake-table-test, model-test, flow-test, sweep-test | tests of the measurement, record, wake-table, model, flow and sweep scripts |
