@@ -44,7 +44,10 @@ save v(out) v(xdut.out1)
 
 * TRIP POINT
 if hyst_level > 0
-  * Both edges of the band, by sweeps up and down that start in the decision they leave
+  * Both edges of the band, by sweeps up and down that start in the decision they leave. The
+  * hysteresis leaf's loops need more Newton iterations and a 1 TOhm shunt on every node at
+  * some sweep starts.
+  option itl1=500 itl2=500 rshunt=1e12
   let low = vcm_level - 0.06
   let high = vcm_level + 0.06
   dc vtrip $&low $&high 50u

@@ -1,8 +1,7 @@
 * thurcmp_analog hysteresis: trip points by DC sweeps up and down at each HYST level
 .include $ROOT/spice/thurcmp_analog.spice
 .include $ROOT/benches/common/bench_parts.sp
-.param level=0 offset=0
-.csparam vcm_level={vcm} mid={vdd / 2}
+.csparam vcm_level={vcm} mid={vdd / 2} vdd_level={vdd}
 
 * SUPPLY AND REFERENCE
 vdd vdd 0 {vdd}
@@ -10,7 +9,10 @@ xref iref vdd bench_reference
 
 * CONTROL PINS
 xcode code0 code1 code2 vdd bench_code code={code}
-xhyst hyst0 hyst1 vdd bench_hyst hyst={level}
+* HYST0 and HYST1 are DC sources, so that each level is set by alter and every analysis starts
+* from the solution before it.
+vhyst0 hyst0 0 dc 0
+vhyst1 hyst1 0 dc 0
 vpd pd_s 0 0
 xpdbuf pdi pd_s vdd 0 sg13g2_buf_1
 xholdbuf hold pd_s vdd 0 sg13g2_buf_1
@@ -18,7 +20,7 @@ xholdbuf hold pd_s vdd 0 sg13g2_buf_1
 * INPUTS
 * INP is INN plus a swept offset, both through 1 kOhm.
 vinn inn_s 0 {vcm}
-voffset inp_s inn_s {offset}
+voffset inp_s inn_s dc 0
 rinp inp_s inp 1k
 rinn inn_s inn 1k
 
@@ -28,13 +30,13 @@ xload out vdd bench_load
 
 .control
 set num_threads=1
+* The loops of the hysteresis leaf need more Newton iterations than the default 100, and a 1 TOhm
+* shunt on every node, to find the operating point at the start of some sweeps (ss_cold).
+option itl1=500 itl2=500 rshunt=1e12
 save v(out) i(vdd) v(inp) v(inn) v(inp_s) v(inn_s)
 
 * HYST 0 TRIP
 * A coarse sweep finds the trip, a fine one resolves it to 20 uV.
-alterparam level = 0
-alterparam offset = 0
-reset
 dc voffset -0.15 0.15 1m
 meas dc coarse when v(out)=$&mid
 let low = coarse - 2m
@@ -46,66 +48,54 @@ setplot const
 let trip0_mv = 1000 * $trip0_text
 print trip0_mv
 
-* SUPPLY
-* At HYST 0 and 3, 50 mV to either side of the HYST 0 trip, where the decision is certain.
-let level = 0
-while level < 4
-  set level_text = "$&level"
-  let high_side = $trip0_text + 0.05
-  let low_side = $trip0_text - 0.05
-  set high_text = "$&high_side"
-  set low_text = "$&low_side"
-  alterparam level = $level_text
-  alterparam offset = $high_text
-  reset
-  op
-  let supply = -1e6 * i(vdd)
-  set high_supply = "$&supply"
-  let inp_current = 1e9 * (v(inp_s) - v(inp)) / 1k
-  let inn_current = 1e9 * (v(inn_s) - v(inn)) / 1k
-  set inp_text = "$&inp_current"
-  set inn_text = "$&inn_current"
-  alterparam offset = $low_text
-  reset
-  op
-  let supply = -1e6 * i(vdd)
-  set low_supply = "$&supply"
-  setplot const
-  let supply_h{$level_text}_high_ua = $high_supply
-  let supply_h{$level_text}_low_ua = $low_supply
-  let inp_h{$level_text}_na = $inp_text
-  let inn_h{$level_text}_na = $inn_text
-  let level = level + 3
-end
-let supply_h3_less_h0_high_ua = supply_h3_high_ua - supply_h0_high_ua
-let supply_h3_less_h0_low_ua = supply_h3_low_ua - supply_h0_low_ua
-print supply_h0_high_ua supply_h0_low_ua supply_h3_less_h0_high_ua supply_h3_less_h0_low_ua
-print inp_h0_na inn_h0_na inp_h3_na inn_h3_na
-
 * EACH LEVEL
-* The sweep up starts 40 mV below the HYST 0 trip and the sweep down 40 mV above it, so each
+* The sweep up starts 50 mV below the HYST 0 trip and the sweep down 50 mV above it, so each
 * starts in the decision that it must then leave. Steps of 0.1 mV resolve each fold to 0.1 mV.
+* The sweep up also gives the supply and the input currents at both of its ends, where the
+* decision is certain.
+let start_low = $trip0_text - 0.05
+let start_high = $trip0_text + 0.05
+set low_text = "$&start_low"
+set high_text = "$&start_high"
 let level = 0
 while level < 4
   set level_text = "$&level"
-  let start_low = $trip0_text - 0.04
-  let start_high = $trip0_text + 0.04
-  set low_text = "$&start_low"
-  set high_text = "$&start_high"
-  alterparam level = $level_text
-  alterparam offset = 0
-  reset
+  let bit0 = vdd_level * (level - 2 * floor(level / 2))
+  let bit1 = vdd_level * floor(level / 2)
+  alter vhyst0 dc = $&bit0
+  alter vhyst1 dc = $&bit1
   dc voffset $low_text $high_text 100u
   meas dc up when v(out)=$&mid rise=1
   set up_text = "$&up"
+  let supply = -1e6 * i(vdd)
+  let inp_current = 1e9 * (v(inp_s) - v(inp)) / 1k
+  let inn_current = 1e9 * (v(inn_s) - v(inn)) / 1k
+  meas dc supply_low find supply at=$low_text
+  meas dc supply_high find supply at=$high_text
+  meas dc inp_high find inp_current at=$high_text
+  meas dc inn_high find inn_current at=$high_text
+  set supply_low_text = "$&supply_low"
+  set supply_high_text = "$&supply_high"
+  set inp_text = "$&inp_high"
+  set inn_text = "$&inn_high"
   dc voffset $high_text $low_text -100u
   meas dc down when v(out)=$&mid fall=1
   set down_text = "$&down"
   setplot const
   let width_h{$level_text}_mv = 1000 * ($up_text - $down_text)
   let centre_h{$level_text}_mv = 1000 * (($up_text + $down_text) / 2 - $trip0_text)
+  let supply_h{$level_text}_high_ua = $supply_high_text
+  let supply_h{$level_text}_low_ua = $supply_low_text
+  let inp_h{$level_text}_na = $inp_text
+  let inn_h{$level_text}_na = $inn_text
   print width_h{$level_text}_mv centre_h{$level_text}_mv
   let level = level + 1
 end
+
+* SUPPLY
+let supply_h3_less_h0_high_ua = supply_h3_high_ua - supply_h0_high_ua
+let supply_h3_less_h0_low_ua = supply_h3_low_ua - supply_h0_low_ua
+print supply_h0_high_ua supply_h0_low_ua supply_h3_less_h0_high_ua supply_h3_less_h0_low_ua
+print inp_h0_na inn_h0_na inp_h3_na inn_h3_na
 .endc
 .end

@@ -1,5 +1,8 @@
 * thurcmp model: input trip points of the core at each HYST level, by DC sweeps up and down
 .param code=7 vcm_level=0.1 hyst=0
+* The loops of the hysteresis leaf need more Newton iterations than the default 100, and a 1 TOhm
+* shunt on every node, to find the operating point at the start of some sweeps (ss_cold).
+.option itl1=500 itl2=500 rshunt=1e12
 .csparam mid={vdd / 2}
 
 * SUPPLIES, CODE AND HYST
