@@ -178,6 +178,8 @@ endef
 $(LAYOUT)/%.gds: layout/%.tcl layout/draw.tcl
 	$(call magic_run,$*)
 
+$(LAYOUT)/thurcmp_core.gds $(LAYOUT)/thurcmp_analog.gds: layout/thurcmp_hyst.tcl
+
 # The leaves come first, since the macro's session writes the seqpower implant cell again.
 $(LAYOUT)/thurcmp_analog.gds: layout/thurcmp_analog.tcl layout/draw.tcl $(LEAVES:%=$(LAYOUT)/%.gds)
 	$(call magic_run,thurcmp_analog)

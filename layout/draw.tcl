@@ -96,6 +96,43 @@ proc pin {name layer x y} {
     port make
 }
 
+# IMPLANTS
+# Magic leaves nSD and EXTBlock off rhigh, and EXTBlock off rppd. They come from a read-only
+# GDS cell that is copied into every GDS written from this session. BOXES is a list of
+# layer, datatype and corners in the cell's own um. Magic sees no layers in that cell, and
+# the cell's box in Magic may end short of the implants.
+proc implants {cell boxes} {
+    set name ${cell}_implants
+    set path [file normalize build/layout/$name.gds]
+    file mkdir [file dirname $path]
+    set stamp [binary format S12 {0 0 0 0 0 0 0 0 0 0 0 0}]
+    set text [expr {[string length $name] % 2 ? "$name\0" : $name}]
+    set length [expr {4 + [string length $text]}]
+    set data [binary format SSS 6 0x0002 600]
+    append data [binary format SS 28 0x0102] $stamp [binary format SS $length 0x0206] $text
+    append data [binary format SSWW 20 0x0305 0x3E4189374BC6A7EF 0x3944B82FA09B5A53]
+    append data [binary format SS 28 0x0502] $stamp [binary format SS $length 0x0606] $text
+    foreach {layer datatype x1 y1 x2 y2} $boxes {
+        set points {}
+        foreach {x y} [list $x1 $y1 $x2 $y1 $x2 $y2 $x1 $y2 $x1 $y1] {
+            lappend points [expr {round($x * 1000)}] [expr {round($y * 1000)}]
+        }
+        append data [binary format S8 [list 4 0x0800 6 0x0D02 $layer 6 0x0E02 $datatype]] \
+            [binary format SSI* 44 0x1003 $points] [binary format SS 4 0x1100]
+    }
+    append data [binary format SSSS 4 0x0700 4 0x0400]
+    set file [open $path wb]
+    puts -nonewline $file $data
+    close $file
+
+    set readonly [gds readonly]
+    gds readonly true
+    gds read $path
+    gds readonly $readonly
+    load $cell
+    getcell $name child 0 0 parent 0 0
+}
+
 # ROWS
 # A row is a list of {name model w l nf side gate nets ?x?}. NETS names the nf + 1 source
 # and drain stripes from left to right. With SHARE, neighbours of equal width share a stripe

@@ -1,5 +1,6 @@
 source [file join [file dirname [info script]] draw.tcl]
 start thurcmp_core
+source [file join [file dirname [info script]] thurcmp_hyst.tcl]
 
 # FLOORPLAN
 # Bias array at the bottom, then the stage-2 and clamp NMOS, the load, the pair in its own
@@ -89,14 +90,26 @@ stack 1 3 $x_vss_right 10.9
 # STAGE 2 AND CLAMPS
 # Mdl and Mdh are non-conducting copies of Mcl and Mch on d1, so that both pair drains carry
 # the same junctions.
+# The hysteresis steering switches stand at the left end, Msd on d1 beside Mdl. Mso's drain
+# goes to OUT1 on a track of its own, so the script names it out1_mso.
 row nmos_clamps $y_nmos_clamps 1 [list \
+    [nmos hyst_Mso 2 0.13 1 top to_out1 {ho out1_mso} 5.14] \
+    [nmos hyst_Msd 2 0.13 1 bottom to_d1 {hd d1} 6.35] \
     [nmos stage1_Mdl 2.5 0.13 4 bottom VSS {tail d1 tail d1 tail} 7.96] \
     [nmos stage1_Mcl 2.5 0.13 4 bottom GL {tail OUT1 tail OUT1 tail}] \
     [nmos stage2_Mcs 4 0.25 2 bottom OUT1 {nf OUT2 nf} 12.64] \
     [nmos stage2_Mfoot 4 0.13 1 bottom PDIB {nf VSS}]] 50
 tracks nmos_clamps [list tail 14.2 $x_tail] [list VSS 14.6 $x_vss_hop] [list d1 13.4 $x_d1] \
-    [list OUT2 13.8 $x_out2] [list OUT1 13.4 $x_out1] {nf 13.0}
+    [list OUT2 13.8 $x_out2] [list OUT1 13.4 $x_out1] {nf 13.0} [list out1_mso 12.9 $x_out1] \
+    [list ho $y_exit_ho $hyst_lane_ho] [list hd $y_exit_hd $hyst_lane_hd]
 straps nmos_clamps
+foreach {net y} [list to_out1 $y_exit_to_out1 to_d1 $y_exit_to_d1] {
+    lassign $strap(nmos_clamps,$net) left right y_strap
+    set x [expr {($left + $right) / 2.0}]
+    rect m1 [expr {$x - 0.13}] $y [expr {$x + 0.13}] $y_strap
+    hyst_drop $x $y 4
+    hyst_m4 $x_out($net) $y $x
+}
 lassign $strap(nmos_clamps,VSS) left right
 rect m1 $left 10.9 $right [lindex $strap(nmos_clamps,VSS) 2]
 trunk $x_vss_hop 10.9 [track_via nmos_clamps VSS $x_vss_hop]
@@ -130,9 +143,25 @@ straps load
 # INPUT PAIR
 # Common centroid, ABBA over BAAB, A = Mp (INP, drain d1), B = Mn (INN, drain OUT1). Units of
 # two 3.75 um fingers share their tail stripes, with a dummy at each end. The well is tied
-# to tail on both sides.
+# to tail on the right, and reaches left over the hysteresis replica and its clamps.
+#
+# The replica of the pair stands left of it in the first row, in the pair's orientation and
+# between dummies of its own size: BAAB with A = Mra (drain x) and B = Mrb (drain nb). The
+# clamps Mc1 to Mc4 pull the replica's gates to tail while the circuit is off.
+set replica [list \
+    [pmos hyst_Mc1 0.5 0.13 1 bottom en {p_hi tail} -2.52] \
+    [pmos hyst_Mc2 0.5 0.13 1 bottom en {tail p_lo}] \
+    [pmos hyst_Mc3 0.5 0.13 1 bottom en {n_hi tail}] \
+    [pmos hyst_Mc4 0.5 0.13 1 bottom en {tail n_lo}] \
+    [pmos hyst_replica_dummy_left 1.25 0.3 1 bottom tie {tail tail} 0.72] \
+    [pmos hyst_Mrb1 1.25 0.3 1 top p_hi {nb tail}] \
+    [pmos hyst_Mra1 1.25 0.3 1 top p_lo {tail x}] \
+    [pmos hyst_Mra2 1.25 0.3 1 top n_lo {x tail}] \
+    [pmos hyst_Mrb2 1.25 0.3 1 top n_hi {tail nb}] \
+    [pmos hyst_replica_dummy_right 1.25 0.3 1 bottom tie {tail tail}]]
 foreach {name y order side} [list pair1 $y_pair1 {A B B A} bottom pair2 $y_pair2 {B A A B} top] {
-    set devices [list [pmos stage1_${name}_dummy_left 3.75 0.3 1 $side tie {tail tail} 6.6]]
+    set devices [expr {$name eq "pair1" ? $replica : {}}]
+    lappend devices [pmos stage1_${name}_dummy_left 3.75 0.3 1 $side tie {tail tail} 6.6]
     set index 0
     foreach letter $order {
         incr index
@@ -144,21 +173,49 @@ foreach {name y order side} [list pair1 $y_pair1 {A B B A} bottom pair2 $y_pair2
     }
     lappend devices [pmos stage1_${name}_dummy_right 3.75 0.3 1 $side tie {tail tail}]
     row $name $y 1 $devices 50
-    foreach x {5.85 14.15} {lappend stripes($name) [list $x tail [expr {$y - 1.875}] [expr {$y + 1.875}]]}
-    tracks $name [list d1 [expr {$y + 0.75}] $x_d1] [list tail [expr {$y + 0.25}] $x_tail] [list OUT1 [expr {$y - 0.75}] $x_out1]
+    lappend stripes($name) [list 14.15 tail [expr {$y - 1.875}] [expr {$y + 1.875}]]
+    set specs [list [list d1 [expr {$y + 0.75}] $x_d1] [list tail [expr {$y + 0.25}] $x_tail] \
+        [list OUT1 [expr {$y - 0.75}] $x_out1]]
+    if {$name eq "pair1"} {
+        lappend specs [list nb $y_exit_nb $hyst_lane_nb] [list x $y_exit_x $hyst_lane_x]
+        foreach net {p_hi p_lo n_hi n_lo} {
+            set pad [lsearch -index 1 -inline $pads(pair1) $net]
+            lappend specs [list $net $y_exit_gate($net) $x_switch($net) [lindex $pad 0]]
+        }
+    }
+    tracks $name {*}$specs
     straps $name
 }
-foreach x {5.85 14.15} {tap ns [expr {$x - 0.08}] 21.1 [expr {$x + 0.08}] 29.85}
-rect nwell 5.4 20.5 14.6 30.5
+tap ns 14.07 21.1 14.23 29.85
+rect nwell -3.0 20.5 14.6 30.5
 
+# Replica gates up to their wires, and the clamps' enable down to its Metal4 wire
+foreach net {p_hi p_lo n_hi n_lo} {
+    lassign $strap(pair1,$net) left right y_strap
+    set x [expr {($left + $right) / 2.0}]
+    rect m1 [expr {$x - 0.13}] [expr {$y_strap - 0.13}] [expr {$x + 0.13}] [expr {$y_exit_gate($net) + 0.15}]
+    via 1 $x $y_exit_gate($net)
+}
+set y_en [lindex $strap(pair1,en) 2]
+rect m1 -1.83 $y_exit_en -1.57 $y_en
+hyst_drop -1.7 $y_exit_en 4
+
+# INP and INN in Metal4 from the pair to the centre taps of the strings, and on to the left
+# edge for the macro's pins
 set y_inp [strap_via pair1 INP $x_inp 3]
 trunk $x_inp $y_inp [strap_via pair2 INP $x_inp 3]
-wire m2 0.26 $x_inp $y_inp 0.0 $y_inp
-pin INP m2 0.2 $y_inp
 set y_inn [strap_via pair2 INN $x_inn 3]
 trunk $x_inn [strap_via pair1 INN $x_inn 3] $y_inn
-wire m2 0.26 $x_inn $y_inn 15.2 $y_inn
-pin INN m2 15.0 $y_inn
+set x_core_left [expr {$hyst_left - 1.6}]
+foreach {net x y index} [list INP $x_inp $y_inp 3 INN $x_inn $y_inn 11] {
+    set x_tap [expr {[string_x $index] + $string_pitch / 2.0}]
+    stack 1 3 $x_tap $y_string_top
+    trunk $x_tap $y $y_string_top
+    hyst_tap3 $x_tap $y
+    hyst_tap3 $x $y
+    hyst_m4 $x_core_left $y $x
+    pin $net m4 [expr {$x_core_left + 0.1}] $y
+}
 
 # CLAMP BIAS REPLICAS
 row replica1 $y_replica1 0 [list \
@@ -238,6 +295,7 @@ foreach row {pair1 pair2 sources1} {track_via $row tail $x_tail}
 trunk $x_d1 [track_via nmos_clamps d1 $x_d1] [track_via pmos_clamps d1 $x_d1]
 foreach row {load pair1 pair2} {track_via $row d1 $x_d1}
 trunk $x_out1 $y_mcs_gate [track_via pmos_clamps OUT1 $x_out1]
+track_via nmos_clamps out1_mso $x_out1
 foreach row {nmos_clamps load pair1 pair2} {track_via $row OUT1 $x_out1}
 pin OUT1 m3 $x_out1 [expr {($y_pair1 + $y_pair2) / 2.0}]
 
@@ -261,4 +319,79 @@ foreach row {sources1 sources2} {track_via $row VDD $x_vdd}
 pin VDD m3 $x_vdd 46.7
 pin NREF m3 $x_nref 3.0
 
+# DECISION COPY
+# The stage-2 decision copy for the hysteresis steering, right of the PMOS sources: Mds, Mdl
+# and Mdu in series in the VDD well, Mdd under Mdu, its gate bridged to Mdu's.
+set y_dec_p 43.6
+set y_dec_n 40.0
+set x_dec 28.8
+row dec_p $y_dec_p 0 [list \
+    [pmos stage2_Mds 1 0.13 1 bottom PDI {VDD vdec} 24.6] \
+    [pmos stage2_Mdl 4 1 1 bottom PBIAS {vdec ndec}] \
+    [pmos stage2_Mdu 1 0.13 1 bottom OUT2 {ndec DEC}]]
+row dec_n $y_dec_n 0 [list [nmos stage2_Mdd 0.25 0.13 1 top OUT2 {DEC VSS} 30.0]]
+tracks dec_p {vdec 44.8} {ndec 44.8} [list DEC 45.3 $x_dec]
+tracks dec_n [list DEC 39.4 $x_dec] [list VSS 38.9 $x_vss_right]
+straps dec_p
+straps dec_n
+foreach stripe $stripes(dec_p) {
+    lassign $stripe x net low high
+    if {$net eq "VDD"} {rect m1 [expr {$x - 0.13}] [expr {$high - 0.07}] [expr {$x + 0.13}] 46.7}
+}
+tap ns 23.4 46.62 28.4 46.78
+rect nwell 23.8 41.0 29.3 47.2
+tap ps 29.3 38.22 32.0 38.38
+rect m1 30.38 38.3 30.64 38.9
+track_via dec_n DEC $x_dec
+trunk $x_dec $y_m4_dec [track_via dec_p DEC $x_dec]
+hyst_tap3 $x_dec $y_m4_dec
+trunk $x_vss_right [track_via replica2 VSS $x_vss_right] [track_via dec_n VSS $x_vss_right]
+
+
+# OUT2 to the bridge, PDI and PBIAS to their gates
+set y_dec_out2 42.2
+lassign $strap(dec_p,OUT2) left right
+set x_dec_out2 [expr {($left + $right) / 2.0}]
+lassign $strap(dec_n,OUT2) left right y_mdd
+set x_mdd [expr {($left + $right) / 2.0}]
+hyst_tap2 $x_out2 $y_dec_out2
+wire m2 0.26 $x_out2 $y_dec_out2 $x_mdd $y_dec_out2 $x_mdd $y_mdd
+rect m1 [expr {$x_dec_out2 - 0.13}] [expr {$y_dec_out2 - 0.15}] [expr {$x_dec_out2 + 0.13}] [lindex $strap(dec_p,OUT2) 2]
+via 1 $x_dec_out2 $y_dec_out2
+strap_via dec_n OUT2 $x_mdd 2
+trunk $x_pdi [lindex $strap(sources1,PDI) 2] [strap_via dec_p PDI $x_pdi 3]
+lassign $strap(dec_p,PBIAS) left right y
+set x_dec_pbias [expr {($left + $right) / 2.0}]
+trunk $x_dec_pbias $y_m4_pbias [strap_via dec_p PBIAS $x_dec_pbias 3]
+hyst_tap3 $x_dec_pbias $y_m4_pbias
+
+# LINKS TO THE HYSTERESIS BLOCK
+# Metal4 between the core's trunks and the block's lanes
+hyst_m4 $bus_lane(PBIAS) $y_m4_pbias $x_dec_pbias
+hyst_tap3 $x_pbias $y_m4_pbias
+hyst_m4 $bus_lane(PDI) $y_m4_pdi $x_pdi
+hyst_tap3 $x_pdi $y_m4_pdi
+hyst_m4 $bus_lane(DEC) $y_m4_dec $x_dec
+hyst_m4 $x_lane_nref $y_m4_nref $x_nref
+hyst_tap3 $x_nref $y_m4_nref
+trunk $x_vdd 36.3 $y_vdd_tie
+hyst_tap3 $x_vdd $y_vdd_tie
+hyst_m4 $x_lane_vdd $y_vdd_tie $x_vdd
+
+# HYST0 and HYST1 leave at the bottom edge beside the code pins
+foreach {net x y lane} [list HYST0 9.2 $y_m4_hyst0 $x_lane_hyst0 HYST1 9.9 $y_m4_hyst1 $x_lane_hyst1] {
+    hyst_m4 $lane $y $x
+    hyst_tap3 $x $y
+    trunk $x -0.3 $y
+    pin $net m3 $x -0.2
+}
+
+# Substrate tie for the upper tap switches, on VSS through the core's VSS trunk
+set y_switch_tie 37.5
+tap ps -6.0 [expr {$y_switch_tie - 0.08}] -0.3 [expr {$y_switch_tie + 0.08}]
+hyst_drop -0.15 $y_switch_tie 3
+wire m3 0.3 -0.15 $y_switch_tie $x_vss $y_switch_tie
+trunk $x_vss [lindex $track(pmos_clamps,VSS)] $y_switch_tie
+
+implants thurcmp_core $hyst_implants
 finish thurcmp_core

@@ -16,47 +16,13 @@ set x_discharge 20.1
 
 # FILTER RESISTOR
 # Drawn straight at its full length so that the extracted l is the PCell's. Magic leaves
-# nSD and EXTBlock off rhigh, so they come from a read-only GDS cell that is copied into
-# every GDS written from this session. Magic sees no layers in that cell, and the cell's
-# box in Magic ends 0.13 um short of the implants at the resistor's right end.
-proc seqpower_implants {cell boxes} {
-    set name ${cell}_implants
-    set path [file normalize build/layout/$name.gds]
-    file mkdir [file dirname $path]
-    set stamp [binary format S12 {0 0 0 0 0 0 0 0 0 0 0 0}]
-    set text [expr {[string length $name] % 2 ? "$name\0" : $name}]
-    set length [expr {4 + [string length $text]}]
-    set data [binary format SSS 6 0x0002 600]
-    append data [binary format SS 28 0x0102] $stamp [binary format SS $length 0x0206] $text
-    append data [binary format SSWW 20 0x0305 0x3E4189374BC6A7EF 0x3944B82FA09B5A53]
-    append data [binary format SS 28 0x0502] $stamp [binary format SS $length 0x0606] $text
-    foreach {layer datatype x1 y1 x2 y2} $boxes {
-        set points {}
-        foreach {x y} [list $x1 $y1 $x2 $y1 $x2 $y2 $x1 $y2 $x1 $y1] {
-            lappend points [expr {round($x * 1000)}] [expr {round($y * 1000)}]
-        }
-        append data [binary format S8 [list 4 0x0800 6 0x0D02 $layer 6 0x0E02 $datatype]] \
-            [binary format SSI* 44 0x1003 $points] [binary format SS 4 0x1100]
-    }
-    append data [binary format SSSS 4 0x0700 4 0x0400]
-    set file [open $path wb]
-    puts -nonewline $file $data
-    close $file
-
-    set readonly [gds readonly]
-    gds readonly true
-    gds read $path
-    gds readonly $readonly
-    load $cell
-    getcell $name child 0 0 parent 0 0
-}
-
+# nSD and EXTBlock off rhigh, so they come from the implant cell.
 set x_res [expr {$x_res_left + 12.78}]
 set resistor [magic::gencell_makecell sg13g2::rhigh w 0.5 l 25 m 1 nx 1 guard 0 bar 0 vias 0 doports 0]
 getcell $resistor 90 child 0 0 parent $x_res $y_res
 identify Rfilter
 set implant [list [expr {$x_res - 13.11}] [expr {$y_res - 0.43}] [expr {$x_res + 13.11}] [expr {$y_res + 0.43}]]
-seqpower_implants thurcmp_seqpower [list 7 0 {*}$implant 111 0 {*}$implant]
+implants thurcmp_seqpower [list 7 0 {*}$implant 111 0 {*}$implant]
 
 # DEVICE ROW
 # The decap is split into four 5 um fingers so that it is no taller than the header. The two
