@@ -12,8 +12,9 @@ start thurcmp_analog
 # PLACEMENT
 # The core on the left, the leaves in a column to its right with a channel of vertical Metal5
 # tracks between. Everything below Metal4 belongs to the leaves, so the macro wires in Metal4
-# (mostly across) and Metal5 (mostly up), and VDD and VSS come down from TopMetal1 straps.
-set width 50.0
+# (mostly across) and Metal5 (mostly up), and VDD and VSS come down from TopMetal1 straps. The
+# core's origin lies right of its hysteresis block, which reaches 46.62 um to its left.
+set width 96.62
 set height 61.0
 
 proc place {name cell x y} {
@@ -35,11 +36,11 @@ proc at {name net {index 0}} {
 set pins(sg13g2_inv_1,A) {{0.4675 1.685 m1}}
 set pins(sg13g2_inv_1,Y) {{0.97 0.9 m1}}
 
-place xcore thurcmp_core 3.0 3.5
-place xpdsw thurcmp_pdsw 40.0 29.45
-place xoutput thurcmp_output 40.24 38.4
-place xpdib sg13g2_inv_1 46.0 24.0
-place xseqpower thurcmp_seqpower 20.5 51.6
+place xcore thurcmp_core 49.62 3.5
+place xpdsw thurcmp_pdsw 86.62 29.45
+place xoutput thurcmp_output 86.86 38.4
+place xpdib sg13g2_inv_1 92.62 24.0
+place xseqpower thurcmp_seqpower 67.12 51.6
 
 # WIRING
 proc m4 {x1 y1 x2 y2} {wire m4 0.3 $x1 $y1 $x2 $y2}
@@ -87,27 +88,27 @@ proc strap_stack {x y} {
 # SIGNALS
 # OUT1 straight across from the core's trunk to the clamp in the switches, on its own track
 set out1 [at xpdsw OUT1]
-link [list 13.34 [lindex $out1 1] 3] $out1 across
+link [list 59.96 [lindex $out1 1] 3] $out1 across
 
 # OUT2 from the core's trunk to the switches, then up over the switches to the output stage
 set out2 [at xpdsw OUT2]
-link [list 23.6 [lindex $out2 1] 3] $out2 across
-link $out2 [at xoutput OUT2] up {41.61 37.4} {46.55 37.4} {46.55 40.02}
+link [list 70.22 [lindex $out2 1] 3] $out2 across
+link $out2 [at xoutput OUT2] up {88.23 37.4} {93.17 37.4} {93.17 40.02}
 
 # PDI along one track from the core to the right edge, with drops to the switches and the
 # PDIB inverter
 set y_pdi 28.4
-link [list 25.5 $y_pdi 3] [at xpdsw PDI] across [list 41.16 $y_pdi]
-rect m4 41.16 [expr {$y_pdi - 0.15}] $width [expr {$y_pdi + 0.15}]
+link [list 72.12 $y_pdi 3] [at xpdsw PDI] across [list 87.78 $y_pdi]
+rect m4 87.78 [expr {$y_pdi - 0.15}] $width [expr {$y_pdi + 0.15}]
 
 # PBIAS up the channel from the core to the switches and round the output stage to its top
-set x_pbias 37.0
+set x_pbias 83.62
 set pbias [at xpdsw PBIAS]
-link [at xcore PBIAS] $pbias across [list $x_pbias 15.5] [list $x_pbias 36.3] {42.63 36.3}
-link $pbias [at xoutput PBIAS] up {42.63 36.3} {45.95 36.3} {45.95 47.07}
+link [at xcore PBIAS] $pbias across [list $x_pbias 15.5] [list $x_pbias 36.3] {89.25 36.3}
+link $pbias [at xoutput PBIAS] up {89.25 36.3} {92.57 36.3} {92.57 47.07}
 
 # PDIB from the inverter along the channel to the core's foot switch and to the switches
-set x_pdib 37.6
+set x_pdib 84.22
 set inverter_a [at xpdib A]
 set inverter_y [at xpdib Y]
 link $inverter_y [at xcore PDIB] across [list $x_pdib [lindex $inverter_y 1]] [list $x_pdib 8.3]
@@ -116,22 +117,19 @@ m5 $x_pdib [lindex $inverter_y 1] $x_pdib 32.65
 link [list [lindex $inverter_a 0] $y_pdi] $inverter_a up
 
 # NREF under the output row of the switches and back across the core to the diode
-link [at xpdsw NREF] [at xcore NREF] up {41.82 27.0} {8.6 27.0}
+link [at xpdsw NREF] [at xcore NREF] up {88.44 27.0} {55.22 27.0}
 
 # Switches to the output stage: INV round the right of the switches, VINV out to a track of
 # its own
-link [at xpdsw INV] [at xoutput INV] across {44.75 31.0} {44.75 38.6} {42.89 38.6}
-link [at xpdsw VINV] [at xoutput VINV] across {45.35 33.85} {45.35 45.4}
+link [at xpdsw INV] [at xoutput INV] across {91.37 31.0} {91.37 38.6} {89.51 38.6}
+link [at xpdsw VINV] [at xoutput VINV] across {91.97 33.85} {91.97 45.4}
 
 # INPUTS
-# INP and INN leave the core on Metal4 at the left edge, INP off its Metal2 wire
-set inp [at xcore INP]
-set inp [list 4.2 [lindex $inp 1] 2]
-up $inp
-rect m4 0 [expr {[lindex $inp 1] - 0.15}] [lindex $inp 0] [expr {[lindex $inp 1] + 0.15}]
-set inn [at xcore INN]
-up $inn
-rect m4 0 [expr {[lindex $inn 1] - 0.15}] [lindex $inn 0] [expr {[lindex $inn 1] + 0.15}]
+# INP and INN leave the core on Metal4 at its left edge, which is the macro's
+foreach net {INP INN} {
+    lassign [at xcore $net] x y
+    rect m4 0 [expr {$y - 0.15}] $x [expr {$y + 0.15}]
+}
 
 # CONTROL
 # HOLD, the output and the sequencer's pins leave at the right edge for the sequencer
@@ -146,28 +144,28 @@ to_right [at xoutput OUT]
 to_right [at xseqpower PD]
 to_right [at xseqpower VDDC]
 set ready [at xseqpower READY]
-link $ready {21.1 58.4} up
-to_right {21.1 58.4 4}
+link $ready {67.72 58.4} up
+to_right {67.72 58.4 4}
 
 # IREF straight down to the bottom edge
 set iref [at xpdsw IREF]
 up $iref
 turn {*}[lrange $iref 0 1]
-rect m5 42.48 0 42.78 [lindex $iref 1]
+rect m5 89.1 0 89.4 [lindex $iref 1]
 
-# The code pins run on down in Metal3
-foreach net {CODE0 CODE1 CODE2} {
+# The code and hysteresis pins run on down in Metal3
+foreach net {HYST0 HYST1 CODE0 CODE1 CODE2} {
     lassign [at xcore $net] x y
     rect m3 [expr {$x - 0.13}] 0 [expr {$x + 0.13}] $y
 }
 
 # KIT INVERTER TIES
 # The rails run on to the right over a substrate tie and a well tie, as in a row of cells
-rect m1 46.0 23.78 48.4 24.22
-rect m1 46.0 27.56 48.4 28.0
-tap ps 47.75 23.92 48.15 24.08
-tap ns 47.75 27.7 48.15 27.86
-rect nwell 47.44 25.9 48.5 28.3
+rect m1 92.62 23.78 95.02 24.22
+rect m1 92.62 27.56 95.02 28.0
+tap ps 94.37 23.92 94.77 24.08
+tap ns 94.37 27.7 94.77 27.86
+rect nwell 94.06 25.9 95.12 28.3
 
 # SUBSTRATE RING
 set ring 1.0
@@ -181,8 +179,8 @@ foreach {x1 y1 x2 y2} [list $ring $ring [expr {$width - $ring}] [expr {$ring + 0
 # POWER
 # VSS on two TopMetal1 straps and VDD on two, over the whole height, so that a grid above
 # reaches them. Each leaf's supply pin is stacked up to its strap where Metal5 is free.
-set vss_straps {3.5 33.5}
-set vdd_straps {26.1 44.2}
+set vss_straps {50.12 80.12}
+set vdd_straps {72.72 90.82}
 foreach x [concat $vss_straps $vdd_straps] {
     rect m6 [expr {$x - 1.0}] 0 [expr {$x + 1.0}] $height
 }
@@ -200,21 +198,21 @@ proc supply {point x} {
     if {$x != $x0} {m4 $x0 $y $x $y}
     strap_stack $x $y
 }
-supply [list 3.5 4.0 3] 3.5
-supply [at xcore VDD] 26.1
+supply [list 50.12 5.5 3] 50.12
+supply [lrange [at xcore VDD] 0 1] 72.72
 # The two VDD straps are joined inside the macro too, along the top of the core
-wire m4 1.0 26.1 50.2 44.2 50.2
-strap_stack 44.2 50.2
-supply [at xseqpower VSS 1] 33.5
-supply [at xseqpower VDD] 44.4
-supply [at xpdsw VSS] 33.5
-supply [at xpdsw VDD 1] 44.0
-supply [at xoutput VSS] 33.5
-supply [at xoutput VDD] 44.0
-stack 1 4 46.4 24.0 1
-supply {46.4 24.0} 33.5
-stack 1 4 47.95 27.78 1
-supply {47.95 27.78} 44.0
+wire m4 1.0 72.72 50.2 90.82 50.2
+strap_stack 90.82 50.2
+supply [at xseqpower VSS 1] 80.12
+supply [at xseqpower VDD] 91.02
+supply [at xpdsw VSS] 80.12
+supply [at xpdsw VDD 1] 90.62
+supply [at xoutput VSS] 80.12
+supply [at xoutput VDD] 90.62
+stack 1 4 93.02 24.0 1
+supply {93.02 24.0} 80.12
+stack 1 4 94.57 27.78 1
+supply {94.57 27.78} 90.62
 
 # PINS
 # Every port on the edge, on the metal of its wire
@@ -226,8 +224,8 @@ proc edge_pin {name layer x y {use signal} {class input}} {
     port class $class
 }
 foreach {name y} {INP 28.545 INN 29.405} {edge_pin $name m4 0.1 $y}
-foreach net {CODE0 CODE1 CODE2} {edge_pin $net m3 [lindex [at xcore $net] 0] 0.1}
-edge_pin IREF m5 42.63 0.1 signal inout
+foreach net {HYST0 HYST1 CODE0 CODE1 CODE2} {edge_pin $net m3 [lindex [at xcore $net] 0] 0.1}
+edge_pin IREF m5 89.25 0.1 signal inout
 foreach {name y class} {PDI 28.4 input HOLD 32.15 input OUT 39.4 output PD 55.6 input
     READY 58.4 inout VDDC 59.17 inout} {
     edge_pin $name m4 [expr {$width - 0.1}] $y signal $class
