@@ -379,7 +379,7 @@ hyst_tap3 $x_vdd $y_vdd_tie
 hyst_m4 $x_lane_vdd $y_vdd_tie $x_vdd
 
 # HYST0 and HYST1 leave at the bottom edge beside the code pins
-foreach {net x y lane} [list HYST0 9.2 $y_m4_hyst0 $x_lane_hyst0 HYST1 9.9 $y_m4_hyst1 $x_lane_hyst1] {
+foreach {net x y lane} [list HYST0 8.2 $y_m4_hyst0 $x_lane_hyst0 HYST1 8.9 $y_m4_hyst1 $x_lane_hyst1] {
     hyst_m4 $lane $y $x
     hyst_tap3 $x $y
     trunk $x -0.3 $y
