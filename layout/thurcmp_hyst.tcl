@@ -1,9 +1,8 @@
-# Sourced by layout/thurcmp_core.tcl, which it draws into, left of the core's own devices and
-# in the core's coordinates. The replica pair and its clamps stand in the input pair's well
-# and the steering switches in the stage-1 clamp row, so the core's script draws those.
-
 # FLOORPLAN
-# The two resistor strings stand upright next to the core, with the tap switches in a column
+# Drawn into thurcmp_core by the core's script, left of the core's own devices and in the
+# core's coordinates. The replica pair and its clamps stand in the input pair's well and the
+# steering switches in the stage-1 clamp row, so the core's script draws those. The two
+# resistor strings stand upright next to the core, with the tap switches in a column
 # between them and the core. The rest stands in rows left of the strings: the output arrays
 # at the bottom, the replica load and the amplifier, the logic with its channel, the three
 # reference copies and the PMOS mirror on top. Long nets cross in Metal4, rows are joined by
@@ -17,11 +16,11 @@ set hyst_lane_x -22.6
 set hyst_lane_nb -23.2
 
 # Exits into the core, in Metal2 unless noted
-set y_exit_to_out1 15.4
-set y_exit_to_d1 12.2
+set y_exit_to_out1 15.4 ;# Metal4
+set y_exit_to_d1 12.2 ;# Metal4
 set y_exit_ho 13.8
 set y_exit_hd 14.6
-set y_exit_en 21.4
+set y_exit_en 21.4 ;# Metal4
 set y_exit_nb 22.15
 set y_exit_x 22.65
 array set y_exit_gate {p_hi 24.2 p_lo 24.7 n_lo 25.2 n_hi 25.7}
@@ -165,9 +164,9 @@ foreach net {p_hi p_lo n_hi n_lo} {
 }
 
 # OUTPUT ARRAYS
-# Mhd (14 fingers), Mho (12) and Mf (1), all 1u/4u on gf, interdigitated in six rows of up to five
-# places: A is a two-finger unit of Mhd, B of Mho, h one finger of Mhd and f is Mf. Mf
-# stands in the middle row between units of Mhd. VSS runs in a Metal1 rail under each row.
+# Mhd (14 fingers), Mho (12) and Mf (1), all 1u/4u on gf, interdigitated in six rows: A is a
+# two-finger unit of Mhd, B of Mho, h one finger of Mhd and f is Mf, which stands in the
+# middle row between units of Mhd. VSS runs in a Metal1 rail under each row.
 proc array_place {name kind} {
     global array_count
     incr array_count($kind)
@@ -177,9 +176,9 @@ proc array_place {name kind} {
         B {nmos hyst_Mho_$n 1 4 2 top gf {VSS ho VSS}}
         h {nmos hyst_Mhd_single_$n 1 4 1 top gf {VSS hd}}
         f {nmos hyst_Mf 1 4 1 top gf {VSS x}}
-        }
+    }
 }
-array set array_count {A 0 B 0 h 0 f 0 d 0}
+array set array_count {A 0 B 0 h 0 f 0}
 set array_rows {{B A} {B B h} {A f A} {B B h} {A A} {A B}}
 set index 0
 foreach pattern $array_rows {
@@ -203,12 +202,11 @@ foreach pattern $array_rows {
     }
     rect m1 [expr {$hyst_lane_vss - 0.2}] [expr {$y_rail - 0.13}] [expr {$right + 0.13}] [expr {$y_rail + 0.13}]
     stack 1 3 $hyst_lane_vss $y_rail
-    set y_gf [strap_via hyst_array$index gf $hyst_lane_gf 3]
+    strap_via hyst_array$index gf $hyst_lane_gf 3
     foreach net {hd ho x} {
         if {[info exists track(hyst_array$index,$net)]} {track_via hyst_array$index $net [set hyst_lane_$net]}
     }
 }
-set y_array_top [expr {1.4 + 2.1 * 5}]
 
 # REPLICA LOAD AND AMPLIFIER LOAD
 # Mlb (diode) and Mlb2 as one pair, Mola (diode) and Molb as the other, sources shared
