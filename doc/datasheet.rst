@@ -15,7 +15,8 @@ bounded output swing, a common-source second stage, a current-limited
 inverter with a kit buffer (sg13g2_buf_2) on OUT, power-down switches, and
 the wake-up sequencer built from kit standard cells. Every device is
 sg13_lv. The whole analog path is drawn as one hard macro, thurcmp_analog,
-of 50 x 61 um (3050 um^2): the core (bias, first and second stage), the
+of 96.6 x 61 um (5894 um^2): the core (bias, first and second stage, and
+the hysteresis block with its resistor strings on the core's left), the
 output stage, the power-down switches, the PDIB inverter and the
 sequencer's power devices (the header of its switched supply VDDC, the
 VDDC decap and discharge, and the READY pull-down). The sequencer's logic
@@ -26,9 +27,10 @@ the RTL or from the routed reference of the stock OpenROAD flow.
    :width: 360
 
 thurcmp_analog as built by make layout (drawing layers and ports, KLayout,
-made by make layout-png). The core is the block on the left, the leaves
-stand in a column on the right, and the sequencer's power devices lie along
-the top.
+made by make layout-png). The core is the block on the left, with its
+hysteresis block (output arrays, logic, reference copies and the two
+resistor strings) in its left half, the leaves stand in a column on the
+right, and the sequencer's power devices lie along the top.
 
 Pins
 ----
@@ -56,7 +58,7 @@ Drawn macro
 
 build/layout/thurcmp_analog.gds and build/layout/thurcmp_analog.lef are
 written by make layout from the Magic scripts in layout/. The LEF abstract
-is a block of 50 x 61 um with its origin at the lower left. Every signal
+is a block of 96.62 x 61 um with its origin at the lower left. Every signal
 pin is a wire that ends on the outline, VDD and VSS are TopMetal1 straps
 over the whole height, and the rest of Metal1 to TopMetal1 is obstruction.
 Positions are in um from the origin, as the LEF gives them.
@@ -66,20 +68,22 @@ pin     edge      layer      position (um)         connects to
 ======  ========  =========  ====================  ======================================
 INP     left      Metal4     y 28.40 to 28.70      comparator input
 INN     left      Metal4     y 29.26 to 29.56      comparator input
-CODE0   bottom    Metal3     x 13.83 to 14.09      sequencer CODE_Q0
-CODE1   bottom    Metal3     x 15.36 to 15.62      sequencer CODE_Q1
-CODE2   bottom    Metal3     x 18.42 to 18.68      sequencer CODE_Q2
-IREF    bottom    Metal5     x 42.48 to 42.78      reference current source
+HYST0   bottom    Metal3     x 57.69 to 57.95      sequencer HYST_Q0
+HYST1   bottom    Metal3     x 58.39 to 58.65      sequencer HYST_Q1
+CODE0   bottom    Metal3     x 60.45 to 60.71      sequencer CODE_Q0
+CODE1   bottom    Metal3     x 61.98 to 62.24      sequencer CODE_Q1
+CODE2   bottom    Metal3     x 65.04 to 65.30      sequencer CODE_Q2
+IREF    bottom    Metal5     x 89.10 to 89.40      reference current source
 PDI     right     Metal4     y 28.25 to 28.55      sequencer PDI
 HOLD    right     Metal4     y 32.00 to 32.30      sequencer HOLD
 OUT     right     Metal4     y 39.25 to 39.55      comparator output
 PD      right     Metal4     y 55.45 to 55.75      the same PD net as the sequencer
 READY   right     Metal4     y 58.25 to 58.55      sequencer READY output
 VDDC    right     Metal4     y 59.02 to 59.32      supply pins of the sequencer's switched part
-VSS     straps    TopMetal1  x 2.5 to 4.5 and      ground grid
-                             32.5 to 34.5
-VDD     straps    TopMetal1  x 25.1 to 27.1 and    supply grid
-                             43.2 to 45.2
+VSS     straps    TopMetal1  x 49.12 to 51.12 and  ground grid
+                             79.12 to 81.12
+VDD     straps    TopMetal1  x 71.72 to 73.72 and  supply grid
+                             89.82 to 91.82
 ======  ========  =========  ====================  ======================================
 
 A ring of substrate ties runs inside the outline, and every leaf ties its

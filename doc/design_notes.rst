@@ -774,6 +774,55 @@ Hysteresis circuit: first cut kept out of the core
   0.38 uA over HYST 0, inside the 0.5 uA budget, with the replica's tail
   fed from VDD.
 
+Hysteresis block in the drawn core
+  layout/thurcmp_hyst.tcl draws thurcmp_hyst into the core, left of the
+  core's own devices: the two rppd strings upright in one pitch, the tap
+  switches in a column between them and the core, and rows for the output
+  arrays, the replica and amplifier loads, the amplifier pair in its own
+  well, the logic and the three reference copies with the PMOS mirror. The
+  core's script draws the replica pair and its clamps in the input pair's
+  first row and well, Msd and Mso at the left end of the stage-1 clamp row,
+  and the decision copy beside stage 2. These went wrong on the way, each
+  found by Magic's DRC or by signoff run --only drc,lvs on the core or the
+  macro:
+
+  - Logic outputs on one stripe gave 0.4 um Metal2 tracks, under the
+    Metal2 minimum area and 0.2 um from their neighbours (M2.d, M2.b). Such
+    outputs now stand on an upright via pad, and neighbouring gates take
+    their output tracks on two levels in turn.
+  - Tied dummies at the ends of the 4 um array rows put their tie 0.06 um
+    from the long gate contact (M1.b). The arrays now have no dummies; every
+    row ends in a unit of Mhd or Mho on gf, and Mf stands in the middle row.
+  - The tap switches stood 0.39 um from the nearest string (Magic's rppd to
+    diffusion rule of 0.4 um). Moved right, the last one sat 0.04 um from
+    the core's VDD well (NW.d), so the switch column's pitch went from 1.6
+    to 1.5 um.
+  - Mso's drain, run down to its own track to OUT1, came 0.09 um from its
+    gate strap (M1.b). Mso's gate now faces up.
+  - The first LVS found DEC on VSS, because Mdd's DEC and VSS tracks shared
+    one y, the Mso track without its via to the OUT1 trunk, and the
+    amplifier's well without its lane to Mot. Mdd stands apart with its
+    tracks on two levels, and both vias were added.
+  - The kit's deck found the upper tap switches more than 20 um from a
+    substrate tie (LU.b). A tie above the string tops now joins the core's
+    VSS trunk.
+  - In the macro a VDD via of the macro's supply stack partly overlapped
+    the core's own (Magic's subcell overlap rule). The macro now lands on
+    the core's Metal4 there without a stack of its own, and its VSS stack on
+    the core moved off the new HYST0 wire.
+  - With tests/faults/out1_beside_vss.patch applied, the OUT1 trunk below
+    the core came 0.16 um from the HYST1 pin's Metal3. The HYST pins moved
+    1 um left.
+
+  The extracted core carries 10.6 fF of wiring on OUT1 against 9.3 fF
+  before, so it is over the 10 fF budget of the Budgets section. Of the
+  1.4 fF added, 0.65 fF is coupling to d1 from Mso's 5 um Metal2 link to
+  the OUT1 trunk, which runs 0.24 um from the d1 track over about 3 um; the
+  rest is the link's own area and its crossings of the hd and ho wires
+  (signoff extract signoff/thurcmp_core.toml thurcmp_core, summed as for
+  the first core). D1 carries 17.9 fF and OUT2 11.4 fF, 1.8 fF more than
+  before, from the wire to the decision copy.
+
 Records
 -------
 
@@ -995,6 +1044,20 @@ Drawn analog path
   thurcmp_analog). The power-down current at 125 C on the extracted macro
   is 555 nA at ff_hot (signoff sim signoff/thurcmp_analog.toml pdcurrent,
   row analog_powerdown_hot, at most 1000 nA).
+
+Drawn core and macro with the hysteresis block
+  The core with the hysteresis block measures 79.62 x 47.68 um (3798 um^2)
+  and the macro 96.62 x 61 um (5894 um^2); the macro grew only by the
+  core's new width. signoff run --only drc,lvs passes on
+  signoff/thurcmp_core.toml, and --only drc,lvs,lef on
+  signoff/thurcmp_analog.toml. The extracted macro carries 13.3 fF of
+  wiring on OUT1, 16.7 fF on OUT2 and 59.8 fF on PBIAS (signoff extract
+  signoff/thurcmp_analog.toml thurcmp_analog). The code-7 delay of the
+  extracted core at tt, HYST low, is 3.26 ns at vcm = 0.1 V and 3.77 ns at
+  vcm = 0.35 V (signoff sim signoff/thurcmp_core.toml delay --corner tt),
+  against 2.95 and 3.44 ns for the first core; on the schematic with the
+  hysteresis circuit the same run gives 3.16 and 3.58 ns, so the drawn
+  wiring adds 0.10 and 0.19 ns. The other corners were not run.
 
 Offset on the drawn macro
   With the whole analog path extracted, the 40 fixed-seed samples at

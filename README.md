@@ -2,7 +2,7 @@
 
 thurcmp is a continuous-time voltage comparator hard macro for the analog
 peripheral block of an MCU on IHP SG13G2. Its whole analog path is drawn as
-one macro, thurcmp_analog, of 50 x 61 um (3050 um^2), with a LEF abstract
+one macro, thurcmp_analog, of 96.6 x 61 um (5894 um^2), with a LEF abstract
 for placement. A 3-bit code scales every bias current together, so speed
 and power move over eight steps while the ratio between the stages stays
 fixed (the step-tuned bias of "Dependable Digitally-Assisted Mixed-Signal
@@ -15,7 +15,8 @@ code 7), so the wake-up time is known to the cycle.
 ![thurcmp_analog as drawn](doc/thurcmp_analog_layout.png)
 
 The macro holds the core (bias, first and second stage, with a
-common-centroid input pair) on the left, the output stage, the power-down
+common-centroid input pair, and the hysteresis block with its two resistor
+strings in its left half) on the left, the output stage, the power-down
 switches and the kit inverter that makes PDIB in a column on the right, and
 the sequencer's power devices (the header of its switched supply VDDC, the
 VDDC decap and discharge, and the READY pull-down with its PD filter) along
