@@ -1,7 +1,8 @@
 * thurcmp delay at one code, common mode and overdrive, both output edges
 .include $ROOT/spice/thurcmp_analog.spice
 .include $ROOT/benches/common/bench_parts.sp
-.param overdrive=0.01 hyst=0 half_band=0
+.param overdrive=0.01
+.param hyst=0 half_band=0
 * Every wait is over three times the slowest delay that a row measures at its code. Waits half
 * as long again moved the code-0 fall at ss_hot by 29 ps, because OUT1 still settles on its high
 * clamp. The first step needs no wait, since the transient starts from the operating point of

@@ -91,8 +91,8 @@ C {lab_pin.sym} 220 570 0 0 {name=l103 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 220 600 0 0 {name=l104 sig_type=std_logic lab=VDD}
 T {decision copy of the output inverter at twice its size: DEC switches ahead of INV and OUT} 240 590 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 720 0 0 {name=Mdl
-l=1u
-w=16u
+l=0.5u
+w=8u
 ng=2
 m=1
 model=sg13_lv_pmos
@@ -102,7 +102,7 @@ C {lab_pin.sym} 220 750 0 0 {name=l105 sig_type=std_logic lab=ndec}
 C {lab_pin.sym} 180 720 0 1 {name=l106 sig_type=std_logic lab=PBIAS}
 C {lab_pin.sym} 220 690 0 0 {name=l107 sig_type=std_logic lab=vdec}
 C {lab_pin.sym} 220 720 0 0 {name=l108 sig_type=std_logic lab=VDD}
-T {two PBIAS units: 2 Ib at most, only with OUT2 parked at the trip} 240 710 0 0 0.2 0.2 {}
+T {W/L of two PBIAS units at half their length, to fit beside the sources: about 2 Ib, only with OUT2 at the trip} 240 710 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 840 0 0 {name=Mdu
 l=0.13u
 w=2u

@@ -321,16 +321,16 @@ pin NREF m3 $x_nref 3.0
 
 # DECISION COPY
 # The stage-2 decision copy for the hysteresis steering, right of the PMOS sources: Mds, Mdl
-# and Mdu in series in the VDD well, Mdd under Mdu, its gate bridged to Mdu's.
+# (two short fingers) and Mdu in series in the VDD well, Mdd under Mdu, its gate bridged to Mdu's.
 set y_dec_p 43.6
 set y_dec_n 40.0
 set x_dec 28.8
 row dec_p $y_dec_p 0 [list \
     [pmos stage2_Mds 1 0.13 1 bottom PDI {VDD vdec} 24.6] \
-    [pmos stage2_Mdl 4 1 1 bottom PBIAS {vdec ndec}] \
-    [pmos stage2_Mdu 1 0.13 1 bottom OUT2 {ndec DEC}]]
-row dec_n $y_dec_n 0 [list [nmos stage2_Mdd 0.25 0.13 1 top OUT2 {DEC VSS} 30.0]]
-tracks dec_p {vdec 44.8} {ndec 44.8} [list DEC 45.3 $x_dec]
+    [pmos stage2_Mdl 4 0.5 2 bottom PBIAS {vdec ndec vdec}] \
+    [pmos stage2_Mdu 2 0.13 1 bottom OUT2 {ndec DEC}]]
+row dec_n $y_dec_n 0 [list [nmos stage2_Mdd 1 0.13 1 top OUT2 {DEC VSS} 30.0]]
+tracks dec_p {vdec 44.8} {ndec 44.3} [list DEC 45.3 $x_dec]
 tracks dec_n [list DEC 39.4 $x_dec] [list VSS 38.9 $x_vss_right]
 straps dec_p
 straps dec_n

@@ -64,15 +64,17 @@ proc hyst_tap3 {x y} {
 # RESISTOR STRINGS
 # Eight rppd segments a string, each its PCell at full length, upright and in one pitch, the P
 # string on the left. The segments are joined in turn at the top and the bottom, so the taps
-# alternate: top p_top, p_up2, INP, p_dn2, p_bot; bottom p7, p_up1, p_dn1, p2.
-set y_string 23.6
+# alternate: top p_top, p_up2, INP, p_dn2, p_bot; bottom p7, p_up1, p_dn1, p2. The top ends
+# stay below the wires of INP and INN that pass over the block, so the strings hang from there.
+set y_string 24.6
+set string_length 43
 set string_pitch 0.86
 set x_string_right -6.8
-set y_string_top [expr {$y_string + 22.78}]
-set y_string_bottom [expr {$y_string - 22.78}]
+set y_string_top [expr {$y_string + $string_length / 2.0 + 0.28}]
+set y_string_bottom [expr {$y_string - $string_length / 2.0 - 0.28}]
 proc string_x {index} {expr {$::x_string_right - (15 - $index) * $::string_pitch}}
 
-set resistor [magic::gencell_makecell sg13g2::rppd w 0.5 l 45 m 1 nx 1 guard 0 bar 0 vias 0 doports 0]
+set resistor [magic::gencell_makecell sg13g2::rppd w 0.5 l $string_length m 1 nx 1 guard 0 bar 0 vias 0 doports 0]
 foreach {base prefix} {0 p 8 n} {
     for {set i 0} {$i < 8} {incr i} {
         set x [string_x [expr {$base + $i}]]
@@ -559,5 +561,5 @@ lane $x_lane_nref $y_m4_nref $y_copy(3)
 hyst_tap3 $x_lane_nref $y_m4_nref
 
 # EXTBLOCK OVER THE STRINGS
-set hyst_implants [list 111 0 $x_implant_left [expr {$y_string - 22.93 - 0.18}] \
-    $x_implant_right [expr {$y_string + 22.93 + 0.18}]]
+set hyst_implants [list 111 0 $x_implant_left [expr {$y_string - $string_length / 2.0 - 0.43 - 0.18}] \
+    $x_implant_right [expr {$y_string + $string_length / 2.0 + 0.43 + 0.18}]]
