@@ -51,12 +51,16 @@ print trip0_mv
 * EACH LEVEL
 * The sweep up starts 50 mV below the HYST 0 trip and the sweep down 50 mV above it, so each
 * starts in the decision that it must then leave. Steps of 0.1 mV resolve each fold to 0.1 mV.
-* The sweep up also gives the supply and the input currents at both of its ends, where the
-* decision is certain.
+* The sweep up also gives the supply and the input currents 1 mV inside both of its ends, where
+* the decision is certain and the sweep certainly has a point.
 let start_low = $trip0_text - 0.05
 let start_high = $trip0_text + 0.05
+let read_low = start_low + 1m
+let read_high = start_high - 1m
 set low_text = "$&start_low"
 set high_text = "$&start_high"
+set read_low_text = "$&read_low"
+set read_high_text = "$&read_high"
 let level = 0
 while level < 4
   set level_text = "$&level"
@@ -70,10 +74,10 @@ while level < 4
   let supply = -1e6 * i(vdd)
   let inp_current = 1e9 * (v(inp_s) - v(inp)) / 1k
   let inn_current = 1e9 * (v(inn_s) - v(inn)) / 1k
-  meas dc supply_low find supply at=$low_text
-  meas dc supply_high find supply at=$high_text
-  meas dc inp_high find inp_current at=$high_text
-  meas dc inn_high find inn_current at=$high_text
+  meas dc supply_low find supply at=$read_low_text
+  meas dc supply_high find supply at=$read_high_text
+  meas dc inp_high find inp_current at=$read_high_text
+  meas dc inn_high find inn_current at=$read_high_text
   set supply_low_text = "$&supply_low"
   set supply_high_text = "$&supply_high"
   set inp_text = "$&inp_high"
