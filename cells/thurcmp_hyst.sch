@@ -1289,8 +1289,8 @@ C {lab_pin.sym} 9220 960 0 0 {name=l388 sig_type=std_logic lab=VSS}
 T {HYSTERESIS CURRENT} 10060 -80 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 10100 0 0 0 {name=Mhd
 l=4u
-w=14u
-ng=14
+w=15u
+ng=15
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -1299,7 +1299,7 @@ C {lab_pin.sym} 10120 -30 0 0 {name=l389 sig_type=std_logic lab=hd}
 C {lab_pin.sym} 10080 0 0 1 {name=l390 sig_type=std_logic lab=gf}
 C {lab_pin.sym} 10120 30 0 0 {name=l391 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 10120 0 0 0 {name=l392 sig_type=std_logic lab=VSS}
-T {14 copies from D1, 12 from OUT1: OUT1 sits above D1 at the trip} 10140 -10 0 0 0.2 0.2 {}
+T {15 copies from D1, 12 from OUT1: OUT1 sits above D1 at the trip} 10140 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 10100 120 0 0 {name=Mho
 l=4u
 w=12u

@@ -797,6 +797,33 @@ Hysteresis: the width followed the subtraction, not the resistor
   the string bottoms; the bottoms now come from their own 0.1 uA NREF
   stacks, which brings it to 0.38 uA.
 
+  On the extracted macro three rows missed in the first fresh-clone CI
+  run, and each got the attempts below (single extracted runs at the
+  failing point unless said otherwise):
+
+  - The centre of the HYST 3 band read +2.1 mV at ff_hot, code 7, vcm
+    0.1 V against 2 mV (1.75 mV on the schematic). 15 copies on D1 instead
+    of 14 brought it to +1.6 mV there and moved the other end to -1.8 mV (tt,
+    code 0, vcm 0.35 V). That is the circuit now.
+  - The code-7 delay with HYST 3, 10 mV past the band edge, read 6.17 ns at
+    ss_hot, vcm 0.35 V, against 6 ns (4.75 ns on the schematic). Attempts:
+    the decision copy at twice the output inverter's size (6.17 ns, from
+    4.75 on the schematic), 15 copies on D1 (6.25 ns), and a pull-up of
+    four PBIAS units in the copy (6.23 ns, not kept). The falling edge is
+    the slow one.
+  - On the rising noisy ramp at ss_hot, HYST 1, OUT made 3 edges (1 at
+    every other case). Attempts: the decision copy at half, equal and twice
+    the output inverter's size (the last clean on the schematic, 3 edges on
+    the extracted macro), and its pull-up at four PBIAS units (3 edges, not
+    kept). In the extracted run OUT rose while DEC had reached only 0.4 V.
+
+  Both transient misses have one cause in the layout: the steering logic
+  sits at the far side of the hysteresis block, so DEC runs about 50 um from
+  stage 2 to the logic and the two switch gates run back to stage 1, and the
+  steered arrays' wires put about 20 fF on D1 or OUT1. The next step is
+  to draw the steering logic beside the switches and the decision copy. Both
+  rows stay in signoff/pending with these figures.
+
   The strings' current sources do not match exactly, and the difference
   leaves through the input pins: at HYST 3 the schematic gave 5 to 6 nA out
   of INP and INN at tt, vcm 0.35 V, and 16 and 34 nA at ff_hot, vcm 0.1 V,

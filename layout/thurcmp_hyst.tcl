@@ -166,7 +166,7 @@ foreach net {p_hi p_lo n_hi n_lo} {
 }
 
 # OUTPUT ARRAYS
-# Mhd (14 fingers), Mho (12) and Mf (1), all 1u/4u on gf, interdigitated in six rows: A is a
+# Mhd (15 fingers), Mho (12) and Mf (1), all 1u/4u on gf, interdigitated in six rows: A is a
 # two-finger unit of Mhd, B of Mho, h one finger of Mhd and f is Mf, which stands in the
 # middle row between units of Mhd. VSS runs in a Metal1 rail under each row.
 proc array_place {name kind} {
@@ -181,7 +181,7 @@ proc array_place {name kind} {
     }
 }
 array set array_count {A 0 B 0 h 0 f 0}
-set array_rows {{B A} {B B h} {A f A} {B B h} {A A} {A B}}
+set array_rows {{B A} {B B h} {A f A} {B B h} {A A h} {A B}}
 set index 0
 foreach pattern $array_rows {
     incr index
