@@ -730,7 +730,7 @@ C {lab_pin.sym} 3820 840 0 0 {name=l232 sig_type=std_logic lab=VSS}
 T {STRINGS ON INP AND INN} 4660 -80 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 4700 0 0 0 {name=Rp8
 w=0.5e-6
-l=43e-6
+l=42e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -739,10 +739,10 @@ m=1
 }
 C {lab_pin.sym} 4700 -30 0 0 {name=l233 sig_type=std_logic lab=p_top}
 C {lab_pin.sym} 4700 30 0 0 {name=l234 sig_type=std_logic lab=p7}
-T {about 22 kOhm a segment: 0.1 uA gives about 2.2, 4.5 and 9 mV either side of the pin} 4740 -10 0 0 0.2 0.2 {}
+T {about 22 kOhm a segment: 0.1 uA gives about 2.2, 4.4 and 8.8 mV either side of the pin} 4740 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 4700 120 0 0 {name=Rp7
 w=0.5e-6
-l=43e-6
+l=42e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -753,7 +753,7 @@ C {lab_pin.sym} 4700 90 0 0 {name=l235 sig_type=std_logic lab=p7}
 C {lab_pin.sym} 4700 150 0 0 {name=l236 sig_type=std_logic lab=p_up2}
 C {sg13g2_pr/rppd.sym} 4700 240 0 0 {name=Rp6
 w=0.5e-6
-l=43e-6
+l=42e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -764,7 +764,7 @@ C {lab_pin.sym} 4700 210 0 0 {name=l237 sig_type=std_logic lab=p_up2}
 C {lab_pin.sym} 4700 270 0 0 {name=l238 sig_type=std_logic lab=p_up1}
 C {sg13g2_pr/rppd.sym} 4700 360 0 0 {name=Rp5
 w=0.5e-6
-l=43e-6
+l=42e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -775,7 +775,7 @@ C {lab_pin.sym} 4700 330 0 0 {name=l239 sig_type=std_logic lab=p_up1}
 C {lab_pin.sym} 4700 390 0 0 {name=l240 sig_type=std_logic lab=INP}
 C {sg13g2_pr/rppd.sym} 4700 480 0 0 {name=Rp4
 w=0.5e-6
-l=43e-6
+l=42e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -786,7 +786,7 @@ C {lab_pin.sym} 4700 450 0 0 {name=l241 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 4700 510 0 0 {name=l242 sig_type=std_logic lab=p_dn1}
 C {sg13g2_pr/rppd.sym} 4700 600 0 0 {name=Rp3
 w=0.5e-6
-l=43e-6
+l=42e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -797,7 +797,7 @@ C {lab_pin.sym} 4700 570 0 0 {name=l243 sig_type=std_logic lab=p_dn1}
 C {lab_pin.sym} 4700 630 0 0 {name=l244 sig_type=std_logic lab=p_dn2}
 C {sg13g2_pr/rppd.sym} 4700 720 0 0 {name=Rp2
 w=0.5e-6
-l=43e-6
+l=42e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -808,7 +808,7 @@ C {lab_pin.sym} 4700 690 0 0 {name=l245 sig_type=std_logic lab=p_dn2}
 C {lab_pin.sym} 4700 750 0 0 {name=l246 sig_type=std_logic lab=p2}
 C {sg13g2_pr/rppd.sym} 4700 840 0 0 {name=Rp1
 w=0.5e-6
-l=43e-6
+l=42e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -819,7 +819,7 @@ C {lab_pin.sym} 4700 810 0 0 {name=l247 sig_type=std_logic lab=p2}
 C {lab_pin.sym} 4700 870 0 0 {name=l248 sig_type=std_logic lab=p_bot}
 C {sg13g2_pr/rppd.sym} 4700 960 0 0 {name=Rn8
 w=0.5e-6
-l=43e-6
+l=42e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -830,7 +830,7 @@ C {lab_pin.sym} 4700 930 0 0 {name=l249 sig_type=std_logic lab=n_top}
 C {lab_pin.sym} 4700 990 0 0 {name=l250 sig_type=std_logic lab=n7}
 C {sg13g2_pr/rppd.sym} 4700 1080 0 0 {name=Rn7
 w=0.5e-6
-l=43e-6
+l=42e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -841,7 +841,7 @@ C {lab_pin.sym} 4700 1050 0 0 {name=l251 sig_type=std_logic lab=n7}
 C {lab_pin.sym} 4700 1110 0 0 {name=l252 sig_type=std_logic lab=n_up2}
 C {sg13g2_pr/rppd.sym} 4700 1200 0 0 {name=Rn6
 w=0.5e-6
-l=43e-6
+l=42e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -852,7 +852,7 @@ C {lab_pin.sym} 4700 1170 0 0 {name=l253 sig_type=std_logic lab=n_up2}
 C {lab_pin.sym} 4700 1230 0 0 {name=l254 sig_type=std_logic lab=n_up1}
 C {sg13g2_pr/rppd.sym} 4700 1320 0 0 {name=Rn5
 w=0.5e-6
-l=43e-6
+l=42e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -863,7 +863,7 @@ C {lab_pin.sym} 4700 1290 0 0 {name=l255 sig_type=std_logic lab=n_up1}
 C {lab_pin.sym} 4700 1350 0 0 {name=l256 sig_type=std_logic lab=INN}
 C {sg13g2_pr/rppd.sym} 4700 1440 0 0 {name=Rn4
 w=0.5e-6
-l=43e-6
+l=42e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -874,7 +874,7 @@ C {lab_pin.sym} 4700 1410 0 0 {name=l257 sig_type=std_logic lab=INN}
 C {lab_pin.sym} 4700 1470 0 0 {name=l258 sig_type=std_logic lab=n_dn1}
 C {sg13g2_pr/rppd.sym} 4700 1560 0 0 {name=Rn3
 w=0.5e-6
-l=43e-6
+l=42e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -885,7 +885,7 @@ C {lab_pin.sym} 4700 1530 0 0 {name=l259 sig_type=std_logic lab=n_dn1}
 C {lab_pin.sym} 4700 1590 0 0 {name=l260 sig_type=std_logic lab=n_dn2}
 C {sg13g2_pr/rppd.sym} 5600 0 0 0 {name=Rn2
 w=0.5e-6
-l=43e-6
+l=42e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -896,7 +896,7 @@ C {lab_pin.sym} 5600 -30 0 0 {name=l261 sig_type=std_logic lab=n_dn2}
 C {lab_pin.sym} 5600 30 0 0 {name=l262 sig_type=std_logic lab=n2}
 C {sg13g2_pr/rppd.sym} 5600 120 0 0 {name=Rn1
 w=0.5e-6
-l=43e-6
+l=42e-6
 model=rppd
 body=VSS
 spiceprefix=X

@@ -66,8 +66,8 @@ proc hyst_tap3 {x y} {
 # string on the left. The segments are joined in turn at the top and the bottom, so the taps
 # alternate: top p_top, p_up2, INP, p_dn2, p_bot; bottom p7, p_up1, p_dn1, p2. The top ends
 # stay below the wires of INP and INN that pass over the block, so the strings hang from there.
-set y_string 24.6
-set string_length 43
+set y_string 25.1
+set string_length 42
 set string_pitch 0.86
 set x_string_right -6.8
 set y_string_top [expr {$y_string + $string_length / 2.0 + 0.28}]
