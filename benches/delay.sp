@@ -49,14 +49,14 @@ if hyst_level > 0
   * hysteresis leaf's loops need more Newton iterations and a 1 TOhm shunt on every node at
   * some sweep starts.
   option itl1=500 itl2=500 rshunt=1e12
-  let low = vcm_level - 0.06
-  let high = vcm_level + 0.06
-  dc vtrip $&low $&high 50u
+  let low = vcm_level - 0.045
+  let high = vcm_level + 0.045
+  dc vtrip $&low $&high 100u
   meas dc up when v(out)=$&mid rise=1
   meas dc out1_trip find v(xdut.out1) when v(out)=$&mid rise=1
   set up_text = "$&up"
   set out1_level = "$&out1_trip"
-  dc vtrip $&high $&low -50u
+  dc vtrip $&high $&low -100u
   meas dc down when v(out)=$&mid fall=1
   set down_text = "$&down"
   setplot const

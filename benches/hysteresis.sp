@@ -49,18 +49,11 @@ let trip0_mv = 1000 * $trip0_text
 print trip0_mv
 
 * EACH LEVEL
-* The sweep up starts 50 mV below the HYST 0 trip and the sweep down 50 mV above it, so each
-* starts in the decision that it must then leave. Steps of 0.1 mV resolve each fold to 0.1 mV.
-* The sweep up also gives the supply and the input currents 1 mV inside both of its ends, where
-* the decision is certain and the sweep certainly has a point.
-let start_low = $trip0_text - 0.05
-let start_high = $trip0_text + 0.05
-let read_low = start_low + 1m
-let read_high = start_high - 1m
-set low_text = "$&start_low"
-set high_text = "$&start_high"
-set read_low_text = "$&read_low"
-set read_high_text = "$&read_high"
+* Each sweep starts beyond the far edge of its band, in the decision that it must then leave:
+* 12, 19 and 33 mV from the HYST 0 trip at HYST 1, 2 and 3, about 0.7 of the nominal width and
+* 5 mV. HYST 0 takes the span of HYST 3, so that both read the supply and the input currents 1 mV
+* inside the same ends, where the decision is certain. Steps of 0.1 mV resolve each fold to
+* 0.1 mV.
 let level = 0
 while level < 4
   set level_text = "$&level"
@@ -68,6 +61,21 @@ while level < 4
   let bit1 = vdd_level * floor(level / 2)
   alter vhyst0 dc = $&bit0
   alter vhyst1 dc = $&bit1
+  let span = 33m
+  if level eq 1
+    let span = 12m
+  end
+  if level eq 2
+    let span = 19m
+  end
+  let start_low = $trip0_text - span
+  let start_high = $trip0_text + span
+  let read_low = start_low + 1m
+  let read_high = start_high - 1m
+  set low_text = "$&start_low"
+  set high_text = "$&start_high"
+  set read_low_text = "$&read_low"
+  set read_high_text = "$&read_high"
   dc voffset $low_text $high_text 100u
   meas dc up when v(out)=$&mid rise=1
   set up_text = "$&up"

@@ -243,11 +243,11 @@ The signed-off first release was reviewed against its own records (F1 to
 F9), and then the plan of the second release (N1 to N5). N1 to N4 are
 answered by the drawn macro, the hysteresis mode and the stage-1 rework of
 the second release, so their runs are named here and built with those
-parts. The drawn macro is built, so N1 is covered; N2 to N4 wait for the
-hysteresis mode and the stage-1 rework. The sequencer already samples HYST,
-but the first cut of the hysteresis circuit is not in the core (design
-notes, section Hysteresis circuit: first cut kept out of the core), so N2
-and N3 have no run yet.
+parts. The drawn macro is built, so N1 is covered. The hysteresis mode is
+built too: N2 is covered by its width, centre and supply rows, and N3 stays
+open on one noisy-ramp case of the extracted macro (design notes, section
+Hysteresis: the width followed the subtraction, not the resistor). N4 waits
+for the stage-1 rework.
 
 .. list-table::
    :header-rows: 1
@@ -361,14 +361,21 @@ and N3 have no run yet.
      - binding
      - Ih out of the stage-1 tail, set by a gm-tracking replica driven by a
        voltage across a kit resistor.
-     - the width rows at every corner, codes 0 and 7, both vcm ends; the
-       supply at code 0, HYST 3
-     - no
+     - the width rows at every corner, codes 0 and 7, both vcm ends
+       (hyst1_width to hyst3_width, hyst0_width), the centre rows and
+       hyst3_supply, in signoff run signoff/thurcmp.toml on the extracted
+       macro; the replica takes its current from the tail, so the supply
+       at HYST 3 is 0.38 uA over HYST 0 at code 0
+     - yes
    * - N3
      - A kit inverter for DEC draws crowbar current and splits the decision.
      - risk
      - DEC from a scaled copy of the current-limited output inverter.
-     - make attrip at HYST 3; the noisy-ramp row
+     - the noisy-ramp rows (noise_up_edges, noise_down_edges) at tt and
+       ss_hot, HYST 1 to 3; make attrip at HYST 3 was not run. The copy is
+       current-limited and switches where the output stage does on the
+       schematic, but on the extracted macro its long wire to the steering
+       logic lets OUT move first at ss_hot, HYST 1 (3 edges, pending)
      - no
    * - N4
      - The 60% target for C_OUT1 leaves no margin at fs.
