@@ -122,7 +122,16 @@ ends at 27 C. Delays are the worse of both output edges, for a 100 mV input
 step ending the overdrive past the trip point. Each figure names its run:
 
 - CI: the signoff run of signoff/thurcmp.toml in .ci/run on a fresh clone
-  of commit 2ba98fa.
+  of commit 2ba98fa, the drawn macro before the hysteresis circuit. The CI
+  of commit 5062173, with the hysteresis circuit in the core at HYST 0,
+  reads: code-7 delay at most 4.83 ns (ss_hot, vcm = 0.1 V), code-0 delay
+  at most 40.6 ns, supply 119.9 uA at code 7 and 11.0 uA at code 0 (tt),
+  power-down current 11.1 nA (tt) and 763 nA (ff_hot, 125 C), wake-up at
+  most 164.8 ns, offset sigma 1.89 mV (tt, code 0, vcm = 0.1 V) and the
+  model's code-7 delay within 8.3% of the transistors. The corners,
+  crossings, sweep, plots, attrip, iref and model records below predate the
+  hysteresis circuit and were not run again; its loads on the pair's tail,
+  D1, OUT1 and OUT2 made the code-7 delay about 0.5 ns longer.
 - corners: signoff sim of the same bench at the other corners (current at
   codes 0 and 7 on the records configuration, offset with 40 samples), run
   for this datasheet.
@@ -315,6 +324,70 @@ code  supply, tt   delay, tt    delay, worst   delay 2 mV, worst   model, tt  wa
 
 The worst delay at 10 mV is at ss_hot for every code. At 2 mV it is at
 ss_hot for codes 0 to 2 and at ff_hot for the others.
+
+Hysteresis
+----------
+
+HYST[1:0] sets a band around the threshold. While OUT is low the rising
+trip sits about half the width above the HYST 0 trip, and while OUT is high
+the falling trip sits about half the width below it, so the trip moves
+against the last decision. A replica of the input pair on stage 1's tail,
+with its gates on rppd strings centred on INP and INN, sets the current that
+moves the trip, so the width follows the strings' resistance and the 2 uA
+reference rather than the pair's transconductance. HYST 0 switches the
+hysteresis circuit off and leaves the single trip point.
+
+The figures below are DC sweeps of INP up and down through the band in
+0.1 mV steps with INN at vcm (hysteresis bench), at the four corners, codes
+0 and 7 and vcm = 0.1 and 0.35 V, on the extracted analog path, from the CI
+run of commit 5062173. The width is the rising less the falling trip, and
+the centre is the middle of the band less the HYST 0 trip.
+
+=====  =======  ===========  ===========  ===============  ==========
+HYST   nominal  width, tt    width, all   centre, all      band
+=====  =======  ===========  ===========  ===============  ==========
+0      0        0            0            -0.05 to 0.05    below 1
+1      10       9.2 to 10.3  8.4 to 13.4  -0.30 to 1.25    6.5 to 13.5
+2      20       18.0 to 20.6 16.5 to 22.2 -0.75 to 1.25    13 to 27
+3      40       35.6 to 42.1 31.6 to 43.1 -1.70 to 1.55    26 to 54
+=====  =======  ===========  ===========  ===============  ==========
+
+All figures in mV. The widest bands come at ff_hot, code 0 and vcm = 0.35 V,
+and the narrowest at ss_cold, code 7 and ff_hot, code 7, vcm = 0.1 V. The
+width at every code is recorded in doc/hysteresis.rst and at the 18
+crossings of process, supply and temperature in doc/hysteresis_crossings.rst
+(make hysteresis, schematic). Four of those runs, all at -40 C, found no
+operating point at the start of a sweep and are marked as not run there.
+
+.. image:: hysteresis_temperature.png
+   :width: 480
+
+Width against temperature at tt, codes 0 and 7 (hysteresis bench of make
+plots, extracted analog path).
+
+- Supply: HYST 3 adds 0.38 uA at code 0 and 1.5 uA at code 7 at tt, in the
+  high decision state (0.30 to 0.44 uA at code 0 and 1.2 to 1.7 uA at code 7
+  over the corners). HYST 1 and 2 run the same reference copies and
+  amplifier; their supply was not measured on its own.
+- Input current: at HYST 1 to 3 the strings' current sources, which do not
+  match exactly, let a small current out of INP and INN: at most 22 nA out
+  of INP and 34 nA out of INN (ff_hot, vcm = 0.1 V), 5 to 6 nA at tt and
+  vcm = 0.35 V. At HYST 0 it is below 1 nA.
+- Delay: with HYST 3 the code-7 delay for a step ending 10 mV past the edge
+  of the band that the last decision set is 4.26 to 5.40 ns at tt and at
+  most 6.19 ns (ss_hot and ss_cold, vcm = 0.35 V, falling edge). That is
+  over the 6 ns of the hysteresis row, which stays open.
+- Noise: on a ramp of 100 mV/us with 2 mV rms noise through the band, OUT
+  makes exactly one edge each way at HYST 1 to 3 at tt, and at HYST 2 and 3
+  at ss_hot. At ss_hot and HYST 1 it made 3 edges on the rising ramp, where
+  OUT moved before the hysteresis current did. This case stays open.
+- Changing HYST: HYST is sampled with CODE, and a change while awake drops
+  READY and OUT and restarts the wake count of the present code (see
+  Wake-up). After a change or a wake-up the band settles over about 1 us:
+  the gate of the hysteresis current reached 90% of its final voltage in
+  0.58 to 1.02 us at code 0 and 0.17 to 0.45 us at code 7 (one-off
+  transients of a HYST 0 to 3 step on the schematic at tt, ss_cold and
+  ff_hot). The decision is valid throughout.
 
 Offset
 ------

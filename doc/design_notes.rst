@@ -824,6 +824,13 @@ Hysteresis: the width followed the subtraction, not the resistor
   to draw the steering logic beside the switches and the decision copy. Both
   rows stay in signoff/pending with these figures.
 
+  make hysteresis at 5062173 (schematic) lost four of its 136 runs, all at
+  -40 C (ss_cold and ss 1.08 V, code 7, vcm 0.35 V; sf 1.32 V, code 0, vcm
+  0.35 V; fs 1.32 V, code 7, vcm 0.1 V): ngspice found no operating point
+  at the start of a sweep even with 500 iterations and the 1 TOhm shunt.
+  The tables mark them as not run. The CI runs on the extracted macro
+  converged at every corner.
+
   The strings' current sources do not match exactly, and the difference
   leaves through the input pins: at HYST 3 the schematic gave 5 to 6 nA out
   of INP and INN at tt, vcm 0.35 V, and 16 and 34 nA at ff_hot, vcm 0.1 V,
@@ -880,6 +887,42 @@ Hysteresis block in the drawn core
   (signoff extract signoff/thurcmp_core.toml thurcmp_core, summed as for
   the first core). D1 carries 17.9 fF and OUT2 11.4 fF, 1.8 fF more than
   before, from the wire to the decision copy.
+
+CI time with the hysteresis circuit
+  The hysteresis rows, the bigger core and a fifth fault took CI over its
+  budget. The fresh-clone CI of 563b0bb took 44.5 minutes wall and 269
+  processor-minutes (user plus system from /usr/bin/time -v), against 25.6
+  and 164 for 2ba98fa. The run-folder times of 5062173, which cut the
+  hysteresis sweeps to the span that each level needs (12, 19 and 33 mV)
+  and the band search of the delay deck to 0.1 mV steps, summed over the
+  runs of each bench:
+
+  ==========  ====  ==========  ================================
+  bench       runs  all (s)     each (s)
+  ==========  ====  ==========  ================================
+  function    4     1854        415 to 497 (365 to 408 before)
+  wake        4     1529        366 to 419 (299 to 358 before)
+  codes       8     1516        174 to 206 (123 to 180 before)
+  delay       32    1302        30 to 54, 8 of them at HYST 3
+  pdpulse     3     1089        325 to 386 (215 to 272 before)
+  hysteresis  16    666         26 to 64
+  offset      160   616         2 to 5
+  pdcurrent   5     383         71 to 85
+  current     2     355         176 to 179
+  ramp        1     319
+  noise       6     87          13 to 17
+  ==========  ====  ==========  ================================
+
+  Every transient bench of the whole macro runs 15 to 40% longer with the
+  hysteresis circuit's 109 devices and their wiring in the netlist, and the
+  faults run one simulation at a time, so the new steering fault adds its
+  16 hysteresis runs end to end (the five faults took 1731 s of the main
+  configuration's wall time). The CI of 5062173 took 53.7 minutes wall
+  and 276 processor-minutes (its last five minutes beside a record run),
+  with SIGNOFF OPEN on signoff/thurcmp.toml for the two pending hysteresis
+  rows and SIGNOFF PASS on the other two. The budget of 30 minutes and 200
+  processor-minutes is not met, and the next step is to take time out of
+  the long transient decks (function, wake, pdpulse, codes).
 
 Records
 -------

@@ -93,8 +93,12 @@ positions from the LEF and the rules for VDDC and READY.
 Worst case over the four corners of the configuration (tt; ss_cold at 1.08 V,
 -40 C; ss_hot at 1.08 V, 125 C; ff_hot at 1.32 V, 125 C), from `signoff run`
 on the three configurations as `make test` ran it in a fresh clone of commit
-2ba98fa (.ci/run, 25.6 minutes wall and 164 processor-minutes, user plus
-system from /usr/bin/time -v, on 8 cores; SIGNOFF PASS on all three). Every
+5062173 (.ci/run, 53.7 minutes wall and 276 processor-minutes, user plus
+system from /usr/bin/time -v, on 8 cores; SIGNOFF OPEN on
+signoff/thurcmp.toml for two pending hysteresis rows, SIGNOFF PASS on the
+other two). That is over the CI budget of 30 minutes and 200
+processor-minutes; before the hysteresis circuit, the CI of 2ba98fa took
+25.6 minutes and 164 processor-minutes. Every
 row of signoff/thurcmp.toml simulates the extracted analog path, the whole
 drawn macro as one flat netlist from its layout, with the sequencer as its
 gate netlist of kit cells; signoff labels those rows "met on the schematic"
@@ -106,37 +110,47 @@ adds the crossings of process, supply and temperature.
 
 | row | limit | worst | where | source |
 |---|---|---|---|---|
-| delay, code 7, 10 mV overdrive | 6 ns | 4.35 ns | ss_hot, vcm 0.1 V | extracted analog path |
+| delay, code 7, 10 mV overdrive | 6 ns | 4.83 ns | ss_hot, vcm 0.1 V | extracted analog path |
 | delay, code 7, core alone (thurcmp_core) | 6 ns | 3.94 ns | ss_hot, vcm 0.1 V | extracted core, rest schematic |
-| delay, code 0, 10 mV overdrive | 60 ns | 37.8 ns | ss_hot, vcm 0.35 V | extracted analog path |
-| smallest delay step between codes | 1 ps | 270.5 ps | tt, vcm 0.1 V | extracted analog path |
-| delay, code 7, 5 mV overdrive (stretch) | 4 ns | 5.62 ns, missed | ss_hot, vcm 0.1 V | extracted analog path |
+| delay, code 0, 10 mV overdrive | 60 ns | 40.6 ns | ss_hot, vcm 0.35 V | extracted analog path |
+| smallest delay step between codes | 1 ps | 294.4 ps | ss_hot, vcm 0.1 V | extracted analog path |
+| delay, code 7, 5 mV overdrive (stretch) | 4 ns | 6.36 ns, missed | ss_hot, vcm 0.1 V | extracted analog path |
 | supply current, code 7 | 150 uA | 119.9 uA | tt | extracted analog path |
 | supply current, code 0 | 12 uA | 11.0 uA | tt | extracted analog path |
-| power-down current | 100 nA | 10.0 nA | tt | extracted analog path |
-| power-down current, 125 C | 1000 nA | 557 nA | ff_hot | extracted analog path |
+| power-down current | 100 nA | 11.1 nA | tt | extracted analog path |
+| power-down current, 125 C | 1000 nA | 763 nA | ff_hot | extracted analog path |
 | power-down current, 125 C, macro alone (thurcmp_analog) | 1000 nA | 557 nA | ff_hot | extracted analog path |
-| wake-up to first correct decision, code 7 | 200 ns | 164.4 ns | ss_hot | extracted analog path |
+| wake-up to first correct decision, code 7 | 200 ns | 164.8 ns | ss_hot | extracted analog path |
 | output glitches after PD release | 0 | 0 | all corners | extracted analog path |
-| offset sigma, 40 samples | 4 mV (stretch 2.5 mV) | 2.04 mV | tt, code 0, vcm 0.1 V | extracted analog path, mismatch models |
+| offset sigma, 40 samples | 4 mV (stretch 2.5 mV) | 1.89 mV | tt, code 0, vcm 0.1 V | extracted analog path, mismatch models |
 | decision errors, whole circuit | 0 | 0 | all corners | extracted analog path |
 | own rows: READY errors, OUT glitches and missed OUT edges around PD pulses of 0.1 and 0.3 ns while awake | 0 | 0 | ss_cold, ss_hot, ff_hot | extracted analog path |
 | own rows: READY or OUT high, wake errors, OUT glitches and misses with VDD ramped in 1 us, PD high | 0 | 0 | ss_cold | extracted analog path |
-| model's code-7 delay against the transistors | 15% | 8.0% | ss_cold, vcm 0.1 V | model, extracted analog path |
-| own row: smallest delay step between codes in the model | 1 ps | 238 ps | ss_hot | model |
+| own rows: hysteresis width at HYST 1, 2, 3 | 10, 20, 40 mV within 35% | 8.4 to 13.4, 16.5 to 22.2, 31.6 to 43.1 mV | all corners, codes 0 and 7, both vcm | extracted analog path |
+| own row: width at HYST 0 | below 1 mV | 0 | all corners | extracted analog path |
+| own rows: band centre less the HYST 0 trip | 2 mV | -1.70 to 1.55 mV | all corners | extracted analog path |
+| own row: supply at HYST 3 less HYST 0, code 0 | 0.5 uA | 0.38 uA | tt | extracted analog path |
+| own row: code-7 delay with HYST 3, 10 mV past the band edge | 6 ns | 6.19 ns, missed | ss_hot, vcm 0.35 V | extracted analog path |
+| own rows: OUT edges per crossing of a noisy ramp, HYST 1 to 3 | 1 | 3 on the rising ramp at ss_hot, HYST 1, missed; 1 elsewhere | tt, ss_hot | extracted analog path |
+| model's code-7 delay against the transistors | 15% | 8.3% | ss_cold | model, extracted analog path |
+| own row: smallest delay step between codes in the model | 1 ps | 251 ps | ss_hot | model |
+| own row: model's HYST 3 width against the transistors | 15% | 0.5% | ff_hot | model, extracted analog path |
 | failed checks of the bench around the model | 0 | 0 | RTL and model | model |
 | unknown outputs after reset | 0 | 0 | RTL and model | model |
-| setup slack of the routed sequencer, 5% derate | 0 ns | 4.16 ns | core part, slow corner | OpenROAD |
+| setup slack of the routed sequencer, 5% derate | 0 ns | 4.06 ns | core part, slow corner | OpenROAD |
 | hold slack of the routed sequencer, 5% derate | 0 ns | 0.144 ns | always-on part, fast corner | OpenROAD |
 | routing violations of the sequencer | 0 | 0 | both parts | OpenROAD |
 
 signoff/thurcmp_analog.toml also checks the macro's DRC in the kit's
 KLayout decks, its LVS against spice/thurcmp_analog.spice and its LEF
 abstract, and signoff/thurcmp_core.toml the core alone. The extracted macro
-carries 12.1 fF of wiring on OUT1 and 14.9 fF on OUT2, against 9.3 and 9.6 fF
-in the core alone, which costs about 0.4 ns at code 7 and ss_hot. signoff/pending lists
-what is not met or not built: the stretch row at 5 mV and the
-specification's own script for two kit rules, which signoff's DRC holds.
+carries 13.3 fF of wiring on OUT1 and 16.7 fF on OUT2, against 10.6 and
+11.4 fF in the core alone with the hysteresis circuit (9.3 and 9.6 fF
+before it). signoff/pending lists
+what is not met or not built: the stretch row at 5 mV, the
+specification's own script for two kit rules, which signoff's DRC holds,
+and two hysteresis rows of the extracted macro (the delay with HYST 3 and
+one noisy-ramp case).
 doc/design_notes.rst keeps the per-corner figures, the mismatch runs, the
 processor time of each bench and the recorded attempts at each missed
 budget. doc/datasheet.rst is the integrator's datasheet, with the macro's
