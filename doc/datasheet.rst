@@ -5,8 +5,9 @@ thurcmp is a continuous-time voltage comparator hard macro for the analog
 peripheral block of an MCU on IHP SG13G2. OUT is high when INP is above INN.
 A 3-bit code trades speed against supply current in eight steps, from about
 11 uA and 35 ns at code 0 to about 120 uA and 4 ns at code 7, and the
-ratio between the two gain stages holds at every code. PD powers the macro
-down to about 10 nA at 27 C. When PD is released, a sequencer counts cycles
+ratio between the two gain stages holds at every code. HYST[1:0] adds a
+hysteresis band of about 10, 20 or 40 mV. PD powers the macro down to about
+10 nA at 27 C. When PD is released, a sequencer counts cycles
 of the 50 MHz clock and holds OUT low and READY low until the bias of the
 selected code has settled, so the wake-up time is known to the cycle.
 
