@@ -5,7 +5,6 @@
 source [file join [file dirname [info script]] records.tcl]
 
 namespace eval attrip {
-  variable root [file normalize [file join [file dirname [info script]] ..]]
   variable figures {idd_trip_ua idd_peak_ua idd_below_ua idd_above_ua}
 }
 
@@ -111,32 +110,6 @@ proc attrip::document {cells netlists label names codes vcms} {
   return [list $text $failures]
 }
 
-proc attrip::main {arguments} {
-  variable root
-  if {[llength $arguments] < 6} {
-    waves::fail "usage: tclsh scripts/attrip_table.tcl FOLDER OUTPUT.rst LABEL CODES VCMS CORNER..."
-  }
-  set names [lassign $arguments folder output label codes vcms]
-  set codes [lmap code $codes {format %g [waves::number $code code]}]
-  set vcms [lmap vcm $vcms {format %g [waves::number $vcm vcm]}]
-  if {[llength $codes] == 0 || [llength $vcms] == 0} {
-    waves::fail "no codes or no vcm given"
-  }
-  set corners [records::corners [file join $root records thurcmp.toml]]
-  lassign [collect $folder $corners $names $codes $vcms] cells netlists
-  if {[llength $netlists] > 1} {
-    waves::fail "$folder holds runs on both the schematic and the extracted analog path"
-  }
-  lassign [document $cells $netlists $label $names $codes $vcms] text failures
-  records::write_text $output $text
-  foreach failure $failures {
-    puts stderr "attrip: $failure"
-  }
-  if {[llength $failures] > 0} {
-    exit 1
-  }
-}
-
 waves::main attrip {
-  attrip::main $argv
+  records::code_table attrip attrip_table.tcl $argv
 }

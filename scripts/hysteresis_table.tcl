@@ -5,7 +5,6 @@
 source [file join [file dirname [info script]] records.tcl]
 
 namespace eval hysteresis {
-  variable root [file normalize [file join [file dirname [info script]] ..]]
   variable figures {trip0_mv width_h1_mv width_h2_mv width_h3_mv centre_h1_mv centre_h2_mv centre_h3_mv}
   variable bands {width_h1_mv {6.5 13.5} width_h2_mv {13 27} width_h3_mv {26 54}}
 }
@@ -150,32 +149,6 @@ proc hysteresis::document {cells netlists label names codes vcms} {
   return [list $text $failures]
 }
 
-proc hysteresis::main {arguments} {
-  variable root
-  if {[llength $arguments] < 6} {
-    waves::fail "usage: tclsh scripts/hysteresis_table.tcl FOLDER OUTPUT.rst LABEL CODES VCMS CORNER..."
-  }
-  set names [lassign $arguments folder output label codes vcms]
-  set codes [lmap code $codes {format %g [waves::number $code code]}]
-  set vcms [lmap vcm $vcms {format %g [waves::number $vcm vcm]}]
-  if {[llength $codes] == 0 || [llength $vcms] == 0} {
-    waves::fail "no codes or no vcm given"
-  }
-  set corners [records::corners [file join $root records thurcmp.toml]]
-  lassign [collect $folder $corners $names $codes $vcms] cells netlists
-  if {[llength $netlists] > 1} {
-    waves::fail "$folder holds runs on both the schematic and the extracted analog path"
-  }
-  lassign [document $cells $netlists $label $names $codes $vcms] text failures
-  records::write_text $output $text
-  foreach failure $failures {
-    puts stderr "hysteresis: $failure"
-  }
-  if {[llength $failures] > 0} {
-    exit 1
-  }
-}
-
 waves::main hysteresis {
-  hysteresis::main $argv
+  records::code_table hysteresis hysteresis_table.tcl $argv
 }

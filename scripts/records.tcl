@@ -166,3 +166,33 @@ proc records::write_text {path text} {
   puts -nonewline $channel $text
   close $channel
 }
+
+# TABLES OF CODES AND COMMON MODES
+# Runs a table script whose arguments are FOLDER OUTPUT.rst LABEL CODES VCMS CORNER...: reads
+# the runs with NAMESPACE::collect, writes NAMESPACE::document, reports every failure on stderr
+# and exits 1 if there was one.
+proc records::code_table {namespace script arguments} {
+  if {[llength $arguments] < 6} {
+    waves::fail "usage: tclsh scripts/$script FOLDER OUTPUT.rst LABEL CODES VCMS CORNER..."
+  }
+  set names [lassign $arguments folder output label codes vcms]
+  set codes [lmap code $codes {format %g [waves::number $code code]}]
+  set vcms [lmap vcm $vcms {format %g [waves::number $vcm vcm]}]
+  if {[llength $codes] == 0 || [llength $vcms] == 0} {
+    waves::fail "no codes or no vcm given"
+  }
+  set root [file normalize [file join [file dirname [info script]] ..]]
+  set corners [corners [file join $root records thurcmp.toml]]
+  lassign [${namespace}::collect $folder $corners $names $codes $vcms] cells netlists
+  if {[llength $netlists] > 1} {
+    waves::fail "$folder holds runs on both the schematic and the extracted analog path"
+  }
+  lassign [${namespace}::document $cells $netlists $label $names $codes $vcms] text failures
+  write_text $output $text
+  foreach failure $failures {
+    puts stderr "$namespace: $failure"
+  }
+  if {[llength $failures] > 0} {
+    exit 1
+  }
+}
