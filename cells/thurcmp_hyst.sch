@@ -30,6 +30,7 @@ C {lab_pin.sym} 220 -30 0 0 {name=l1 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 180 0 0 1 {name=l2 sig_type=std_logic lab=HYST_Q0}
 C {lab_pin.sym} 220 30 0 0 {name=l3 sig_type=std_logic lab=h0b}
 C {lab_pin.sym} 220 0 0 0 {name=l4 sig_type=std_logic lab=VDD}
+T {minimum inverter: drives only logic gates} 240 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 120 0 0 {name=Mi0n
 l=0.13u
 w=0.5u
@@ -42,6 +43,7 @@ C {lab_pin.sym} 220 90 0 0 {name=l5 sig_type=std_logic lab=h0b}
 C {lab_pin.sym} 180 120 0 1 {name=l6 sig_type=std_logic lab=HYST_Q0}
 C {lab_pin.sym} 220 150 0 0 {name=l7 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 220 120 0 0 {name=l8 sig_type=std_logic lab=VSS}
+T {minimum inverter: drives only logic gates} 240 110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 240 0 0 {name=Mi1p
 l=0.13u
 w=1u
@@ -54,6 +56,7 @@ C {lab_pin.sym} 220 210 0 0 {name=l9 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 180 240 0 1 {name=l10 sig_type=std_logic lab=HYST_Q1}
 C {lab_pin.sym} 220 270 0 0 {name=l11 sig_type=std_logic lab=h1b}
 C {lab_pin.sym} 220 240 0 0 {name=l12 sig_type=std_logic lab=VDD}
+T {minimum inverter: drives only logic gates} 240 230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 360 0 0 {name=Mi1n
 l=0.13u
 w=0.5u
@@ -66,6 +69,7 @@ C {lab_pin.sym} 220 330 0 0 {name=l13 sig_type=std_logic lab=h1b}
 C {lab_pin.sym} 180 360 0 1 {name=l14 sig_type=std_logic lab=HYST_Q1}
 C {lab_pin.sym} 220 390 0 0 {name=l15 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 220 360 0 0 {name=l16 sig_type=std_logic lab=VSS}
+T {minimum inverter: drives only logic gates} 240 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 480 0 0 {name=Mo1
 l=0.13u
 w=2u
@@ -91,6 +95,7 @@ C {lab_pin.sym} 220 570 0 0 {name=l21 sig_type=std_logic lab=o1}
 C {lab_pin.sym} 180 600 0 1 {name=l22 sig_type=std_logic lab=HYST_Q1}
 C {lab_pin.sym} 220 630 0 0 {name=l23 sig_type=std_logic lab=off}
 C {lab_pin.sym} 220 600 0 0 {name=l24 sig_type=std_logic lab=VDD}
+T {minimum logic gate, PMOS stacks twice as wide} 240 590 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 720 0 0 {name=Mo3
 l=0.13u
 w=0.5u
@@ -103,6 +108,7 @@ C {lab_pin.sym} 220 690 0 0 {name=l25 sig_type=std_logic lab=off}
 C {lab_pin.sym} 180 720 0 1 {name=l26 sig_type=std_logic lab=HYST_Q0}
 C {lab_pin.sym} 220 750 0 0 {name=l27 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 220 720 0 0 {name=l28 sig_type=std_logic lab=VSS}
+T {minimum logic gate, PMOS stacks twice as wide} 240 710 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 840 0 0 {name=Mo4
 l=0.13u
 w=0.5u
@@ -115,6 +121,7 @@ C {lab_pin.sym} 220 810 0 0 {name=l29 sig_type=std_logic lab=off}
 C {lab_pin.sym} 180 840 0 1 {name=l30 sig_type=std_logic lab=HYST_Q1}
 C {lab_pin.sym} 220 870 0 0 {name=l31 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 220 840 0 0 {name=l32 sig_type=std_logic lab=VSS}
+T {minimum logic gate, PMOS stacks twice as wide} 240 830 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 960 0 0 {name=Me1
 l=0.13u
 w=2u
@@ -140,6 +147,7 @@ C {lab_pin.sym} 220 1050 0 0 {name=l37 sig_type=std_logic lab=e1}
 C {lab_pin.sym} 180 1080 0 1 {name=l38 sig_type=std_logic lab=PDI}
 C {lab_pin.sym} 220 1110 0 0 {name=l39 sig_type=std_logic lab=en}
 C {lab_pin.sym} 220 1080 0 0 {name=l40 sig_type=std_logic lab=VDD}
+T {minimum logic gate, PMOS stacks twice as wide} 240 1070 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 1200 0 0 {name=Me3
 l=0.13u
 w=0.5u
@@ -152,6 +160,7 @@ C {lab_pin.sym} 220 1170 0 0 {name=l41 sig_type=std_logic lab=en}
 C {lab_pin.sym} 180 1200 0 1 {name=l42 sig_type=std_logic lab=off}
 C {lab_pin.sym} 220 1230 0 0 {name=l43 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 220 1200 0 0 {name=l44 sig_type=std_logic lab=VSS}
+T {minimum logic gate, PMOS stacks twice as wide} 240 1190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 1320 0 0 {name=Me4
 l=0.13u
 w=0.5u
@@ -164,6 +173,7 @@ C {lab_pin.sym} 220 1290 0 0 {name=l45 sig_type=std_logic lab=en}
 C {lab_pin.sym} 180 1320 0 1 {name=l46 sig_type=std_logic lab=PDI}
 C {lab_pin.sym} 220 1350 0 0 {name=l47 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 220 1320 0 0 {name=l48 sig_type=std_logic lab=VSS}
+T {minimum logic gate, PMOS stacks twice as wide} 240 1310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 1440 0 0 {name=Mb1
 l=0.13u
 w=1u
@@ -176,6 +186,7 @@ C {lab_pin.sym} 220 1410 0 0 {name=l49 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 180 1440 0 1 {name=l50 sig_type=std_logic lab=en}
 C {lab_pin.sym} 220 1470 0 0 {name=l51 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 220 1440 0 0 {name=l52 sig_type=std_logic lab=VDD}
+T {minimum logic gate, PMOS stacks twice as wide} 240 1430 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 1560 0 0 {name=Mb2
 l=0.13u
 w=0.5u
@@ -188,6 +199,7 @@ C {lab_pin.sym} 220 1530 0 0 {name=l53 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 180 1560 0 1 {name=l54 sig_type=std_logic lab=en}
 C {lab_pin.sym} 220 1590 0 0 {name=l55 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 220 1560 0 0 {name=l56 sig_type=std_logic lab=VSS}
+T {minimum logic gate, PMOS stacks twice as wide} 240 1550 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 0 0 0 {name=Ms1a
 l=0.13u
 w=2u
@@ -213,6 +225,7 @@ C {lab_pin.sym} 1120 90 0 0 {name=l61 sig_type=std_logic lab=s1a}
 C {lab_pin.sym} 1080 120 0 1 {name=l62 sig_type=std_logic lab=HYST_Q1}
 C {lab_pin.sym} 1120 150 0 0 {name=l63 sig_type=std_logic lab=s1}
 C {lab_pin.sym} 1120 120 0 0 {name=l64 sig_type=std_logic lab=VDD}
+T {minimum logic gate, PMOS stacks twice as wide} 1140 110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 240 0 0 {name=Ms1c
 l=0.13u
 w=0.5u
@@ -225,6 +238,7 @@ C {lab_pin.sym} 1120 210 0 0 {name=l65 sig_type=std_logic lab=s1}
 C {lab_pin.sym} 1080 240 0 1 {name=l66 sig_type=std_logic lab=h0b}
 C {lab_pin.sym} 1120 270 0 0 {name=l67 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1120 240 0 0 {name=l68 sig_type=std_logic lab=VSS}
+T {minimum logic gate, PMOS stacks twice as wide} 1140 230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 360 0 0 {name=Ms1d
 l=0.13u
 w=0.5u
@@ -237,6 +251,7 @@ C {lab_pin.sym} 1120 330 0 0 {name=l69 sig_type=std_logic lab=s1}
 C {lab_pin.sym} 1080 360 0 1 {name=l70 sig_type=std_logic lab=HYST_Q1}
 C {lab_pin.sym} 1120 390 0 0 {name=l71 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1120 360 0 0 {name=l72 sig_type=std_logic lab=VSS}
+T {minimum logic gate, PMOS stacks twice as wide} 1140 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 480 0 0 {name=Ms2a
 l=0.13u
 w=2u
@@ -262,6 +277,7 @@ C {lab_pin.sym} 1120 570 0 0 {name=l77 sig_type=std_logic lab=s2a}
 C {lab_pin.sym} 1080 600 0 1 {name=l78 sig_type=std_logic lab=h1b}
 C {lab_pin.sym} 1120 630 0 0 {name=l79 sig_type=std_logic lab=s2}
 C {lab_pin.sym} 1120 600 0 0 {name=l80 sig_type=std_logic lab=VDD}
+T {minimum logic gate, PMOS stacks twice as wide} 1140 590 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 720 0 0 {name=Ms2c
 l=0.13u
 w=0.5u
@@ -274,6 +290,7 @@ C {lab_pin.sym} 1120 690 0 0 {name=l81 sig_type=std_logic lab=s2}
 C {lab_pin.sym} 1080 720 0 1 {name=l82 sig_type=std_logic lab=HYST_Q0}
 C {lab_pin.sym} 1120 750 0 0 {name=l83 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1120 720 0 0 {name=l84 sig_type=std_logic lab=VSS}
+T {minimum logic gate, PMOS stacks twice as wide} 1140 710 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 840 0 0 {name=Ms2d
 l=0.13u
 w=0.5u
@@ -286,6 +303,7 @@ C {lab_pin.sym} 1120 810 0 0 {name=l85 sig_type=std_logic lab=s2}
 C {lab_pin.sym} 1080 840 0 1 {name=l86 sig_type=std_logic lab=h1b}
 C {lab_pin.sym} 1120 870 0 0 {name=l87 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1120 840 0 0 {name=l88 sig_type=std_logic lab=VSS}
+T {minimum logic gate, PMOS stacks twice as wide} 1140 830 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 960 0 0 {name=Ms3a
 l=0.13u
 w=2u
@@ -311,6 +329,7 @@ C {lab_pin.sym} 1120 1050 0 0 {name=l93 sig_type=std_logic lab=s3a}
 C {lab_pin.sym} 1080 1080 0 1 {name=l94 sig_type=std_logic lab=h1b}
 C {lab_pin.sym} 1120 1110 0 0 {name=l95 sig_type=std_logic lab=s3}
 C {lab_pin.sym} 1120 1080 0 0 {name=l96 sig_type=std_logic lab=VDD}
+T {minimum logic gate, PMOS stacks twice as wide} 1140 1070 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 1200 0 0 {name=Ms3c
 l=0.13u
 w=0.5u
@@ -323,6 +342,7 @@ C {lab_pin.sym} 1120 1170 0 0 {name=l97 sig_type=std_logic lab=s3}
 C {lab_pin.sym} 1080 1200 0 1 {name=l98 sig_type=std_logic lab=h0b}
 C {lab_pin.sym} 1120 1230 0 0 {name=l99 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1120 1200 0 0 {name=l100 sig_type=std_logic lab=VSS}
+T {minimum logic gate, PMOS stacks twice as wide} 1140 1190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 1320 0 0 {name=Ms3d
 l=0.13u
 w=0.5u
@@ -361,6 +381,7 @@ C {lab_pin.sym} 2020 90 0 0 {name=l109 sig_type=std_logic lab=decb}
 C {lab_pin.sym} 1980 120 0 1 {name=l110 sig_type=std_logic lab=DEC}
 C {lab_pin.sym} 2020 150 0 0 {name=l111 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2020 120 0 0 {name=l112 sig_type=std_logic lab=VSS}
+T {high-threshold inverter: strong PMOS, weak long NMOS} 2040 110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 240 0 0 {name=Msa1
 l=0.13u
 w=2u
@@ -386,6 +407,7 @@ C {lab_pin.sym} 2020 330 0 0 {name=l117 sig_type=std_logic lab=sa}
 C {lab_pin.sym} 1980 360 0 1 {name=l118 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 2020 390 0 0 {name=l119 sig_type=std_logic lab=to_d1}
 C {lab_pin.sym} 2020 360 0 0 {name=l120 sig_type=std_logic lab=VDD}
+T {NOR gate, PMOS stack twice as wide} 2040 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 480 0 0 {name=Msa3
 l=0.13u
 w=0.5u
@@ -398,6 +420,7 @@ C {lab_pin.sym} 2020 450 0 0 {name=l121 sig_type=std_logic lab=to_d1}
 C {lab_pin.sym} 1980 480 0 1 {name=l122 sig_type=std_logic lab=decb}
 C {lab_pin.sym} 2020 510 0 0 {name=l123 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2020 480 0 0 {name=l124 sig_type=std_logic lab=VSS}
+T {NOR gate, PMOS stack twice as wide} 2040 470 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 600 0 0 {name=Msa4
 l=0.13u
 w=0.5u
@@ -410,6 +433,7 @@ C {lab_pin.sym} 2020 570 0 0 {name=l125 sig_type=std_logic lab=to_d1}
 C {lab_pin.sym} 1980 600 0 1 {name=l126 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 2020 630 0 0 {name=l127 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2020 600 0 0 {name=l128 sig_type=std_logic lab=VSS}
+T {NOR gate, PMOS stack twice as wide} 2040 590 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 720 0 0 {name=Msb1
 l=0.5u
 w=0.5u
@@ -435,6 +459,7 @@ C {lab_pin.sym} 2020 810 0 0 {name=l133 sig_type=std_logic lab=sb}
 C {lab_pin.sym} 1980 840 0 1 {name=l134 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 2020 870 0 0 {name=l135 sig_type=std_logic lab=to_out1}
 C {lab_pin.sym} 2020 840 0 0 {name=l136 sig_type=std_logic lab=VDD}
+T {NOR gate with a weak long PMOS: low threshold for the dead band} 2040 830 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 960 0 0 {name=Msb3
 l=0.13u
 w=1u
@@ -447,6 +472,7 @@ C {lab_pin.sym} 2020 930 0 0 {name=l137 sig_type=std_logic lab=to_out1}
 C {lab_pin.sym} 1980 960 0 1 {name=l138 sig_type=std_logic lab=DEC}
 C {lab_pin.sym} 2020 990 0 0 {name=l139 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2020 960 0 0 {name=l140 sig_type=std_logic lab=VSS}
+T {NOR gate with a weak long PMOS: low threshold for the dead band} 2040 950 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1080 0 0 {name=Msb4
 l=0.13u
 w=0.5u
@@ -472,6 +498,7 @@ C {lab_pin.sym} 2920 -30 0 0 {name=l145 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 2880 0 0 1 {name=l146 sig_type=std_logic lab=en}
 C {lab_pin.sym} 2920 30 0 0 {name=l147 sig_type=std_logic lab=k0}
 C {lab_pin.sym} 2920 0 0 0 {name=l148 sig_type=std_logic lab=VSS}
+T {switch at the stack top: 1u/0.13u, a few mV at 0.1 uA} 2940 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2900 120 0 0 {name=Mk1
 l=2u
 w=0.5u
@@ -497,6 +524,7 @@ C {lab_pin.sym} 2920 210 0 0 {name=l153 sig_type=std_logic lab=k1}
 C {lab_pin.sym} 2880 240 0 1 {name=l154 sig_type=std_logic lab=NREF}
 C {lab_pin.sym} 2920 270 0 0 {name=l155 sig_type=std_logic lab=k2}
 C {lab_pin.sym} 2920 240 0 0 {name=l156 sig_type=std_logic lab=VSS}
+T {same unit as the first of the stack} 2940 230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2900 360 0 0 {name=Mk3
 l=2u
 w=0.5u
@@ -509,6 +537,7 @@ C {lab_pin.sym} 2920 330 0 0 {name=l157 sig_type=std_logic lab=k2}
 C {lab_pin.sym} 2880 360 0 1 {name=l158 sig_type=std_logic lab=NREF}
 C {lab_pin.sym} 2920 390 0 0 {name=l159 sig_type=std_logic lab=k3}
 C {lab_pin.sym} 2920 360 0 0 {name=l160 sig_type=std_logic lab=VSS}
+T {same unit as the first of the stack} 2940 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2900 480 0 0 {name=Mk4
 l=2u
 w=0.5u
@@ -521,6 +550,7 @@ C {lab_pin.sym} 2920 450 0 0 {name=l161 sig_type=std_logic lab=k3}
 C {lab_pin.sym} 2880 480 0 1 {name=l162 sig_type=std_logic lab=NREF}
 C {lab_pin.sym} 2920 510 0 0 {name=l163 sig_type=std_logic lab=k4}
 C {lab_pin.sym} 2920 480 0 0 {name=l164 sig_type=std_logic lab=VSS}
+T {same unit as the first of the stack} 2940 470 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2900 600 0 0 {name=Mk5
 l=2u
 w=0.5u
@@ -533,6 +563,7 @@ C {lab_pin.sym} 2920 570 0 0 {name=l165 sig_type=std_logic lab=k4}
 C {lab_pin.sym} 2880 600 0 1 {name=l166 sig_type=std_logic lab=NREF}
 C {lab_pin.sym} 2920 630 0 0 {name=l167 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2920 600 0 0 {name=l168 sig_type=std_logic lab=VSS}
+T {same unit as the first of the stack} 2940 590 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2900 720 0 0 {name=Mpd
 l=2u
 w=2u
@@ -558,6 +589,7 @@ C {lab_pin.sym} 2920 810 0 0 {name=l173 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2880 840 0 1 {name=l174 sig_type=std_logic lab=en}
 C {lab_pin.sym} 2920 870 0 0 {name=l175 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 2920 840 0 0 {name=l176 sig_type=std_logic lab=VDD}
+T {mirror of the 0.1 uA copy; 2u/2u for matching, the clamp minimum} 2940 830 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2900 960 0 0 {name=Mpp
 l=2u
 w=2u
@@ -570,6 +602,7 @@ C {lab_pin.sym} 2920 930 0 0 {name=l177 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2880 960 0 1 {name=l178 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 2920 990 0 0 {name=l179 sig_type=std_logic lab=p_top}
 C {lab_pin.sym} 2920 960 0 0 {name=l180 sig_type=std_logic lab=VDD}
+T {mirror of the 0.1 uA copy; 2u/2u for matching, the clamp minimum} 2940 950 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2900 1080 0 0 {name=Mpn
 l=2u
 w=2u
@@ -582,6 +615,7 @@ C {lab_pin.sym} 2920 1050 0 0 {name=l181 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2880 1080 0 1 {name=l182 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 2920 1110 0 0 {name=l183 sig_type=std_logic lab=n_top}
 C {lab_pin.sym} 2920 1080 0 0 {name=l184 sig_type=std_logic lab=VDD}
+T {mirror of the 0.1 uA copy; 2u/2u for matching, the clamp minimum} 2940 1070 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2900 1200 0 0 {name=Mbp
 l=0.13u
 w=1u
@@ -607,6 +641,7 @@ C {lab_pin.sym} 2920 1290 0 0 {name=l189 sig_type=std_logic lab=bp0}
 C {lab_pin.sym} 2880 1320 0 1 {name=l190 sig_type=std_logic lab=NREF}
 C {lab_pin.sym} 2920 1350 0 0 {name=l191 sig_type=std_logic lab=bp1}
 C {lab_pin.sym} 2920 1320 0 0 {name=l192 sig_type=std_logic lab=VSS}
+T {same 0.5u/2u unit as the reference copy, so the bottom matches the top} 2940 1310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2900 1440 0 0 {name=Mbp2
 l=2u
 w=0.5u
@@ -619,6 +654,7 @@ C {lab_pin.sym} 2920 1410 0 0 {name=l193 sig_type=std_logic lab=bp1}
 C {lab_pin.sym} 2880 1440 0 1 {name=l194 sig_type=std_logic lab=NREF}
 C {lab_pin.sym} 2920 1470 0 0 {name=l195 sig_type=std_logic lab=bp2}
 C {lab_pin.sym} 2920 1440 0 0 {name=l196 sig_type=std_logic lab=VSS}
+T {same 0.5u/2u unit as the reference copy, so the bottom matches the top} 2940 1430 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2900 1560 0 0 {name=Mbp3
 l=2u
 w=0.5u
@@ -631,6 +667,7 @@ C {lab_pin.sym} 2920 1530 0 0 {name=l197 sig_type=std_logic lab=bp2}
 C {lab_pin.sym} 2880 1560 0 1 {name=l198 sig_type=std_logic lab=NREF}
 C {lab_pin.sym} 2920 1590 0 0 {name=l199 sig_type=std_logic lab=bp3}
 C {lab_pin.sym} 2920 1560 0 0 {name=l200 sig_type=std_logic lab=VSS}
+T {same 0.5u/2u unit as the reference copy, so the bottom matches the top} 2940 1550 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3800 0 0 0 {name=Mbp4
 l=2u
 w=0.5u
@@ -643,6 +680,7 @@ C {lab_pin.sym} 3820 -30 0 0 {name=l201 sig_type=std_logic lab=bp3}
 C {lab_pin.sym} 3780 0 0 1 {name=l202 sig_type=std_logic lab=NREF}
 C {lab_pin.sym} 3820 30 0 0 {name=l203 sig_type=std_logic lab=bp4}
 C {lab_pin.sym} 3820 0 0 0 {name=l204 sig_type=std_logic lab=VSS}
+T {same 0.5u/2u unit as the reference copy, so the bottom matches the top} 3840 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3800 120 0 0 {name=Mbp5
 l=2u
 w=0.5u
@@ -655,6 +693,7 @@ C {lab_pin.sym} 3820 90 0 0 {name=l205 sig_type=std_logic lab=bp4}
 C {lab_pin.sym} 3780 120 0 1 {name=l206 sig_type=std_logic lab=NREF}
 C {lab_pin.sym} 3820 150 0 0 {name=l207 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3820 120 0 0 {name=l208 sig_type=std_logic lab=VSS}
+T {same 0.5u/2u unit as the reference copy, so the bottom matches the top} 3840 110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3800 240 0 0 {name=Mbn
 l=0.13u
 w=1u
@@ -667,6 +706,7 @@ C {lab_pin.sym} 3820 210 0 0 {name=l209 sig_type=std_logic lab=n_bot}
 C {lab_pin.sym} 3780 240 0 1 {name=l210 sig_type=std_logic lab=en}
 C {lab_pin.sym} 3820 270 0 0 {name=l211 sig_type=std_logic lab=bn0}
 C {lab_pin.sym} 3820 240 0 0 {name=l212 sig_type=std_logic lab=VSS}
+T {switch at the stack top: 1u/0.13u, a few mV at 0.1 uA} 3840 230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3800 360 0 0 {name=Mbn1
 l=2u
 w=0.5u
@@ -679,6 +719,7 @@ C {lab_pin.sym} 3820 330 0 0 {name=l213 sig_type=std_logic lab=bn0}
 C {lab_pin.sym} 3780 360 0 1 {name=l214 sig_type=std_logic lab=NREF}
 C {lab_pin.sym} 3820 390 0 0 {name=l215 sig_type=std_logic lab=bn1}
 C {lab_pin.sym} 3820 360 0 0 {name=l216 sig_type=std_logic lab=VSS}
+T {same 0.5u/2u unit as the reference copy, so the bottom matches the top} 3840 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3800 480 0 0 {name=Mbn2
 l=2u
 w=0.5u
@@ -691,6 +732,7 @@ C {lab_pin.sym} 3820 450 0 0 {name=l217 sig_type=std_logic lab=bn1}
 C {lab_pin.sym} 3780 480 0 1 {name=l218 sig_type=std_logic lab=NREF}
 C {lab_pin.sym} 3820 510 0 0 {name=l219 sig_type=std_logic lab=bn2}
 C {lab_pin.sym} 3820 480 0 0 {name=l220 sig_type=std_logic lab=VSS}
+T {same 0.5u/2u unit as the reference copy, so the bottom matches the top} 3840 470 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3800 600 0 0 {name=Mbn3
 l=2u
 w=0.5u
@@ -703,6 +745,7 @@ C {lab_pin.sym} 3820 570 0 0 {name=l221 sig_type=std_logic lab=bn2}
 C {lab_pin.sym} 3780 600 0 1 {name=l222 sig_type=std_logic lab=NREF}
 C {lab_pin.sym} 3820 630 0 0 {name=l223 sig_type=std_logic lab=bn3}
 C {lab_pin.sym} 3820 600 0 0 {name=l224 sig_type=std_logic lab=VSS}
+T {same 0.5u/2u unit as the reference copy, so the bottom matches the top} 3840 590 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3800 720 0 0 {name=Mbn4
 l=2u
 w=0.5u
@@ -715,6 +758,7 @@ C {lab_pin.sym} 3820 690 0 0 {name=l225 sig_type=std_logic lab=bn3}
 C {lab_pin.sym} 3780 720 0 1 {name=l226 sig_type=std_logic lab=NREF}
 C {lab_pin.sym} 3820 750 0 0 {name=l227 sig_type=std_logic lab=bn4}
 C {lab_pin.sym} 3820 720 0 0 {name=l228 sig_type=std_logic lab=VSS}
+T {same 0.5u/2u unit as the reference copy, so the bottom matches the top} 3840 710 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3800 840 0 0 {name=Mbn5
 l=2u
 w=0.5u
@@ -751,6 +795,7 @@ m=1
 }
 C {lab_pin.sym} 4700 90 0 0 {name=l235 sig_type=std_logic lab=p7}
 C {lab_pin.sym} 4700 150 0 0 {name=l236 sig_type=std_logic lab=p_up2}
+T {one of eight equal segments} 4740 110 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 4700 240 0 0 {name=Rp6
 w=0.5e-6
 l=42e-6
@@ -762,6 +807,7 @@ m=1
 }
 C {lab_pin.sym} 4700 210 0 0 {name=l237 sig_type=std_logic lab=p_up2}
 C {lab_pin.sym} 4700 270 0 0 {name=l238 sig_type=std_logic lab=p_up1}
+T {one of eight equal segments} 4740 230 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 4700 360 0 0 {name=Rp5
 w=0.5e-6
 l=42e-6
@@ -773,6 +819,7 @@ m=1
 }
 C {lab_pin.sym} 4700 330 0 0 {name=l239 sig_type=std_logic lab=p_up1}
 C {lab_pin.sym} 4700 390 0 0 {name=l240 sig_type=std_logic lab=INP}
+T {one of eight equal segments} 4740 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 4700 480 0 0 {name=Rp4
 w=0.5e-6
 l=42e-6
@@ -784,6 +831,7 @@ m=1
 }
 C {lab_pin.sym} 4700 450 0 0 {name=l241 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 4700 510 0 0 {name=l242 sig_type=std_logic lab=p_dn1}
+T {one of eight equal segments} 4740 470 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 4700 600 0 0 {name=Rp3
 w=0.5e-6
 l=42e-6
@@ -795,6 +843,7 @@ m=1
 }
 C {lab_pin.sym} 4700 570 0 0 {name=l243 sig_type=std_logic lab=p_dn1}
 C {lab_pin.sym} 4700 630 0 0 {name=l244 sig_type=std_logic lab=p_dn2}
+T {one of eight equal segments} 4740 590 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 4700 720 0 0 {name=Rp2
 w=0.5e-6
 l=42e-6
@@ -806,6 +855,7 @@ m=1
 }
 C {lab_pin.sym} 4700 690 0 0 {name=l245 sig_type=std_logic lab=p_dn2}
 C {lab_pin.sym} 4700 750 0 0 {name=l246 sig_type=std_logic lab=p2}
+T {one of eight equal segments} 4740 710 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 4700 840 0 0 {name=Rp1
 w=0.5e-6
 l=42e-6
@@ -817,6 +867,7 @@ m=1
 }
 C {lab_pin.sym} 4700 810 0 0 {name=l247 sig_type=std_logic lab=p2}
 C {lab_pin.sym} 4700 870 0 0 {name=l248 sig_type=std_logic lab=p_bot}
+T {one of eight equal segments} 4740 830 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 4700 960 0 0 {name=Rn8
 w=0.5e-6
 l=42e-6
@@ -828,6 +879,7 @@ m=1
 }
 C {lab_pin.sym} 4700 930 0 0 {name=l249 sig_type=std_logic lab=n_top}
 C {lab_pin.sym} 4700 990 0 0 {name=l250 sig_type=std_logic lab=n7}
+T {one of eight equal segments} 4740 950 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 4700 1080 0 0 {name=Rn7
 w=0.5e-6
 l=42e-6
@@ -839,6 +891,7 @@ m=1
 }
 C {lab_pin.sym} 4700 1050 0 0 {name=l251 sig_type=std_logic lab=n7}
 C {lab_pin.sym} 4700 1110 0 0 {name=l252 sig_type=std_logic lab=n_up2}
+T {one of eight equal segments} 4740 1070 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 4700 1200 0 0 {name=Rn6
 w=0.5e-6
 l=42e-6
@@ -850,6 +903,7 @@ m=1
 }
 C {lab_pin.sym} 4700 1170 0 0 {name=l253 sig_type=std_logic lab=n_up2}
 C {lab_pin.sym} 4700 1230 0 0 {name=l254 sig_type=std_logic lab=n_up1}
+T {one of eight equal segments} 4740 1190 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 4700 1320 0 0 {name=Rn5
 w=0.5e-6
 l=42e-6
@@ -861,6 +915,7 @@ m=1
 }
 C {lab_pin.sym} 4700 1290 0 0 {name=l255 sig_type=std_logic lab=n_up1}
 C {lab_pin.sym} 4700 1350 0 0 {name=l256 sig_type=std_logic lab=INN}
+T {one of eight equal segments} 4740 1310 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 4700 1440 0 0 {name=Rn4
 w=0.5e-6
 l=42e-6
@@ -872,6 +927,7 @@ m=1
 }
 C {lab_pin.sym} 4700 1410 0 0 {name=l257 sig_type=std_logic lab=INN}
 C {lab_pin.sym} 4700 1470 0 0 {name=l258 sig_type=std_logic lab=n_dn1}
+T {one of eight equal segments} 4740 1430 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 4700 1560 0 0 {name=Rn3
 w=0.5e-6
 l=42e-6
@@ -883,6 +939,7 @@ m=1
 }
 C {lab_pin.sym} 4700 1530 0 0 {name=l259 sig_type=std_logic lab=n_dn1}
 C {lab_pin.sym} 4700 1590 0 0 {name=l260 sig_type=std_logic lab=n_dn2}
+T {one of eight equal segments} 4740 1550 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 5600 0 0 0 {name=Rn2
 w=0.5e-6
 l=42e-6
@@ -894,6 +951,7 @@ m=1
 }
 C {lab_pin.sym} 5600 -30 0 0 {name=l261 sig_type=std_logic lab=n_dn2}
 C {lab_pin.sym} 5600 30 0 0 {name=l262 sig_type=std_logic lab=n2}
+T {one of eight equal segments} 5640 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 5600 120 0 0 {name=Rn1
 w=0.5e-6
 l=42e-6
@@ -931,6 +989,7 @@ C {lab_pin.sym} 6520 90 0 0 {name=l269 sig_type=std_logic lab=p_hi}
 C {lab_pin.sym} 6480 120 0 1 {name=l270 sig_type=std_logic lab=s2}
 C {lab_pin.sym} 6520 150 0 0 {name=l271 sig_type=std_logic lab=p_up2}
 C {lab_pin.sym} 6520 120 0 0 {name=l272 sig_type=std_logic lab=VSS}
+T {tap switch: carries no DC current, minimum size} 6540 110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 6500 240 0 0 {name=Mq3
 l=0.13u
 w=0.5u
@@ -943,6 +1002,7 @@ C {lab_pin.sym} 6520 210 0 0 {name=l273 sig_type=std_logic lab=p_hi}
 C {lab_pin.sym} 6480 240 0 1 {name=l274 sig_type=std_logic lab=s3}
 C {lab_pin.sym} 6520 270 0 0 {name=l275 sig_type=std_logic lab=p_top}
 C {lab_pin.sym} 6520 240 0 0 {name=l276 sig_type=std_logic lab=VSS}
+T {tap switch: carries no DC current, minimum size} 6540 230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 6500 360 0 0 {name=Mq4
 l=0.13u
 w=0.5u
@@ -955,6 +1015,7 @@ C {lab_pin.sym} 6520 330 0 0 {name=l277 sig_type=std_logic lab=p_lo}
 C {lab_pin.sym} 6480 360 0 1 {name=l278 sig_type=std_logic lab=s1}
 C {lab_pin.sym} 6520 390 0 0 {name=l279 sig_type=std_logic lab=p_dn1}
 C {lab_pin.sym} 6520 360 0 0 {name=l280 sig_type=std_logic lab=VSS}
+T {tap switch: carries no DC current, minimum size} 6540 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 6500 480 0 0 {name=Mq5
 l=0.13u
 w=0.5u
@@ -967,6 +1028,7 @@ C {lab_pin.sym} 6520 450 0 0 {name=l281 sig_type=std_logic lab=p_lo}
 C {lab_pin.sym} 6480 480 0 1 {name=l282 sig_type=std_logic lab=s2}
 C {lab_pin.sym} 6520 510 0 0 {name=l283 sig_type=std_logic lab=p_dn2}
 C {lab_pin.sym} 6520 480 0 0 {name=l284 sig_type=std_logic lab=VSS}
+T {tap switch: carries no DC current, minimum size} 6540 470 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 6500 600 0 0 {name=Mq6
 l=0.13u
 w=0.5u
@@ -979,6 +1041,7 @@ C {lab_pin.sym} 6520 570 0 0 {name=l285 sig_type=std_logic lab=p_lo}
 C {lab_pin.sym} 6480 600 0 1 {name=l286 sig_type=std_logic lab=s3}
 C {lab_pin.sym} 6520 630 0 0 {name=l287 sig_type=std_logic lab=p_bot}
 C {lab_pin.sym} 6520 600 0 0 {name=l288 sig_type=std_logic lab=VSS}
+T {tap switch: carries no DC current, minimum size} 6540 590 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 6500 720 0 0 {name=Mq7
 l=0.13u
 w=0.5u
@@ -991,6 +1054,7 @@ C {lab_pin.sym} 6520 690 0 0 {name=l289 sig_type=std_logic lab=n_hi}
 C {lab_pin.sym} 6480 720 0 1 {name=l290 sig_type=std_logic lab=s1}
 C {lab_pin.sym} 6520 750 0 0 {name=l291 sig_type=std_logic lab=n_up1}
 C {lab_pin.sym} 6520 720 0 0 {name=l292 sig_type=std_logic lab=VSS}
+T {tap switch: carries no DC current, minimum size} 6540 710 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 6500 840 0 0 {name=Mq8
 l=0.13u
 w=0.5u
@@ -1003,6 +1067,7 @@ C {lab_pin.sym} 6520 810 0 0 {name=l293 sig_type=std_logic lab=n_hi}
 C {lab_pin.sym} 6480 840 0 1 {name=l294 sig_type=std_logic lab=s2}
 C {lab_pin.sym} 6520 870 0 0 {name=l295 sig_type=std_logic lab=n_up2}
 C {lab_pin.sym} 6520 840 0 0 {name=l296 sig_type=std_logic lab=VSS}
+T {tap switch: carries no DC current, minimum size} 6540 830 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 6500 960 0 0 {name=Mq9
 l=0.13u
 w=0.5u
@@ -1015,6 +1080,7 @@ C {lab_pin.sym} 6520 930 0 0 {name=l297 sig_type=std_logic lab=n_hi}
 C {lab_pin.sym} 6480 960 0 1 {name=l298 sig_type=std_logic lab=s3}
 C {lab_pin.sym} 6520 990 0 0 {name=l299 sig_type=std_logic lab=n_top}
 C {lab_pin.sym} 6520 960 0 0 {name=l300 sig_type=std_logic lab=VSS}
+T {tap switch: carries no DC current, minimum size} 6540 950 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 6500 1080 0 0 {name=Mq10
 l=0.13u
 w=0.5u
@@ -1027,6 +1093,7 @@ C {lab_pin.sym} 6520 1050 0 0 {name=l301 sig_type=std_logic lab=n_lo}
 C {lab_pin.sym} 6480 1080 0 1 {name=l302 sig_type=std_logic lab=s1}
 C {lab_pin.sym} 6520 1110 0 0 {name=l303 sig_type=std_logic lab=n_dn1}
 C {lab_pin.sym} 6520 1080 0 0 {name=l304 sig_type=std_logic lab=VSS}
+T {tap switch: carries no DC current, minimum size} 6540 1070 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 6500 1200 0 0 {name=Mq11
 l=0.13u
 w=0.5u
@@ -1039,6 +1106,7 @@ C {lab_pin.sym} 6520 1170 0 0 {name=l305 sig_type=std_logic lab=n_lo}
 C {lab_pin.sym} 6480 1200 0 1 {name=l306 sig_type=std_logic lab=s2}
 C {lab_pin.sym} 6520 1230 0 0 {name=l307 sig_type=std_logic lab=n_dn2}
 C {lab_pin.sym} 6520 1200 0 0 {name=l308 sig_type=std_logic lab=VSS}
+T {tap switch: carries no DC current, minimum size} 6540 1190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 6500 1320 0 0 {name=Mq12
 l=0.13u
 w=0.5u
@@ -1051,6 +1119,7 @@ C {lab_pin.sym} 6520 1290 0 0 {name=l309 sig_type=std_logic lab=n_lo}
 C {lab_pin.sym} 6480 1320 0 1 {name=l310 sig_type=std_logic lab=s3}
 C {lab_pin.sym} 6520 1350 0 0 {name=l311 sig_type=std_logic lab=n_bot}
 C {lab_pin.sym} 6520 1320 0 0 {name=l312 sig_type=std_logic lab=VSS}
+T {tap switch: carries no DC current, minimum size} 6540 1310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 6500 1440 0 0 {name=Mc1
 l=0.13u
 w=0.5u
@@ -1076,6 +1145,7 @@ C {lab_pin.sym} 6520 1530 0 0 {name=l317 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 6480 1560 0 1 {name=l318 sig_type=std_logic lab=en}
 C {lab_pin.sym} 6520 1590 0 0 {name=l319 sig_type=std_logic lab=p_lo}
 C {lab_pin.sym} 6520 1560 0 0 {name=l320 sig_type=std_logic lab=TAIL}
+T {gate clamp to TAIL when off: minimum size} 6540 1550 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 7400 0 0 0 {name=Mc3
 l=0.13u
 w=0.5u
@@ -1088,6 +1158,7 @@ C {lab_pin.sym} 7420 -30 0 0 {name=l321 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 7380 0 0 1 {name=l322 sig_type=std_logic lab=en}
 C {lab_pin.sym} 7420 30 0 0 {name=l323 sig_type=std_logic lab=n_hi}
 C {lab_pin.sym} 7420 0 0 0 {name=l324 sig_type=std_logic lab=TAIL}
+T {gate clamp to TAIL when off: minimum size} 7440 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 7400 120 0 0 {name=Mc4
 l=0.13u
 w=0.5u
@@ -1126,6 +1197,7 @@ C {lab_pin.sym} 8320 90 0 0 {name=l333 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 8280 120 0 1 {name=l334 sig_type=std_logic lab=n_lo}
 C {lab_pin.sym} 8320 150 0 0 {name=l335 sig_type=std_logic lab=x}
 C {lab_pin.sym} 8320 120 0 0 {name=l336 sig_type=std_logic lab=TAIL}
+T {quarter finger of the pair (1.25u/0.3u): same density and length} 8340 110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 8300 240 0 0 {name=Mrb1
 l=0.3u
 w=1.25u
@@ -1138,6 +1210,7 @@ C {lab_pin.sym} 8320 210 0 0 {name=l337 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 8280 240 0 1 {name=l338 sig_type=std_logic lab=p_hi}
 C {lab_pin.sym} 8320 270 0 0 {name=l339 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 8320 240 0 0 {name=l340 sig_type=std_logic lab=TAIL}
+T {quarter finger of the pair (1.25u/0.3u): same density and length} 8340 230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 8300 360 0 0 {name=Mrb2
 l=0.3u
 w=1.25u
@@ -1150,6 +1223,7 @@ C {lab_pin.sym} 8320 330 0 0 {name=l341 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 8280 360 0 1 {name=l342 sig_type=std_logic lab=n_hi}
 C {lab_pin.sym} 8320 390 0 0 {name=l343 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 8320 360 0 0 {name=l344 sig_type=std_logic lab=TAIL}
+T {quarter finger of the pair (1.25u/0.3u): same density and length} 8340 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 8300 480 0 0 {name=Mlb
 l=2u
 w=1u
@@ -1184,6 +1258,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
+T {amplifier power switch: minimum size, carries Ib/16} 9240 -10 0 0 0.2 0.2 {}
 C {lab_pin.sym} 9220 -30 0 0 {name=l353 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 9180 0 0 1 {name=l354 sig_type=std_logic lab=PDI}
 C {lab_pin.sym} 9220 30 0 0 {name=l355 sig_type=std_logic lab=os}
@@ -1196,6 +1271,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
+T {amplifier power switch: minimum size, carries Ib/16} 9240 110 0 0 0.2 0.2 {}
 C {lab_pin.sym} 9220 90 0 0 {name=l357 sig_type=std_logic lab=os}
 C {lab_pin.sym} 9180 120 0 1 {name=l358 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 9220 150 0 0 {name=l359 sig_type=std_logic lab=on}
@@ -1225,6 +1301,7 @@ C {lab_pin.sym} 9220 330 0 0 {name=l365 sig_type=std_logic lab=ot}
 C {lab_pin.sym} 9180 360 0 1 {name=l366 sig_type=std_logic lab=x}
 C {lab_pin.sym} 9220 390 0 0 {name=l367 sig_type=std_logic lab=oa}
 C {lab_pin.sym} 9220 360 0 0 {name=l368 sig_type=std_logic lab=ot}
+T {minimum logic gate, PMOS stacks twice as wide} 9240 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 9200 480 0 0 {name=Mob
 l=1u
 w=2u
@@ -1237,6 +1314,7 @@ C {lab_pin.sym} 9220 450 0 0 {name=l369 sig_type=std_logic lab=ot}
 C {lab_pin.sym} 9180 480 0 1 {name=l370 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 9220 510 0 0 {name=l371 sig_type=std_logic lab=gf}
 C {lab_pin.sym} 9220 480 0 0 {name=l372 sig_type=std_logic lab=ot}
+T {minimum logic gate, PMOS stacks twice as wide} 9240 470 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 9200 600 0 0 {name=Mola
 l=4u
 w=1u
@@ -1249,6 +1327,7 @@ C {lab_pin.sym} 9220 570 0 0 {name=l373 sig_type=std_logic lab=oa}
 C {lab_pin.sym} 9180 600 0 1 {name=l374 sig_type=std_logic lab=oa}
 C {lab_pin.sym} 9220 630 0 0 {name=l375 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 9220 600 0 0 {name=l376 sig_type=std_logic lab=VSS}
+T {amplifier load 1u/4u, same unit as Mf so gf sits near oa} 9240 590 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 9200 720 0 0 {name=Molb
 l=4u
 w=1u
@@ -1261,6 +1340,7 @@ C {lab_pin.sym} 9220 690 0 0 {name=l377 sig_type=std_logic lab=gf}
 C {lab_pin.sym} 9180 720 0 1 {name=l378 sig_type=std_logic lab=oa}
 C {lab_pin.sym} 9220 750 0 0 {name=l379 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 9220 720 0 0 {name=l380 sig_type=std_logic lab=VSS}
+T {amplifier load 1u/4u, same unit as Mf so gf sits near oa} 9240 710 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 9200 840 0 0 {name=Mf
 l=4u
 w=1u
@@ -1325,6 +1405,7 @@ C {lab_pin.sym} 10120 210 0 0 {name=l397 sig_type=std_logic lab=hd}
 C {lab_pin.sym} 10080 240 0 1 {name=l398 sig_type=std_logic lab=to_d1}
 C {lab_pin.sym} 10120 270 0 0 {name=l399 sig_type=std_logic lab=D1}
 C {lab_pin.sym} 10120 240 0 0 {name=l400 sig_type=std_logic lab=VSS}
+T {steering switch 2u/0.13u: tens of mV at the largest Ih} 10140 230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 10100 360 0 0 {name=Mso
 l=0.13u
 w=2u
@@ -1337,3 +1418,4 @@ C {lab_pin.sym} 10120 330 0 0 {name=l401 sig_type=std_logic lab=ho}
 C {lab_pin.sym} 10080 360 0 1 {name=l402 sig_type=std_logic lab=to_out1}
 C {lab_pin.sym} 10120 390 0 0 {name=l403 sig_type=std_logic lab=OUT1}
 C {lab_pin.sym} 10120 360 0 0 {name=l404 sig_type=std_logic lab=VSS}
+T {steering switch 2u/0.13u: tens of mV at the largest Ih} 10140 350 0 0 0.2 0.2 {}

@@ -111,6 +111,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
+T {twice the output stage's 1u series PMOS} 240 830 0 0 0.2 0.2 {}
 C {lab_pin.sym} 220 870 0 0 {name=l109 sig_type=std_logic lab=DEC}
 C {lab_pin.sym} 180 840 0 1 {name=l110 sig_type=std_logic lab=OUT2}
 C {lab_pin.sym} 220 810 0 0 {name=l111 sig_type=std_logic lab=ndec}

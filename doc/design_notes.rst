@@ -831,6 +831,22 @@ Hysteresis: the width followed the subtraction, not the resistor
   The tables mark them as not run. The CI runs on the extracted macro
   converged at every corner.
 
+  Three smaller failures came on the way to 5062173:
+
+  - The strings began at 45 um a segment. With every level about 5% wide
+    we cut them to 43 um, and then the 15th copy on D1 widened HYST 1 to
+    13.6 mV at ff_hot, code 0, vcm 0.35 V (CI of 563b0bb) against 13.5. At
+    42 um it reads 13.43 mV there and 8.4 mV at its narrowest. 41 um would
+    leave more room but put the strings' bottom ends within Metal1 spacing
+    of the tap switches.
+  - Shortened about their middle, the strings' top ends landed on the INP
+    and INN wires that cross the block, and LVS found INP and INN shorted.
+    The strings now hang from the same top and only their bottom moves.
+  - The steering fault patch carried the schematic's comment line as
+    context, so it stopped applying when the D1 side went to 15 copies (CI
+    of 563b0bb: patch failed). It is regenerated whenever the hysteresis
+    schematic changes.
+
   The strings' current sources do not match exactly, and the difference
   leaves through the input pins: at HYST 3 the schematic gave 5 to 6 nA out
   of INP and INN at tt, vcm 0.35 V, and 16 and 34 nA at ff_hot, vcm 0.1 V,

@@ -111,7 +111,7 @@ adds the crossings of process, supply and temperature.
 | row | limit | worst | where | source |
 |---|---|---|---|---|
 | delay, code 7, 10 mV overdrive | 6 ns | 4.83 ns | ss_hot, vcm 0.1 V | extracted analog path |
-| delay, code 7, core alone (thurcmp_core) | 6 ns | 3.94 ns | ss_hot, vcm 0.1 V | extracted core, rest schematic |
+| delay, code 7, core alone (thurcmp_core) | 6 ns | 4.41 ns | ss_hot, vcm 0.1 V | extracted core, rest schematic |
 | delay, code 0, 10 mV overdrive | 60 ns | 40.6 ns | ss_hot, vcm 0.35 V | extracted analog path |
 | smallest delay step between codes | 1 ps | 294.4 ps | ss_hot, vcm 0.1 V | extracted analog path |
 | delay, code 7, 5 mV overdrive (stretch) | 4 ns | 6.36 ns, missed | ss_hot, vcm 0.1 V | extracted analog path |
@@ -119,7 +119,7 @@ adds the crossings of process, supply and temperature.
 | supply current, code 0 | 12 uA | 11.0 uA | tt | extracted analog path |
 | power-down current | 100 nA | 11.1 nA | tt | extracted analog path |
 | power-down current, 125 C | 1000 nA | 763 nA | ff_hot | extracted analog path |
-| power-down current, 125 C, macro alone (thurcmp_analog) | 1000 nA | 557 nA | ff_hot | extracted analog path |
+| power-down current, 125 C, macro alone (thurcmp_analog) | 1000 nA | 763 nA | ff_hot | extracted analog path |
 | wake-up to first correct decision, code 7 | 200 ns | 164.8 ns | ss_hot | extracted analog path |
 | output glitches after PD release | 0 | 0 | all corners | extracted analog path |
 | offset sigma, 40 samples | 4 mV (stretch 2.5 mV) | 1.89 mV | tt, code 0, vcm 0.1 V | extracted analog path, mismatch models |
