@@ -7,9 +7,10 @@ E {}
 T {header: two in series for the stack effect on the off current, 4u for the clock-edge dip on VDDC} 0 -150 0 0 0.2 0.2 {}
 T {decap: about 0.6 pF halves the clock-edge dip, empty while the header is off} 400 -150 0 0 0.2 0.2 {}
 T {discharge: minimum width, it sinks only the header off current} 0 170 0 0 0.2 0.2 {}
-T {READY pull-down: 4u keeps READY below VDD/2 through a 1 us ramp at ss_cold} 400 170 0 0 0.2 0.2 {}
-T {filter: rhigh alone, about 80 kOhm (54 squares) into the pull-down gate, so a 0.1 ns PD pulse lifts it by at most 0.13 V} 400 200 0 0 0.2 0.2 {}
-T {at ss_cold and adds no capacitance on the PD pin} 400 230 0 0 0.2 0.2 {}
+T {READY pull-down: 2u long for the low threshold of a long channel, which holds READY low through a 1 us ramp at ss_cold,} 400 170 0 0 0.2 0.2 {}
+T {while 0.3u wide it pulls a READY that the sequencer drives high down by 5% at most, so it never decides READY} 400 185 0 0 0.2 0.2 {}
+T {filter: rhigh alone, about 80 kOhm (54 squares) into the pull-down gate, so that short PD pulses barely reach it} 400 200 0 0 0.2 0.2 {}
+T {and its gate capacitance stays off the PD pin} 400 230 0 0 0.2 0.2 {}
 C {ipin.sym} -200 0 0 0 {name=p1 lab=PD}
 C {iopin.sym} -200 40 0 0 {name=p2 lab=VDDC}
 C {iopin.sym} -200 80 0 0 {name=p3 lab=READY}
@@ -48,8 +49,8 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 300 0 0 {name=Mready_pull
-l=0.13u
-w=4u
+l=2u
+w=0.3u
 ng=1
 m=1
 model=sg13_lv_nmos

@@ -524,7 +524,8 @@ Integration rules
 -----------------
 
 - PD must be high while VDD ramps. With PD high, READY and OUT stay low
-  through ramps of 1 and 10 us at ss_cold and ff_hot (make ramp). A ramp
+  through ramps of 1 us at ss_cold and ff_hot (ramp bench) and of 10 us
+  (make ramp, recorded with an earlier and stronger READY pull-down). A ramp
   with PD low was not simulated, and the READY pull-down acts only with PD
   high.
 - CODE and HYST are sampled on the rising CLK edge and must meet the
@@ -532,7 +533,9 @@ Integration rules
   the wake count.
 - PD may be asynchronous. Pulses down to 0.1 ns while awake either are
   ignored or restart the full count, and OUT makes no edge that READY and
-  the input do not ask for (make pdpulse).
+  the input do not ask for (PD-pulse rows, pulses of 0.1 to 0.37 ns at
+  ss_cold, ss_hot and ff_hot; make pdpulse, with pulses up to 5 ns and
+  power-down entries, recorded with an earlier READY pull-down).
 - IREF must be a current of 2 uA sunk into the macro from a source that
   holds it down to 0.41 V on the pin. Every bias current of the macro is a
   copy of IREF, so the supply current scales with it, and the delays scale
@@ -559,7 +562,8 @@ Integration rules
 - READY is the output of the sequencer's always-on part. The macro's READY
   pin must be wired to that output, since the pull-down in the macro holds
   READY low while PD is high and VDD ramps, where the kit gates in front of
-  it hold no level.
+  it hold no level. The pull-down is too weak to pull down a READY that a
+  kit gate drives high, so READY follows the sequencer once VDD is up.
 - PD reaches the macro's header, discharge and READY pull-down through its
   own pin, so the same PD net must drive both the macro and the sequencer.
 - VDD and VSS come from a grid above TopMetal1, which should reach every

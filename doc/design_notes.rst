@@ -213,9 +213,10 @@ Supply ramp: READY at 0.6 VDD before the gates hold a level
   the gates in front of READY pass on the supply through their capacitance.
   Adding the inverted PD to the READY and HOLD clamps did not help, since
   those gates hold no level there either. A 4u/0.13u NMOS from READY to VSS,
-  gated by PD itself, now ties READY low (one-off run of the ramp deck to
+  gated by PD itself, then tied READY low (one-off run of the ramp deck to
   0.6 us at ss_cold: READY never above VDD/2, 221 mV at most). While PD is
-  low the device is off.
+  low the device is off. It is 0.3u/2u today (see the READY runt at ff_hot
+  below).
 
 PD pulses: READY dipped on a 0.1 ns pulse
   On the final circuit make pdpulse at ss_cold counted four wake errors in
@@ -286,6 +287,47 @@ PD pulses: a READY runt on a 0.3 ns pulse at ss_hot
   ramps. HOLD keeps the inverted PD, because a runt there can only release
   the hold while the power-down switches hold OUT low. make pdpulse and
   make ramp were repeated on this logic.
+
+PD pulses: a READY runt on pulses of 0.33 to 0.37 ns at ff_hot
+  A PD pulse of about 0.35 ns while awake at ff_hot let READY fall, rise
+  above VDD/2 again for about 0.1 ns and fall once more before the full
+  count. The rows tried 0.1 and 0.3 ns only, and make pdpulse 0.1, 0.3, 1
+  and 5 ns, so neither saw it. A one-off deck with one pulse on a rising
+  CLK edge (extracted macro, ff_hot, synchroniser nodes saved) showed the
+  race: PD was above VDD/2 at the pin from 309.90 to 310.23 ns, the first
+  synchroniser stage fell at 310.10 ns, but RUNNING, which resets every
+  core flop, only fell from 310.26 to 310.60 ns. Inside the pulse the
+  4u/0.13u READY pull-down, its gate on the PD filter, pulled READY down to
+  0.51 V against the sequencer's AND2 of CORE_READY and RUNNING. When the
+  filter node decayed the pull-down let go, and the AND2 drove READY back
+  to 0.835 V until RUNNING fell. Pulses of 0.32 and 0.35 ns on a rising
+  edge and 10 ns after one made the runt, and 0.38 to 0.47 ns did not. The
+  PD-pulse rows at ff_hot now run three more cases (0.33 and 0.37 ns on a
+  rising edge, 0.35 ns 10 ns after one), and on this circuit they counted
+  3 wake errors and 6 missed OUT edges (signoff sim pdpulse, extracted).
+
+  The pull-down only has to hold READY while VDD ramps, where no gate in
+  front of it holds a level, and it never needs to beat a sequencer that
+  drives READY. It is now 0.3u/2u. A long channel has the lower threshold
+  in this kit, so with 0.27 V on its gate and 0.25 V on its drain at
+  ss_cold it carries 4.7 nA against 0.5 nA for the 4u/0.13u device, while
+  with its gate at VDD it pulls a READY that a kit AND2 drives high down
+  only to 1.03 V of 1.08 V (fs, 1.08 V, -40 C), 1.04 V at ss_cold and
+  1.29 V of 1.32 V at ff_hot, where the old device pulled it to 27 to 66 mV
+  (one-off DC runs, kit models). READY now falls only when RUNNING does. In
+  the layout the pull-down's 2.38 um row pitch moves the decap, discharge
+  and header 1.87 um right in the leaf, which is placed 1.87 um further
+  left in the macro, so the macro's pins stay where they were (Magic DRC 0,
+  signoff run --only drc,lvs,lef of the macro passes).
+
+  On the new circuit (extracted, signoff sim): the eight cases at ff_hot
+  restart the count every time, with READY back after 8 edges and the 17
+  OUT edges asked for and no other; the five cases at ss_cold and ss_hot
+  are clean (one restart and four ignored pulses each); the 1 us supply
+  ramp at ss_cold keeps READY at 135 mV at most (160 ns wake-up, no
+  error). One-off single-pulse runs of 0.25, 0.3, 0.33, 0.35, 0.38, 0.42
+  and 0.5 ns on a rising edge at ff_hot, ss_hot and ss_cold each gave one
+  READY fall and one rise after the full count.
 
 Testbench: a 0.1 ns PD pulse swallowed by the kit buffer
   The first PD-pulse deck drove PD through a kit buffer, which narrowed a
@@ -1235,6 +1277,12 @@ PD pulses and power-down entries while awake
   are rows of the configuration (pd_pulse_wake, pd_pulse_glitches and
   pd_pulse_misses), run in CI.
 
+  This record was made with the 4u/0.13u READY pull-down and before the
+  three cases of 0.33 to 0.37 ns were added (23 cases now), and was not run
+  again. On the present circuit the rows run the first five cases at
+  ss_cold and ss_hot and the first eight at ff_hot (pd_pulse_ff_wake,
+  pd_pulse_ff_glitches and pd_pulse_ff_misses), with the decision high.
+
 Supply ramp with PD high
   make ramp: VDD ramped in 1 and 10 us with PD high at ss_cold and ff_hot,
   then two wake-ups, whole circuit on transistors with the extracted core.
@@ -1258,6 +1306,11 @@ Supply ramp with PD high
   with no glitch and no missed decision. The runs took 7 to 41 minutes,
   two at once beside the PD-pulse runs; the ramp and PD-pulse benches allow
   120 minutes.
+
+  This record was made with the 4u/0.13u READY pull-down. With the present
+  0.3u/2u device only the 1 us cases were run again (signoff sim ramp,
+  extracted): READY peaks at 135 mV at ss_cold and 19 mV at ff_hot, with
+  no error and the wake-up after 8 CLK edges (160 and 159.4 ns).
 
   The 1 us case at ss_cold is a row set of the configuration (ramp_high,
   ramp_wake, ramp_output and ramp_misses), run in CI. signoff notes on this

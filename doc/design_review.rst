@@ -393,3 +393,9 @@ for the stage-1 rework.
      - the bench table of the design notes; the processor time of the
        fresh-clone CI in the README
      - yes
+   * - D1
+     - READY made a runt after PD pulses of 0.33 to 0.37 ns at ff_hot.
+     - risk
+     - READY pull-down 0.3u/2u, too weak to override the sequencer's gate.
+     - pd_pulse_ff_wake and pd_pulse_ff_misses
+     - yes

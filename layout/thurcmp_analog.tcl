@@ -40,7 +40,7 @@ place xcore thurcmp_core 49.62 3.5
 place xpdsw thurcmp_pdsw 86.62 29.45
 place xoutput thurcmp_output 86.86 38.4
 place xpdib sg13g2_inv_1 92.62 24.0
-place xseqpower thurcmp_seqpower 67.12 51.6
+place xseqpower thurcmp_seqpower 65.25 51.6
 
 # WIRING
 proc m4 {x1 y1 x2 y2} {wire m4 0.3 $x1 $y1 $x2 $y2}
@@ -144,8 +144,9 @@ to_right [at xoutput OUT]
 to_right [at xseqpower PD]
 to_right [at xseqpower VDDC]
 set ready [at xseqpower READY]
-link $ready {67.72 58.4} up
-to_right {67.72 58.4 4}
+set x_ready [lindex $ready 0]
+link $ready [list $x_ready 58.4] up
+to_right [list $x_ready 58.4 4]
 
 # IREF straight down to the bottom edge
 set iref [at xpdsw IREF]

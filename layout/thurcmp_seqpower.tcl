@@ -8,11 +8,11 @@ start thurcmp_seqpower
 # matched, so the row has no dummies.
 set y_res 0.6
 set y_row 4.8
-set x_res_left 0.855
-set x_vddc 17.04
-set x_pd 25.0
-set x_ntap 23.9
-set x_discharge 20.1
+set x_res_left 1.79
+set x_vddc 18.91
+set x_pd 26.87
+set x_ntap 25.77
+set x_discharge 21.97
 
 # FILTER RESISTOR
 # Drawn straight at its full length so that the extracted l is the PCell's. Magic leaves
@@ -29,9 +29,9 @@ implants thurcmp_seqpower [list 7 0 {*}$implant 111 0 {*}$implant]
 # header devices share their middle stripe, which is the header_mid node. The PMOS start far
 # enough right to leave room for the well edge.
 row power $y_row 1 [list \
-    [nmos Mready_pull 4 0.13 1 bottom pd_slow {READY VSS} 0.6] \
+    [nmos Mready_pull 0.3 2 1 bottom pd_slow {READY pull_source} 0.6] \
     [nmos Mdecap 5 4 4 top VDDC {VSS VSS VSS VSS VSS}] \
-    [pmos Mheader_bottom 4 0.13 1 top PD {VDDC header_mid} 21.94] \
+    [pmos Mheader_bottom 4 0.13 1 top PD {VDDC header_mid} 23.81] \
     [pmos Mheader_top 4 0.13 1 top PD {header_mid VDD}]]
 
 # The discharge device is wired by hand. At 0.15 um its contacts widen the diffusion, so its
@@ -46,15 +46,22 @@ tracks power [list VSS [expr {$y_row - 1.0}] $x_discharge_vss] \
     [list VDD [expr {$y_row + 1.0}] $x_ntap]
 straps power
 
+# The pull-down's gate contact row runs its whole 2 um length just below its stripes, so its
+# source is joined to the decap's first VSS stripe above the row rather than taken down.
+lassign [lindex $stripes(power) 1] x_source
+lassign [lindex $stripes(power) 2] x_decap
+rect m1 [expr {$x_source - 0.13}] $y_row [expr {$x_source + 0.13}] [expr {$y_row + 0.5}]
+rect m1 [expr {$x_source - 0.13}] [expr {$y_row + 0.24}] [expr {$x_decap + 0.13}] [expr {$y_row + 0.5}]
+
 # SUBSTRATE AND WELL TIES
-# The pull-down's VSS stripe stays off the tie, because the pd_slow strap passes below it.
-tap ps 1.3 1.52 20.5 1.68
+# The tie starts right of the pd_slow wire, which runs down from the pull-down's gate.
+tap ps 2.3 1.52 22.37 1.68
 foreach stripe $stripes(power) {
     lassign $stripe x net low
-    if {$net eq "VSS" && $x > 1.5} {rect m1 [expr {$x - 0.13}] 1.6 [expr {$x + 0.13}] [expr {$low + 0.07}]}
+    if {$net eq "VSS"} {rect m1 [expr {$x - 0.13}] 1.6 [expr {$x + 0.13}] [expr {$low + 0.07}]}
 }
 tap ns [expr {$x_ntap - 0.08}] 3.3 [expr {$x_ntap + 0.08}] 6.3
-rect nwell 21.3 2.3 24.4 7.3
+rect nwell 23.17 2.3 26.27 7.3
 
 # NETS
 lassign $strap(power,PD) left right y_pd_strap
@@ -77,13 +84,15 @@ trunk $x_vddc [track_via power VDDC $x_vddc] [strap_via power VDDC $x_vddc 3]
 
 # PINS
 pin VDDC m3 $x_vddc [lindex $strap(power,VDDC) 2]
+# READY stripe up to its pin
+rect m1 0.47 $y_row 0.73 [expr {$y_row + 1.15}]
 stack 1 3 0.6 [expr {$y_row + 1.0}]
 pin READY m3 0.6 [expr {$y_row + 1.0}]
 stack 2 3 $x_pd 4.0
 pin PD m3 $x_pd 4.0
 stack 1 3 $x_ntap [expr {$y_row + 1.0}]
 pin VDD m3 $x_ntap [expr {$y_row + 1.0}]
-foreach x {5.0 13.0} {
+foreach x {6.87 14.87} {
     stack 2 3 $x [expr {$y_row - 1.0}]
     pin VSS m3 $x [expr {$y_row - 1.0}]
 }
