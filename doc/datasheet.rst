@@ -354,7 +354,10 @@ HYST   nominal  width, tt    width, all   centre, all      band
 =====  =======  ===========  ===========  ===============  ==========
 
 All figures in mV. The widest bands come at ff_hot, code 0 and vcm = 0.35 V,
-and the narrowest at ss_cold, code 7 and ff_hot, code 7, vcm = 0.1 V. The
+and the narrowest at ss_cold, code 7 and ff_hot, code 7, vcm = 0.1 V.
+The widths are for nominal devices. The replica pair's own offset spreads
+them from part to part, and with the kit's mismatch models the HYST 1 band
+closes entirely on some parts. The
 width at every code is recorded in doc/hysteresis.rst and at the 18
 crossings of process, supply and temperature in doc/hysteresis_crossings.rst
 (make hysteresis, schematic). Four of those runs, all at -40 C, found no
@@ -381,7 +384,10 @@ plots, extracted analog path).
 - Noise: on a ramp of 100 mV/us with 2 mV rms noise through the band, OUT
   makes exactly one edge each way at HYST 1 to 3 at tt, and at HYST 2 and 3
   at ss_hot. At ss_hot and HYST 1 it made 3 edges on the rising ramp, where
-  OUT moved before the hysteresis current did. This case stays open.
+  OUT moved before the hysteresis current did. This case stays open. These
+  runs are at code 7. At code 0, OUT can make more than one edge as a slow
+  input crosses the threshold, with or without hysteresis, because the band
+  follows OUT only long after it has switched.
 - Changing HYST: HYST is sampled with CODE, and a change while awake drops
   READY and OUT and restarts the wake count of the present code (see
   Wake-up). After a change or a wake-up the band settles over about 1 us:
@@ -540,13 +546,12 @@ Integration rules
   holds it down to 0.41 V on the pin. Every bias current of the macro is a
   copy of IREF, so the supply current scales with it, and the delays scale
   about inversely. With IREF at 1.6 and at 2.4 uA every delay, wake-up and
-  glitch row holds at the four corners (code-7 delay at most 4.88 ns,
-  code-0 delay at most 45.2 ns, wake-up at most 164.8 ns, no glitch). The
-  code-0 supply at tt reads 9.3 uA at 1.6 uA and 12.7 uA at 2.4 uA, so the
-  12 uA of the specification holds up to about 2.23 uA (linear between the
-  two runs). The code-7 supply at tt reads 100.1 and 139.0 uA. Every row
-  therefore holds for IREF from 1.6 to 2.2 uA (make iref, doc/iref.rst,
-  extracted analog path). The pin sits at 0.24 to 0.41 V at
+  glitch row holds at the four corners. The code-0 supply at tt reads 9.3
+  uA at 1.6 uA and 12.7 uA at 2.4 uA, so the 12 uA of the specification
+  holds up to about 2.23 uA (linear between the two runs). The code-7
+  supply at tt reads 100.1 and 139.0 uA. Every row therefore holds for IREF
+  from 1.6 to 2.2 uA (make iref, doc/iref.rst, extracted analog path,
+  measured before the hysteresis circuit). The pin sits at 0.24 to 0.41 V at
   2 uA over the corners (operating point of the delay bench at code 7,
   extracted core of the first release, one-off). In power-down the series switch opens and the
   pin rises towards VDD, so the source must tolerate zero current there.

@@ -36,14 +36,14 @@ OUT1, the output of the first stage, is bounded on both sides about 160 to
 VSS are biased by replicas of the stage-2 NMOS, so the bound follows the trip
 over corners and codes while each clamp carries under 0.3 uA at the trip.
 
-HYST[1:0] selects a band of about 10, 20 or 40 mV around the threshold.
-The hysteresis leaf takes a current out of stage 1's own current and sinks
-it from D1 while the decision is high and from OUT1 while it is low, so
-the trip moves against the last decision. A replica of the input pair on
-stage 1's tail, with its gates on rppd strings centred on INP and INN, sets
-that current, so the width follows the strings' resistance and not the
-pair's transconductance. A copy of the output inverter (DEC) steers it on
-the same edge as OUT. HYST 0 switches the whole leaf off.
+HYST[1:0] selects a band around the threshold of about 10, 20 or 40 mV on
+nominal devices. The hysteresis leaf takes a current out of stage 1's own
+current and sinks it from D1 while the decision is high and from OUT1 while
+it is low, so the trip moves against the last decision. A replica of the
+input pair on stage 1's tail, with its gates on rppd strings centred on INP
+and INN, sets that current, so the width follows the strings' resistance and
+not the pair's transconductance. A copy of the output inverter (DEC) steers
+it on the same edge as OUT. HYST 0 switches the whole leaf off.
 
 ```
    IREF (2 uA in)            CODE_Q[2:0]
