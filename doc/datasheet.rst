@@ -115,33 +115,28 @@ Electrical characteristics
 Minimum, typical and maximum are taken over the four corners of the sign-off
 (tt at 1.2 V and 27 C; ss_cold at 1.08 V and -40 C; ss_hot at 1.08 V and
 125 C; ff_hot at 1.32 V and 125 C) and, for delays, over both ends of the
-common-mode range. Typical is tt. For the delays at 5 and 10 mV, the
-power-down current at 125 C, the wake-up and the trip point, minimum and
-maximum also cover the 18 crossings of process (ss, ff, sf and fs), supply
-(1.08 and 1.32 V) and temperature (-40 and 125 C), with tt at both supply
-ends at 27 C. Delays are the worse of both output edges, for a 100 mV input
-step ending the overdrive past the trip point. Each figure names its run:
+common-mode range. Typical is tt. For the delays at 5 and 10 mV and the trip
+point, minimum and maximum also take in the crossings of process, supply and
+temperature that gave the extremes of the last crossings record (sf at 1.08
+V and -40 C and fs at 1.32 V and 125 C for code 7, ff at 1.32 V and -40 C
+and ss at 1.32 V and 125 C for code 0), run again on the present circuit.
+Delays are the worse of both output edges, for a 100 mV input step ending
+the overdrive past the trip point. Each figure names its run:
 
 - CI: the signoff run of signoff/thurcmp.toml in .ci/run on a fresh clone
-  of commit 2ba98fa, the drawn macro before the hysteresis circuit. The CI
-  of commit 5062173, with the hysteresis circuit in the core at HYST 0,
-  reads: code-7 delay at most 4.83 ns (ss_hot, vcm = 0.1 V), code-0 delay
-  at most 40.6 ns, supply 119.9 uA at code 7 and 11.0 uA at code 0 (tt),
-  power-down current 11.1 nA (tt) and 763 nA (ff_hot, 125 C), wake-up at
-  most 164.8 ns, offset sigma 1.89 mV (tt, code 0, vcm = 0.1 V) and the
-  model's code-7 delay within 8.3% of the transistors. The corners,
-  crossings, sweep, plots, attrip, iref and model records below predate the
-  hysteresis circuit and were not run again; its loads on the pair's tail,
-  D1, OUT1 and OUT2 made the code-7 delay about 0.5 ns longer.
-- corners: signoff sim of the same bench at the other corners (current at
-  codes 0 and 7 on the records configuration, offset with 40 samples), run
-  for this datasheet.
-- crossings: make crossings (doc/crossings.rst) on the schematic, with the
-  slowest crossing of each delay row run again on the extracted analog path, which
-  gives the maximum of that row.
+  of commit f7fd41b.
+- corners: signoff sim of the same bench at the other corners, on the same
+  circuit (current at every code, power-down current at ff_hot and 27 C,
+  offset with 40 samples), run for this datasheet.
+- crossings: signoff sim of the delay bench on records/thurcmp.toml at the
+  four crossings above, extracted analog path, run for this datasheet.
+  The full record of the 18 crossings (make crossings, doc/crossings.rst)
+  was made before the hysteresis circuit and was not run again.
 - sweep and plots: the records of make sweep and make plots
-  (doc/sweep.rst), at the four corners.
-- model: the model bench (make model) at every corner.
+  (doc/sweep.rst), at the four corners, made before the hysteresis circuit.
+  Its loads on the pair's tail, D1, OUT1 and OUT2 made the code-7 delay at
+  10 mV about 0.5 ns longer.
+- model: the model bench in CI at every corner.
 
 "Extracted" means the drawn analog path from its layout, with the
 sequencer's logic as its gate netlist of kit cells. The offset runs apply
@@ -159,114 +154,118 @@ the kit's mismatch models to the same netlists.
      - limit
      - run, netlist
    * - delay, code 7, 10 mV overdrive
-     - 2.61
-     - 3.66
-     - 4.67
+     - 3.30
+     - 4.10
+     - 5.16
      - ns
      - 6
-     - CI, extracted; crossings (min sf 1.08 V -40 C, schematic; max fs 1.32 V 125 C, extracted)
+     - CI, extracted; crossings (min sf 1.08 V -40 C, max fs 1.32 V 125 C), extracted
    * - delay, code 7, 5 mV overdrive
-     - 3.29
-     - 4.86
-     - 6.34
+     - 4.20
+     - 5.55
+     - 7.09
      - ns
      - 4 (stretch, missed)
-     - CI, extracted; crossings (min sf 1.08 V -40 C, schematic; max fs 1.32 V 125 C, extracted)
+     - CI, extracted; crossings (min sf 1.08 V -40 C, max fs 1.32 V 125 C), extracted
    * - delay, code 7, 2 mV overdrive
-     - 6.12
-     - 7.13
-     - 7.91
+     - 6.12 [#before]_
+     - 7.13 [#before]_
+     - 7.91 [#before]_
      - ns
      - 
      - sweep, extracted
    * - delay, code 0, 10 mV overdrive
-     - 22.6
-     - 31.3
-     - 37.8
+     - 22.3
+     - 33.9
+     - 40.7
      - ns
      - 60
-     - CI, extracted (max ss_hot); crossings (min ff 1.32 V -40 C, schematic)
+     - CI, extracted; crossings (min ff 1.32 V -40 C, max ss 1.32 V 125 C), extracted
    * - delay, code 0, 2 mV overdrive
-     - 48.4
-     - 65.6
-     - 75.9
+     - 48.4 [#before]_
+     - 65.6 [#before]_
+     - 75.9 [#before]_
      - ns
      - 
      - sweep, extracted
    * - smallest delay step between codes
-     - 270
-     - 270
-     - 402
+     - 294
+     - 296
+     - 302
      - ps
      - at least 1
      - CI, extracted
    * - supply current, code 7, larger of both decisions
      - 102.4
      - 119.9
-     - 138.0
+     - 138.5
      - uA
      - 150 at tt
      - CI (tt), corners, extracted
    * - supply current, code 0, larger of both decisions
      - 9.6
      - 11.0
-     - 15.0
+     - 15.5
      - uA
      - 12 at tt
      - CI (tt), corners, extracted
    * - power-down current, 27 C
-     - 10.0
-     - 10.0
-     - 35.0
+     - 11.1
+     - 11.1
+     - 43.7
      - nA
      - 100 at tt
-     - CI (tt), plots (ff_hot), extracted
+     - CI (tt), corners (ff_hot at 27 C), extracted
    * - power-down current, 125 C
-     - 32.8
-     - 131
-     - 557
+     - 40.1
+     - 171
+     - 763
      - nA
      - 1000
-     - CI, extracted; crossings, schematic
+     - CI, extracted
    * - wake-up, PD release to first correct decision, code 7
-     - 161.6
-     - 162.9
-     - 164.4
+     - 163.3
+     - 163.3
+     - 164.8
      - ns
      - 200
-     - CI, extracted; crossings, schematic
+     - CI, extracted
    * - output glitches after PD release, code 7
      - 0
      - 0
      - 0
      - 
      - 0
-     - CI, extracted; crossings, schematic
+     - CI, extracted
    * - nominal trip point less INN, codes 0 and 7
-     - -3.6
+     - -3.5
      - 
-     - 3.5
+     - 4.8
      - mV
      - 
-     - CI (delay bench), extracted; crossings, schematic
+     - CI (delay bench), extracted; crossings, extracted
    * - offset sigma, codes 0 and 7
-     - 1.75
-     - 2.04
-     - 2.06
+     - 1.53
+     - 1.76
+     - 1.78
      - mV
      - 4 at tt (stretch 2.5)
      - CI (tt), corners, extracted
    * - model's code-7 delay against the transistors
-     - 3.6
-     - 4.5
-     - 8.0
+     - 3.0
+     - 4.4
+     - 8.3
      - %
      - 15
-     - model, extracted
+     - CI (model bench), extracted
+
+.. [#before] Measured before the hysteresis circuit and not run again.
 
 The supply current includes IREF and the clocked sequencer. The power-down current is the worse of CLK
 low and CLK running, IREF included. The minimum at 27 C is tt's own
-figure, since only tt and ff_hot were run at that temperature.
+figure, since only tt and ff_hot were run at that temperature. At 125 C
+each corner's process and supply were run at that temperature, so the
+minimum comes from ss at 1.08 V and the typical from tt.
 
 Current with the input at the trip point
 ----------------------------------------
@@ -283,47 +282,49 @@ power devices in the macro are.
 ====  =============  =============  =============  =============
 code  tt             ss_cold        ss_hot         ff_hot
 ====  =============  =============  =============  =============
-0     9.5 / 49.4     8.4 / 11.6     9.0 / 27.3     12.6 / 155.2
-1     27.1 / 68.9    23.6 / 27.0    25.4 / 45.1    34.2 / 176.9
-2     43.7 / 87.1    38.0 / 41.3    40.8 / 60.9    54.8 / 197.6
-3     59.7 / 104.0   51.7 / 54.9    55.4 / 75.8    74.5 / 217.6
-4     75.1 / 120.0   64.8 / 68.1    69.6 / 90.0    93.3 / 237.1
-5     90.1 / 135.3   77.6 / 80.8    83.2 / 103.6   111.3 / 255.9
-6     104.6 / 150.1  89.9 / 93.1    96.4 / 116.7   128.8 / 274.3
-7     118.8 / 164.4  101.9 / 105.1  109.2 / 129.5  145.7 / 292.1
+0     9.5 / 50.8     8.4 / 12.4     9.1 / 28.7     14.5 / 161.8
+1     27.1 / 73.1    23.6 / 28.4    25.5 / 48.9    39.6 / 185.4
+2     43.7 / 93.8    38.0 / 42.9    41.0 / 66.2    63.4 / 208.5
+3     59.7 / 112.7   51.7 / 56.6    55.9 / 81.7    85.9 / 231.0
+4     75.2 / 130.1   64.8 / 69.9    70.2 / 96.3    107.2 / 253.1
+5     90.2 / 146.5   77.6 / 82.6    84.1 / 110.2   127.2 / 274.5
+6     104.8 / 162.0  89.9 / 95.0    97.6 / 123.6   146.2 / 295.4
+7     119.1 / 176.9  101.9 / 106.9  110.7 / 136.5  164.5 / 315.6
 ====  =============  =============  =============  =============
 
-The excess exists only within some tens of microvolts of the threshold
-(at tt and code 0 it was above 11 uA over about 70 uV of input in a one-off
-reading of the first release's fine sweep),
-so an input that crosses the threshold adds little charge. An input that
-rests at the threshold, for example a slow signal with no noise, draws up
-to four times the code-0 supply at tt and up to 155 uA at ff_hot. The
-figures come from DC sweeps of thurcmp_analog through the trip in steps
-down to 0.1 uV (make attrip, doc/attrip.rst, extracted analog path).
+The excess exists only within some tens of microvolts of the threshold (at
+tt and code 0 it was above 11 uA over about 70 uV of input in a one-off
+reading of the first release's fine sweep), so an input that crosses the
+threshold adds little charge. At code 0, an input that rests at the
+threshold, for example a slow signal with no noise, draws over four times
+the code-0 supply at tt and up to 162 uA at ff_hot. The figures come from
+DC sweeps of thurcmp_analog through the trip in steps down to 0.1 uV (make
+attrip, doc/attrip.rst, extracted analog path).
 
 Speed and power codes
 ---------------------
 
-The code sets every bias current together. Delays are at 10 mV overdrive
-(make sweep, extracted), the supply current is at tt (current bench of
-make plots, extracted), and the model's delay is its code-by-code figure at
-tt (make model).
+The code sets every bias current together. Delays are the worse of both
+edges and common-mode ends at 10 mV overdrive (codes bench in CI,
+extracted), the supply current is at tt (current bench, in CI at codes 0
+and 7 and run for this datasheet at the others, extracted), and the model's
+delay is its code-by-code figure at tt (model bench in CI). The delays at
+2 mV come from make sweep and were measured before the hysteresis circuit.
 
 ====  ===========  ===========  =============  ==================  =========  ==========
 code  supply, tt   delay, tt    delay, worst   delay 2 mV, worst   model, tt  wake count
 ====  ===========  ===========  =============  ==================  =========  ==========
-0     11.0 uA      31.3 ns      37.8 ns        75.9 ns             30.5 ns    12
-1     28.5 uA      11.3 ns      13.4 ns        26.4 ns             11.0 ns    11
-2     45.1 uA      7.60 ns      9.02 ns        17.3 ns             7.44 ns    11
-3     61.0 uA      5.98 ns      7.07 ns        13.4 ns             5.85 ns    11
-4     76.4 uA      5.05 ns      5.95 ns        11.3 ns             4.92 ns    11
-5     91.3 uA      4.43 ns      5.22 ns        9.8 ns              4.31 ns    12
-6     105.8 uA     3.99 ns      4.69 ns        8.8 ns              3.88 ns    12
-7     119.9 uA     3.66 ns      4.35 ns        7.9 ns              3.54 ns    6
+0     11.0 uA      33.9 ns      40.7 ns        75.9 ns [#before]_  32.9 ns    12
+1     28.5 uA      12.3 ns      14.5 ns        26.4 ns [#before]_  12.0 ns    11
+2     45.1 uA      8.33 ns      9.78 ns        17.3 ns [#before]_  8.19 ns    11
+3     61.0 uA      6.60 ns      7.71 ns        13.4 ns [#before]_  6.48 ns    11
+4     76.4 uA      5.60 ns      6.52 ns        11.3 ns [#before]_  5.49 ns    11
+5     91.3 uA      4.94 ns      5.73 ns        9.8 ns [#before]_   4.83 ns    12
+6     105.8 uA     4.46 ns      5.17 ns        8.8 ns [#before]_   4.36 ns    12
+7     119.9 uA     4.10 ns      4.83 ns        7.9 ns [#before]_   3.99 ns    6
 ====  ===========  ===========  =============  ==================  =========  ==========
 
-The worst delay at 10 mV is at ss_hot for every code. At 2 mV it is at
+The worst delay at 10 mV is at ss_hot for every code. At 2 mV it was at
 ss_hot for codes 0 to 2 and at ff_hot for the others.
 
 Hysteresis
@@ -341,17 +342,17 @@ hysteresis circuit off and leaves the single trip point.
 The figures below are DC sweeps of INP up and down through the band in
 0.1 mV steps with INN at vcm (hysteresis bench), at the four corners, codes
 0 and 7 and vcm = 0.1 and 0.35 V, on the extracted analog path, from the CI
-run of commit 5062173. The width is the rising less the falling trip, and
+run of commit f7fd41b. The width is the rising less the falling trip, and
 the centre is the middle of the band less the HYST 0 trip.
 
-=====  =======  ===========  ===========  ===============  ==========
-HYST   nominal  width, tt    width, all   centre, all      band
-=====  =======  ===========  ===========  ===============  ==========
-0      0        0            0            -0.05 to 0.05    below 1
-1      10       9.2 to 10.3  8.4 to 13.4  -0.30 to 1.25    6.5 to 13.5
-2      20       18.0 to 20.6 16.5 to 22.2 -0.75 to 1.25    13 to 27
-3      40       35.6 to 42.1 31.6 to 43.1 -1.70 to 1.55    26 to 54
-=====  =======  ===========  ===========  ===============  ==========
+=====  =======  ============  ============  ===============  ===========
+HYST   nominal  width, tt     width, all    centre, all      band
+=====  =======  ============  ============  ===============  ===========
+0      0        0             0             -0.05 to 0.05    below 1
+1      10       9.2 to 10.3   8.4 to 13.4   -0.30 to 1.25    6.5 to 13.5
+2      20       18.0 to 20.6  16.5 to 22.2  -0.75 to 1.25    13 to 27
+3      40       35.6 to 42.1  31.6 to 43.1  -1.70 to 1.55    26 to 54
+=====  =======  ============  ============  ===============  ===========
 
 All figures in mV. The widest bands come at ff_hot, code 0 and vcm = 0.35 V,
 and the narrowest at ss_cold, code 7 and ff_hot, code 7, vcm = 0.1 V.
@@ -376,7 +377,7 @@ plots, extracted analog path).
 - Input current: at HYST 1 to 3 the strings' current sources, which do not
   match exactly, let a small current out of INP and INN: at most 22 nA out
   of INP and 34 nA out of INN (ff_hot, vcm = 0.1 V), 5 to 6 nA at tt and
-  vcm = 0.35 V. At HYST 0 it is below 1 nA.
+  vcm = 0.35 V. At HYST 0 it is at most 2.1 nA (ff_hot, vcm = 0.35 V).
 - Delay: with HYST 3 the code-7 delay for a step ending 10 mV past the edge
   of the band that the last decision set is 4.26 to 5.40 ns at tt and at
   most 6.19 ns (ss_hot and ss_cold, vcm = 0.35 V, falling edge). That is
@@ -409,19 +410,20 @@ holds the systematic offset of the nominal design.
 ========  ==============  ==============  ==============  ==============
 corner    code 0, 0.1 V   code 0, 0.35 V  code 7, 0.1 V   code 7, 0.35 V
 ========  ==============  ==============  ==============  ==============
-tt        1.84 / 2.04     1.51 / 2.02     1.19 / 1.88     0.82 / 1.82
-ss_cold   2.35 / 2.03     1.99 / 2.00     3.43 / 1.91     2.36 / 1.86
-ss_hot    2.35 / 2.03     1.86 / 2.02     1.13 / 1.85     1.16 / 1.77
-ff_hot    1.32 / 2.06     0.94 / 2.05     -3.39 / 1.91    -1.28 / 1.75
+tt        1.78 / 1.76     1.45 / 1.74     1.17 / 1.63     0.79 / 1.58
+ss_cold   2.30 / 1.74     1.93 / 1.71     3.41 / 1.65     2.33 / 1.60
+ss_hot    2.30 / 1.75     1.79 / 1.73     1.16 / 1.63     1.13 / 1.54
+ff_hot    1.33 / 1.78     0.93 / 1.76     -3.34 / 1.68    -1.30 / 1.53
 ========  ==============  ==============  ==============  ==============
 
 The tt samples are those of the offset rows in CI (signoff run of
-signoff/thurcmp.toml in a fresh clone of commit 2ba98fa). The other corners
+signoff/thurcmp.toml in a fresh clone of commit f7fd41b). The other corners
 come from signoff sim offset with 40 fixed-seed samples (as make mc runs it)
 at each corner on the same circuit. The specification limits the sigma to
-4 mV at tt (stretch 2.5 mV); the largest sigma at any corner is 2.06 mV.
-With 300 samples at tt, code 0 and vcm = 0.1 V the sigma is 1.87 mV, so
-the 40-sample figures carry a spread of about 0.2 mV.
+4 mV at tt (stretch 2.5 mV); the largest sigma at any corner is 1.78 mV.
+Before the hysteresis circuit, 300 samples at tt, code 0 and vcm = 0.1 V
+gave a sigma of 1.87 mV against 2.04 mV from 40, so the 40-sample figures
+carry a spread of about 0.2 mV.
 
 Wake-up
 -------
@@ -457,20 +459,21 @@ code  wake count N  READY after release (edges)  at 50 MHz (ns)
 The counts of codes 0 to 6 are the need of their slowest corner plus one
 cycle, where a code needs the count after which its bias current lies
 within 2% of its settled value (make wakecounts, all 32 runs of the four
-corners, doc/wake_counts.rst, schematic). Code 7 keeps a count of 6, so
-that its first correct decision comes within 200 ns of an asynchronous
-release, with no output glitch, at every corner (163.7 ns worst in that
-record). Its bias is then still settling, and the first decision after
-READY is slower than a settled one: at code 7 by up to 11.5% (tt), at codes
-1 to 6 by up to 12.2% (tt), and at code 0 by up to 29% at tt and 86% at
-ss_cold (31.6 against 17.0 ns), where HOLD and OUT1 recover at the lowest
-current. Later decisions run at the settled delay.
+corners, doc/wake_counts.rst, schematic, made before the hysteresis
+circuit). Code 7 keeps a count of 6, so that its first correct decision
+comes within 200 ns of an asynchronous release, with no output glitch, at
+every corner (164.8 ns worst in CI). Its bias is then still settling, and
+in the wake-count record the first decision after READY was slower than a
+settled one: at code 7 by up to 11.5% (tt), at codes 1 to 6 by up to 12.2%
+(tt), and at code 0 by up to 29% at tt and 86% at ss_cold (31.6 against
+17.0 ns), where HOLD and OUT1 recover at the lowest current. Later
+decisions run at the settled delay.
 
 .. image:: wake_code7.png
    :width: 480
 
 PD release to READY and OUT at code 7, first release of the wake bench at
-tt, extracted analog path (make plots).
+tt, extracted analog path (make plots, before the hysteresis circuit).
 
 Model
 -----
@@ -492,14 +495,14 @@ model reads at start (+thurcmp_params=FILE).
 ===========  ==================  ==================  =====
 corner       model, vcm 0.1 V    model, vcm 0.35 V   error
 ===========  ==================  ==================  =====
-tt           3.03 (3.17) ns      3.54 (3.66) ns      4.5%
-ss_cold      3.01 (3.28) ns      3.34 (3.54) ns      8.0%
-ss_hot       4.20 (4.35) ns      4.09 (4.29) ns      4.6%
-ff_hot       3.89 (3.87) ns      3.88 (4.03) ns      3.6%
+tt           3.45 (3.61) ns      3.99 (4.10) ns      4.4%
+ss_cold      3.41 (3.72) ns      3.76 (3.98) ns      8.3%
+ss_hot       4.62 (4.83) ns      4.54 (4.74) ns      4.4%
+ff_hot       4.32 (4.30) ns      4.36 (4.49) ns      3.0%
 ===========  ==================  ==================  =====
 
 Each cell gives the model's code-7 delay at 10 mV, worse edge, with the
-transistors' in parentheses (model bench, extracted analog path). The model
+transistors' in parentheses (model bench in CI, extracted analog path). The model
 releases OUT t_out after HOLD falls, as the output stage does.
 
 Plots
@@ -512,19 +515,22 @@ Plots
    :width: 480
 
 Delay against overdrive at every code, worse edge and common-mode end, at
-tt and at ss_hot (make sweep, extracted analog path).
+tt and at ss_hot (make sweep, extracted analog path, before the hysteresis
+circuit).
 
 .. image:: delay_current_code.png
    :width: 480
 
 Delay at 10 mV and supply current against code at tt (make sweep and the
-current bench of make plots, extracted analog path).
+current bench of make plots, extracted analog path, before the hysteresis
+circuit).
 
 .. image:: pdcurrent_temperature.png
    :width: 480
 
 Power-down current against temperature at tt and at ff_hot process and
-supply (pdcurrent bench of make plots, extracted analog path).
+supply (pdcurrent bench of make plots, extracted analog path, before the
+hysteresis circuit).
 
 Integration rules
 -----------------

@@ -982,6 +982,43 @@ CI time with the hysteresis circuit
   processor-minutes is not met, and the next step is to take time out of
   the long transient decks (function, wake, pdpulse, codes).
 
+  The fresh-clone CI of f7fd41b, with the READY pull-down of 0.3u/2u and
+  three more PD-pulse cases at ff_hot, took 98.3 minutes wall and 453
+  processor-minutes (user plus system from /usr/bin/time -v) on an
+  otherwise idle machine, with SIGNOFF OPEN on signoff/thurcmp.toml for the
+  same two pending rows and SIGNOFF PASS on the other two. The spec check
+  of signoff/thurcmp.toml took 2521 s and its faults 3347 s after it. The
+  run-folder times, summed over the runs of each bench:
+
+  ==========  ====  =======  ==============
+  bench       runs  all (s)  5062173 (s)
+  ==========  ====  =======  ==============
+  function    4     2949     1854
+  codes       8     2717     1516
+  model       4     2633     not summed
+  wake        4     2303     1529
+  delay       32    2183     1302
+  pdpulse     3     1735     1089
+  hysteresis  16    1038     666
+  offset      160   954      616
+  pdcurrent   5     689      383
+  current     2     567      355
+  ramp        1     440      319
+  noise       6     153      87
+  ==========  ====  =======  ==============
+
+  The analog netlist is the one of 5062173, and only pdpulse at ff_hot
+  simulates more (eight cases against five), yet every bench took 1.5 to
+  1.8 times as long. Single runs on the same machine are faster than the
+  same runs inside CI: the eight-case PD-pulse run at ff_hot took 545 s of
+  processor time alone and 796 s in CI, so a full machine slows each
+  simulation here. The planted steering fault is the critical path: its 16
+  hysteresis runs, two at a time, took 182 to 617 s each on the patched
+  circuit, whose band is closed (3337 s in all, against 1718 s for the
+  code-leg fault on the codes bench and 1474 s on the model bench). The
+  budget of 30 minutes and 200 processor-minutes is missed by three times,
+  and the run came within 22 minutes of CI's hard limit of 120 minutes.
+
 Records
 -------
 

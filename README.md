@@ -93,12 +93,14 @@ positions from the LEF and the rules for VDDC and READY.
 Worst case over the four corners of the configuration (tt; ss_cold at 1.08 V,
 -40 C; ss_hot at 1.08 V, 125 C; ff_hot at 1.32 V, 125 C), from `signoff run`
 on the three configurations as `make test` ran it in a fresh clone of commit
-5062173 (.ci/run, 53.7 minutes wall and 276 processor-minutes, user plus
+f7fd41b (.ci/run, 98.3 minutes wall and 453 processor-minutes, user plus
 system from /usr/bin/time -v, on 8 cores; SIGNOFF OPEN on
 signoff/thurcmp.toml for two pending hysteresis rows, SIGNOFF PASS on the
-other two). That is over the CI budget of 30 minutes and 200
-processor-minutes; before the hysteresis circuit, the CI of 2ba98fa took
-25.6 minutes and 164 processor-minutes. Every
+other two). That is far over the CI budget of 30 minutes and 200
+processor-minutes and within 22 minutes of CI's hard limit of 120; the
+planted steering fault alone took 56 minutes. Before the hysteresis
+circuit, the CI of 2ba98fa took 25.6 minutes and 164 processor-minutes.
+Every
 row of signoff/thurcmp.toml simulates the extracted analog path, the whole
 drawn macro as one flat netlist from its layout, with the sequencer as its
 gate netlist of kit cells; signoff labels those rows "met on the schematic"
@@ -106,15 +108,16 @@ because of the sequencer and the bench's kit cells. The offset rows apply
 the kit's mismatch models to the same netlists. The model rows compare the
 real-number model with the transistors at the same corner, and the logic
 and flow rows come from Icarus and the stock OpenROAD flow. The datasheet
-adds the crossings of process, supply and temperature.
+adds the crossings of process, supply and temperature that gave the
+extremes of the last crossings record.
 
 | row | limit | worst | where | source |
 |---|---|---|---|---|
 | delay, code 7, 10 mV overdrive | 6 ns | 4.83 ns | ss_hot, vcm 0.1 V | extracted analog path |
 | delay, code 7, core alone (thurcmp_core) | 6 ns | 4.41 ns | ss_hot, vcm 0.1 V | extracted core, rest schematic |
 | delay, code 0, 10 mV overdrive | 60 ns | 40.6 ns | ss_hot, vcm 0.35 V | extracted analog path |
-| smallest delay step between codes | 1 ps | 294.4 ps | ss_hot, vcm 0.1 V | extracted analog path |
-| delay, code 7, 5 mV overdrive (stretch) | 4 ns | 6.36 ns, missed | ss_hot, vcm 0.1 V | extracted analog path |
+| smallest delay step between codes | 1 ps | 294.1 ps | ss_hot, vcm 0.1 V | extracted analog path |
+| delay, code 7, 5 mV overdrive (stretch) | 4 ns | 6.35 ns, missed | ss_hot, vcm 0.1 V | extracted analog path |
 | supply current, code 7 | 150 uA | 119.9 uA | tt | extracted analog path |
 | supply current, code 0 | 12 uA | 11.0 uA | tt | extracted analog path |
 | power-down current | 100 nA | 11.1 nA | tt | extracted analog path |
@@ -122,9 +125,9 @@ adds the crossings of process, supply and temperature.
 | power-down current, 125 C, macro alone (thurcmp_analog) | 1000 nA | 763 nA | ff_hot | extracted analog path |
 | wake-up to first correct decision, code 7 | 200 ns | 164.8 ns | ss_hot | extracted analog path |
 | output glitches after PD release | 0 | 0 | all corners | extracted analog path |
-| offset sigma, 40 samples | 4 mV (stretch 2.5 mV) | 1.89 mV | tt, code 0, vcm 0.1 V | extracted analog path, mismatch models |
+| offset sigma, 40 samples | 4 mV (stretch 2.5 mV) | 1.76 mV | tt, code 0, vcm 0.1 V | extracted analog path, mismatch models |
 | decision errors, whole circuit | 0 | 0 | all corners | extracted analog path |
-| own rows: READY errors, OUT glitches and missed OUT edges around PD pulses of 0.1 and 0.3 ns while awake | 0 | 0 | ss_cold, ss_hot, ff_hot | extracted analog path |
+| own rows: READY errors, OUT glitches and missed OUT edges around PD pulses of 0.1 and 0.3 ns while awake, and of 0.33 to 0.37 ns at ff_hot | 0 | 0 | ss_cold, ss_hot, ff_hot | extracted analog path |
 | own rows: READY or OUT high, wake errors, OUT glitches and misses with VDD ramped in 1 us, PD high | 0 | 0 | ss_cold | extracted analog path |
 | own rows: hysteresis width at HYST 1, 2, 3 | 10, 20, 40 mV within 35% | 8.4 to 13.4, 16.5 to 22.2, 31.6 to 43.1 mV | all corners, codes 0 and 7, both vcm | extracted analog path |
 | own row: width at HYST 0 | below 1 mV | 0 | all corners | extracted analog path |
