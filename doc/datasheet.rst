@@ -573,8 +573,9 @@ Integration rules
 - READY is the output of the sequencer's always-on part. The macro's READY
   pin must be wired to that output, since the pull-down in the macro holds
   READY low while PD is high and VDD ramps, where the kit gates in front of
-  it hold no level. The pull-down is too weak to pull down a READY that a
-  kit gate drives high, so READY follows the sequencer once VDD is up.
+  it hold no level. The pull-down is too weak to pull down a READY that the
+  sequencer's kit AND2 drives high, so READY follows the sequencer once VDD
+  is up.
 - PD reaches the macro's header, discharge and READY pull-down through its
   own pin, so the same PD net must drive both the macro and the sequencer.
 - VDD and VSS come from a grid above TopMetal1, which should reach every

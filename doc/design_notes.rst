@@ -301,7 +301,8 @@ PD pulses: a READY runt on pulses of 0.33 to 0.37 ns at ff_hot
   0.51 V against the sequencer's AND2 of CORE_READY and RUNNING. When the
   filter node decayed the pull-down let go, and the AND2 drove READY back
   to 0.835 V until RUNNING fell. Pulses of 0.32 and 0.35 ns on a rising
-  edge and 10 ns after one made the runt, and 0.38 to 0.47 ns did not. The
+  edge and 10 ns after one made the runt, and 0.38 to 0.47 ns on a rising
+  edge and 0.47 ns 10 ns after one did not. The
   PD-pulse rows at ff_hot now run three more cases (0.33 and 0.37 ns on a
   rising edge, 0.35 ns 10 ns after one), and on this circuit they counted
   3 wake errors and 6 missed OUT edges (signoff sim pdpulse, extracted).
