@@ -312,7 +312,7 @@ mcdelay: netlist
 # Review records: PD pulses and power-down entries while awake in both decision states, and the
 # supply ramp with PD high. record_check.tcl fails on any run whose figures are over their bound.
 pdpulse: netlist logic
-	signoff sim $(CONFIG) pdpulse --corner ss_cold,ss_hot,ff_hot --at code=7 --at decision=0,1 --at cases=23 \
+	signoff sim $(CONFIG) pdpulse --corner ss_cold,ss_hot,ff_hot --at code=7 --at decision=0,1 --at cases=25 \
 	  -j $(RECORD_JOBS) --out $(RECORDS)/pdpulse
 	tclsh scripts/record_check.tcl $(RECORDS)/pdpulse pdpulse 6 wake_errors=0 glitches=0 misses=0
 
