@@ -537,17 +537,20 @@ Integration rules
 
 - PD must be high while VDD ramps. With PD high, READY and OUT stay low
   through ramps of 1 us at ss_cold and ff_hot (ramp bench) and of 10 us
-  (make ramp, recorded with an earlier and stronger READY pull-down). A ramp
-  with PD low was not simulated, and the READY pull-down acts only with PD
-  high.
+  (make ramp, recorded with an earlier and stronger READY pull-down and an
+  earlier HOLD gate, which took the inverted PD). A ramp with PD low was
+  not simulated, and the READY pull-down acts only with PD high.
 - CODE and HYST are sampled on the rising CLK edge and must meet the
   sequencer's setup and hold to CLK. A change of either while awake restarts
   the wake count.
 - PD may be asynchronous. Pulses down to 0.1 ns while awake either are
   ignored or restart the full count, and OUT makes no edge that READY and
-  the input do not ask for (PD-pulse rows, pulses of 0.1 to 0.37 ns at
-  ss_cold, ss_hot and ff_hot; make pdpulse, with pulses up to 5 ns and
-  power-down entries, recorded with an earlier READY pull-down).
+  the input do not ask for (PD-pulse rows: pulses of 0.1, 0.18, 0.2 and
+  0.3 ns at ss_cold, ss_hot and ff_hot and of 0.33 to 0.37 ns at ff_hot,
+  driven through 1 kOhm; make pdpulse adds pulses of 0.3, 1 and 5 ns at
+  four CLK phases and power-down entries in both decision states; one-off
+  runs through a kit buffer at ss_cold and ss_hot, flat tops of 0.15 to
+  0.25 ns on a rising CLK edge).
 - IREF must be a current of 2 uA sunk into the macro from a source that
   holds it down to 0.41 V on the pin. Every bias current of the macro is a
   copy of IREF, so the supply current scales with it, and the delays scale

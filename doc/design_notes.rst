@@ -284,9 +284,10 @@ PD pulses: a READY runt on a 0.3 ns pulse at ss_hot
   returned high while RUNNING was still being reset, so the gate passed a
   runt. The READY clamp is back to an AND2 of CORE_READY and RUNNING, since
   the filtered pull-down on the READY pin already holds it low while VDD
-  ramps. HOLD keeps the inverted PD, because a runt there can only release
-  the hold while the power-down switches hold OUT low. make pdpulse and
-  make ramp were repeated on this logic.
+  ramps. HOLD kept the inverted PD, on the reasoning that a runt there
+  could only release the hold while the power-down switches held OUT low;
+  that proved wrong for pulses of about 0.2 ns (see below). make pdpulse
+  and make ramp were repeated on this logic.
 
 PD pulses: a READY runt on pulses of 0.33 to 0.37 ns at ff_hot
   A PD pulse of about 0.35 ns while awake at ff_hot let READY fall, rise
@@ -329,6 +330,78 @@ PD pulses: a READY runt on pulses of 0.33 to 0.37 ns at ff_hot
   error). One-off single-pulse runs of 0.25, 0.3, 0.33, 0.35, 0.38, 0.42
   and 0.5 ns on a rising edge at ff_hot, ss_hot and ss_cold each gave one
   READY fall and one rise after the full count.
+
+PD pulses: OUT high again after a pulse of about 0.2 ns at ss_cold and ss_hot
+  A PD pulse of about 0.2 ns on a rising CLK edge while awake, decision
+  high, restarted the count correctly but let OUT fall, rise again for up
+  to 0.44 ns and fall once more, two OUT edges that READY and the input did
+  not ask for. The rows tried 0.1 ns (ignored at the slow corners) and
+  0.3 ns (a clean restart), and make pdpulse 1 and 5 ns more, so the window
+  between them was never run. One-off runs of the PD-pulse deck with
+  pulses on a rising edge through its 1 kOhm (extracted macro, signoff sim)
+  found it: 0.17 to 0.21 ns failed at ss_cold and 0.17 to 0.25 ns at
+  ss_hot, while 0.23 ns and more at ss_cold and 0.27 ns at ss_hot
+  restarted cleanly. Driven through a kit buffer as the datasheet states
+  (flat tops from 0.1 ns before the edge's source, INN 0.2 V, INP 0.21 V),
+  the 0.2 ns flat top failed at ss_cold and 0.22 and 0.25 ns at ss_hot.
+
+  A one-off run of one 0.2 ns pulse at ss_cold, with the sequencer's and
+  the output stage's nodes saved, showed the cause (times from the pulse's
+  start at its source): PD was above VDD/2 at the pin from 0.07 to 0.27 ns.
+  HOLD, the NAND3 of CORE_READY, RUNNING and the inverted PD, rose at 0.20
+  ns and pulled INV and OUT low, and fell again at 0.46 ns when PD did. The
+  first synchroniser stage fell at 0.55 ns and PDI rose at 0.73 ns, but
+  RUNNING only fell at 1.10 ns, through the second stage's reset, and OUT2
+  only passed VDD/2 towards its clamp at 1.24 ns. In between, with HOLD low
+  and OUT2 still low from the high decision, the output inverter pulled INV
+  up again (0.90 ns) and OUT rose from 1.27 to 1.43 ns. A longer pulse
+  shortens that gap, and a shorter one does not reset the first stage.
+
+  First repair: HOLD as a NAND4, with the first stage's output as a fourth
+  input. That output falls with PDI's rise and stays low until RUNNING has
+  fallen and the gated clock sets it again. In the same one-off run HOLD
+  was then low only from 0.50 to 0.62 ns, and OUT stayed at 1.2 mV or less
+  from 0.6 ns on; the PD-pulse rows with the two new cases (below) were
+  clean at ss_cold, ss_hot and ff_hot, and so were the kit-buffer runs.
+  But the inverted PD still released HOLD when a pulse ended, and a pulse
+  that only just resets the first stage resets it slowly. A one-off run of
+  the PD-pulse deck with pulses of 0.13 to 0.17 ns (1 kOhm) made a 0.1 ns
+  OUT pulse on the 0.16 ns pulse at ss_hot (two glitches), and a run of
+  one 0.16 ns pulse there showed the first stage falling at 0.78 ns
+  against about 0.6 ns for longer pulses: HOLD was low from 0.44 to 0.86
+  ns and INV rose above VDD/2 again.
+
+  HOLD is now the NAND3 of CORE_READY, RUNNING and the first stage's output,
+  with the inverted PD left out. It rises with PDI, however slowly the first
+  stage resets, and a pulse too short to reset the first stage moves
+  neither. In the run of three pulses of 0.155 to 0.165 ns at ss_hot on this
+  logic, each reset the first stage, HOLD rose 0.66 to 0.69 ns after the
+  pulse's start and stayed high, INV and OUT fell once, and OUT fell 0.88 to
+  0.93 ns after the pulse's start, before READY (1.35 to 1.38 ns). The
+  inverted PD was in HOLD for the supply ramp, where RUNNING only settles
+  low at about 0.58 VDD at ss_cold. With the first stage, which the inverted
+  PD resets directly, in its place, the 1 us ramp at ss_cold (the ramp rows'
+  case) and at ff_hot (signoff sim ramp, extracted macro) keep READY and OUT
+  low, with READY at 134.7 mV and OUT at 173.5 mV at most at ss_cold (135.3
+  and 157.5 mV on the old logic) and 19.2 and 63.1 mV at ff_hot, and both
+  wake-ups take the full count with no OUT error.
+
+  The PD-pulse rows now run 0.18 and 0.2 ns on a rising edge as their cases
+  6 and 7, at ss_cold and ss_hot (seven cases) and at ff_hot (ten). On the
+  old logic those rows counted 4 OUT glitches at ss_cold and 4 at ss_hot. On
+  the present logic (signoff sim pdpulse, extracted macro) ss_cold and
+  ss_hot count none, with three clean restarts and four ignored pulses each,
+  and OUT, once below 10% of VDD, peaks at 0.104 V at most; ff_hot restarts
+  the count on all ten pulses with the 21 OUT edges asked for and no other,
+  OUT peaking at 0.128 V once fallen. Pulses of 0.13 to 0.17 ns through 1
+  kOhm and, through a kit buffer, flat tops of 0.15 to 0.25 ns at ss_cold
+  and ss_hot make no OUT edge that is not asked for (OUT at 0.105 V at most
+  once fallen). The sequencer's RTL and gate-level benches (245 checks
+  each), the model bench (838 checks) and the reset test pass, and make flow
+  routes both parts with no violation, 4.062 ns of setup and 0.144 ns of
+  hold slack. make pdpulse on the present logic is clean in all six runs
+  (see the records below).
+
 
 Testbench: a 0.1 ns PD pulse swallowed by the kit buffer
   The first PD-pulse deck drove PD through a kit buffer, which narrowed a
@@ -1286,40 +1359,41 @@ Corner crossings
   core alone extracted, gave 4.42, 35.40 and 6.01 ns at the same crossings.
 
 PD pulses and power-down entries while awake
-  make pdpulse: PD pulses of 0.1, 0.3, 1 and 5 ns at four CLK phases, and
-  PD entered in both decision states, at ss_cold, ss_hot and ff_hot, whole
-  circuit on transistors with the extracted core. On the first circuit
-  every run was clean. On this circuit the runs found, in turn, the READY
-  dip, the READY runt and the half reset above. With the 25 um PD filter,
-  the AND2 READY clamp and the second synchroniser stage reset by the
-  first, the record stands as follows (20 cases a run):
+  make pdpulse: PD pulses of 0.1 ns at four CLK phases, of 0.18, 0.2 and
+  0.3 ns on a rising edge, of 0.33 and 0.37 ns on a rising edge and 0.35
+  ns 10 ns after one, of 0.3 ns at the other three phases and of 1 and 5
+  ns at four phases, and PD entered for 100 ns at four phases, in both
+  decision states, at ss_cold, ss_hot and ff_hot, whole circuit on
+  transistors with the extracted macro (signoff sim, 25 cases a run). On
+  the first circuit every run was clean. Later runs found, in turn, the
+  READY dip, the READY runt and the half reset above; the READY runt at
+  ff_hot and the OUT pulse after about 0.2 ns were found by one-off runs
+  and are cases of the deck since. On the present circuit (0.3u/2u READY
+  pull-down, HOLD from the first synchroniser stage) the record stands as
+  follows:
 
   =======  ========  ========  =======  ======  ========  ======
   corner   decision  restarts  ignored  errors  glitches  misses
   =======  ========  ========  =======  ======  ========  ======
-  ss_cold  low       16        4        0       0         0
-  ss_cold  high      16        4        0       0         0
-  ss_hot   low       16        4        0       0         0
-  ss_hot   high      16        4        0       0         0
-  ff_hot   low       20        0        0       0         0
-  ff_hot   high      20        0        0       0         0
+  ss_cold  low       21        4        0       0         0
+  ss_cold  high      21        4        0       0         0
+  ss_hot   low       21        4        0       0         0
+  ss_hot   high      21        4        0       0         0
+  ff_hot   low       25        0        0       0         0
+  ff_hot   high      25        0        0       0         0
   =======  ========  ========  =======  ======  ========  ======
 
   Every restart brought READY back after the full count (8 CLK edges, 9
   when the release met an edge), and OUT made exactly the edges that READY
-  and the input ask for (41 with the decision high at ff_hot). The 0.1 ns
-  pulses were ignored at ss_cold and ss_hot and restarted the count at
-  ff_hot. The runs took 28 to 49 minutes each, six at once.
+  and the input ask for (43 with the decision high at ss_cold and ss_hot,
+  51 at ff_hot, none with the decision low). The 0.1 ns pulses were
+  ignored at ss_cold and ss_hot and restarted the count at ff_hot. The runs
+  took 46 to 50 minutes each, six at once.
 
-  The first five cases at ss_cold, ss_hot and ff_hot with the decision high
-  are rows of the configuration (pd_pulse_wake, pd_pulse_glitches and
-  pd_pulse_misses), run in CI.
-
-  This record was made with the 4u/0.13u READY pull-down and before the
-  three cases of 0.33 to 0.37 ns were added (23 cases now), and was not run
-  again. On the present circuit the rows run the first five cases at
-  ss_cold and ss_hot and the first eight at ff_hot (pd_pulse_ff_wake,
-  pd_pulse_ff_glitches and pd_pulse_ff_misses), with the decision high.
+  The rows of the configuration run the first seven cases at ss_cold and
+  ss_hot (pd_pulse_wake, pd_pulse_glitches and pd_pulse_misses) and the
+  first ten at ff_hot (pd_pulse_ff_wake, pd_pulse_ff_glitches and
+  pd_pulse_ff_misses), with the decision high, in CI.
 
 Supply ramp with PD high
   make ramp: VDD ramped in 1 and 10 us with PD high at ss_cold and ff_hot,
@@ -1345,10 +1419,13 @@ Supply ramp with PD high
   two at once beside the PD-pulse runs; the ramp and PD-pulse benches allow
   120 minutes.
 
-  This record was made with the 4u/0.13u READY pull-down. With the present
-  0.3u/2u device only the 1 us cases were run again (signoff sim ramp,
-  extracted): READY peaks at 135 mV at ss_cold and 19 mV at ff_hot, with
-  no error and the wake-up after 8 CLK edges (160 and 159.4 ns).
+  This record was made with the 4u/0.13u READY pull-down and with the
+  inverted PD in the HOLD gate. On the present circuit, with the 0.3u/2u
+  device and HOLD taken from the first synchroniser stage, only the 1 us
+  cases were run again (signoff sim ramp, extracted): READY peaks at 134.7
+  mV and OUT at 173.5 mV at ss_cold, 19.2 and 63.1 mV at ff_hot, with no
+  error and the wake-up after 8 CLK edges (160 and 159.4 ns). The 10 us
+  cases were not run again.
 
   The 1 us case at ss_cold is a row set of the configuration (ramp_high,
   ramp_wake, ramp_output and ramp_misses), run in CI. signoff notes on this

@@ -399,3 +399,10 @@ for the stage-1 rework.
      - READY pull-down 0.3u/2u, too weak to override the sequencer's gate.
      - pd_pulse_ff_wake and pd_pulse_ff_misses
      - yes
+   * - D2
+     - OUT rose again after PD pulses of about 0.2 ns at ss_cold and ss_hot.
+     - risk
+     - HOLD from the first synchroniser stage, not the inverted PD: high
+       from that stage's reset until RUNNING falls.
+     - pd_pulse_glitches at 0.18 and 0.2 ns
+     - yes

@@ -136,13 +136,18 @@ module thurcmp_seq_always (
     .B(RUNNING)
   );
 
-  // HOLD is also forced by PD itself. While VDD ramps with PD high, RUNNING only settles low at
-  // about 0.58 VDD at ss_cold, and the inverted PD holds it safe earlier.
+  // HOLD takes the first synchroniser stage rather than the inverted PD. A PD pulse that resets
+  // the first stage powers the analog part down through PDI, but RUNNING falls only about 1 ns
+  // after PD rises at ss_cold, through the second stage's reset. The first stage stays low from
+  // its reset until RUNNING has fallen and the gated clock sets it again, so HOLD rises with PDI
+  // and stays high. The inverted PD would release HOLD as soon as a short pulse ends, before OUT2
+  // is clamped high, and the output stage would lift OUT again. A pulse too short to reset the
+  // first stage moves neither PDI nor HOLD.
   sg13g2_nand3_1 hold_clamp (
     .Y(HOLD),
     .A(CORE_READY),
     .B(RUNNING),
-    .C(release_b)
+    .C(awake)
   );
 
 endmodule

@@ -127,7 +127,7 @@ extremes of the last crossings record.
 | output glitches after PD release | 0 | 0 | all corners | extracted analog path |
 | offset sigma, 40 samples | 4 mV (stretch 2.5 mV) | 1.76 mV | tt, code 0, vcm 0.1 V | extracted analog path, mismatch models |
 | decision errors, whole circuit | 0 | 0 | all corners | extracted analog path |
-| own rows: READY errors, OUT glitches and missed OUT edges around PD pulses of 0.1 and 0.3 ns while awake, and of 0.33 to 0.37 ns at ff_hot | 0 | 0 | ss_cold, ss_hot, ff_hot | extracted analog path |
+| own rows: READY errors, OUT glitches and missed OUT edges around PD pulses of 0.1, 0.18, 0.2 and 0.3 ns while awake, and of 0.33 to 0.37 ns at ff_hot | 0 | 0 | ss_cold, ss_hot, ff_hot | extracted analog path |
 | own rows: READY or OUT high, wake errors, OUT glitches and misses with VDD ramped in 1 us, PD high | 0 | 0 | ss_cold | extracted analog path |
 | own rows: hysteresis width at HYST 1, 2, 3 | 10, 20, 40 mV within 35% | 8.4 to 13.4, 16.5 to 22.2, 31.6 to 43.1 mV | all corners, codes 0 and 7, both vcm | extracted analog path |
 | own row: width at HYST 0 | below 1 mV | 0 | all corners | extracted analog path |
