@@ -1093,6 +1093,30 @@ CI time with the hysteresis circuit
   budget of 30 minutes and 200 processor-minutes is missed by three times,
   and the run came within 22 minutes of CI's hard limit of 120 minutes.
 
+  The fresh-clone CI of f8ce26e, with HOLD taken from the first synchroniser
+  stage and the PD-pulse rows at seven cases (ss_cold, ss_hot) and ten
+  (ff_hot), failed after 127.0 minutes wall and 643 processor-minutes (user
+  plus system from /usr/bin/time -v; exit 2). signoff/thurcmp.toml ended in
+  SIGNOFF FAIL on two time-outs: the model bench at ss_cold was still
+  running after its 20 minutes (its block runs took 240 to 387 s each, three
+  at once), so model_delay7, model_monotonic and model_width3 gave no value
+  at ss_cold and the code_legs_swapped_model fault was refused, since its
+  row already failed; and the steering fault had started only 13 of its 16
+  hysteresis runs when signoff's 60-minute time-out for a fault ended it.
+  Every other row passed or was the pending miss, with the same worst
+  figures as the CI of f7fd41b; thurcmp_analog and thurcmp_core passed. The
+  spec check took 3981 s and the faults 3608 s. Every bench ran 1.2 to 1.6
+  times as long as in the CI of f7fd41b on the same analog netlist, summed
+  over its runs: function 4477 s (2949 s then), codes 3581 (2717), wake 3286
+  (2303), delay 3234 (2183), hysteresis 1663 (1038), offset 1372 (954),
+  pdcurrent 895 (689), current 769 (567), ramp 687 (440) and noise 233
+  (153); pdpulse, with its two more cases a run, took 3385 s (1735). One
+  gate input of the logic is the only change of the circuit, and no other
+  bench simulates more, so the longer times are taken to come from the
+  machine; no single run was repeated to show it. Taking time out of the
+  simulations, so that CI fits its budget with margin on a slower machine,
+  is the next step.
+
 Records
 -------
 

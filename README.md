@@ -100,6 +100,17 @@ other two). That is far over the CI budget of 30 minutes and 200
 processor-minutes and within 22 minutes of CI's hard limit of 120; the
 planted steering fault alone took 56 minutes. Before the hysteresis
 circuit, the CI of 2ba98fa took 25.6 minutes and 164 processor-minutes.
+The fresh-clone CI of f8ce26e, which takes HOLD from the first synchroniser
+stage, failed: .ci/run ended with exit 2 after 127.0 minutes wall and 643
+processor-minutes, with SIGNOFF FAIL on signoff/thurcmp.toml because two
+runs passed their time-outs. The model bench at ss_cold was still running
+after its 20 minutes, so model_delay7, model_monotonic and model_width3
+gave no value there and the code_legs_swapped_model fault could not be
+judged, and the steering fault was still running after signoff's 60
+minutes. Every other row of that run gave the worst figures in the table
+below, the PD-pulse and ramp rows among them, and thurcmp_analog and
+thurcmp_core passed. Every bench ran 1.2 to 1.6 times as long as in the CI
+of f7fd41b; CI time is the open problem.
 Every
 row of signoff/thurcmp.toml simulates the extracted analog path, the whole
 drawn macro as one flat netlist from its layout, with the sequencer as its
