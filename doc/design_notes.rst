@@ -345,17 +345,18 @@ PD pulses: OUT high again after a pulse of about 0.2 ns at ss_cold and ss_hot
   (flat tops from 0.1 ns before the edge's source, INN 0.2 V, INP 0.21 V),
   the 0.2 ns flat top failed at ss_cold and 0.22 and 0.25 ns at ss_hot.
 
-  A one-off run of one 0.2 ns pulse at ss_cold, with the sequencer's and
-  the output stage's nodes saved, showed the cause (times from the pulse's
-  start at its source): PD was above VDD/2 at the pin from 0.07 to 0.27 ns.
-  HOLD, the NAND3 of CORE_READY, RUNNING and the inverted PD, rose at 0.20
-  ns and pulled INV and OUT low, and fell again at 0.46 ns when PD did. The
-  first synchroniser stage fell at 0.55 ns and PDI rose at 0.73 ns, but
-  RUNNING only fell at 1.10 ns, through the second stage's reset, and OUT2
-  only passed VDD/2 towards its clamp at 1.24 ns. In between, with HOLD low
-  and OUT2 still low from the high decision, the output inverter pulled INV
-  up again (0.90 ns) and OUT rose from 1.27 to 1.43 ns. A longer pulse
-  shortens that gap, and a shorter one does not reset the first stage.
+  A one-off run of one 0.2 ns pulse at ss_cold (1 kOhm), with the
+  sequencer's and the output stage's nodes saved, showed the cause (times
+  from the pulse's start at its source): PD was above VDD/2 at the pin from
+  0.07 to 0.27 ns. HOLD, the NAND3 of CORE_READY, RUNNING and the inverted
+  PD, rose at 0.20 ns and pulled INV and OUT low, and fell again at 0.46 ns
+  when PD did. The first synchroniser stage fell at 0.55 ns and PDI rose at
+  0.73 ns, but RUNNING only fell at 1.10 ns, through the second stage's
+  reset, and OUT2 only passed VDD/2 towards its clamp at 1.24 ns. In
+  between, with HOLD low and OUT2 still low from the high decision, the
+  output inverter pulled INV up again (0.90 ns) and OUT rose from 1.27 to
+  1.43 ns. A longer pulse shortens that gap, and a shorter one does not
+  reset the first stage.
 
   First repair: HOLD as a NAND4, with the first stage's output as a fourth
   input. That output falls with PDI's rise and stays low until RUNNING has
@@ -366,10 +367,11 @@ PD pulses: OUT high again after a pulse of about 0.2 ns at ss_cold and ss_hot
   But the inverted PD still released HOLD when a pulse ended, and a pulse
   that only just resets the first stage resets it slowly. A one-off run of
   the PD-pulse deck with pulses of 0.13 to 0.17 ns (1 kOhm) made a 0.1 ns
-  OUT pulse on the 0.16 ns pulse at ss_hot (two glitches), and a run of
-  one 0.16 ns pulse there showed the first stage falling at 0.78 ns
-  against about 0.6 ns for longer pulses: HOLD was low from 0.44 to 0.86
-  ns and INV rose above VDD/2 again.
+  OUT pulse on the 0.16 ns pulse at ss_hot (two glitches). A run of three
+  pulses of 0.155 to 0.165 ns there (0.16 ns at the pin) showed the first
+  stage falling 0.78 ns after the first pulse's start, against 0.60 to
+  0.64 ns after the other two: HOLD was low from 0.44 to 0.86 ns and INV
+  rose above VDD/2 again, though OUT did not cross VDD/2 that time.
 
   HOLD is now the NAND3 of CORE_READY, RUNNING and the first stage's output,
   with the inverted PD left out. It rises with PDI, however slowly the first
