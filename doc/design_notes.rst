@@ -1102,22 +1102,26 @@ CI time with the hysteresis circuit
   SIGNOFF FAIL on two time-outs: the model bench at ss_cold was still
   running after its 20 minutes (its block runs took 240 to 387 s each, three
   at once), so model_delay7, model_monotonic and model_width3 gave no value
-  at ss_cold and the code_legs_swapped_model fault was refused, since its
-  row already failed; and the steering fault had started only 13 of its 16
-  hysteresis runs when signoff's 60-minute time-out for a fault ended it.
-  Every other row passed or was the pending miss, with the same worst
-  figures as the CI of f7fd41b; thurcmp_analog and thurcmp_core passed. The
-  spec check took 3981 s and the faults 3608 s. Every bench ran 1.2 to 1.6
-  times as long as in the CI of f7fd41b on the same analog netlist, summed
-  over its runs: function 4477 s (2949 s then), codes 3581 (2717), wake 3286
-  (2303), delay 3234 (2183), hysteresis 1663 (1038), offset 1372 (954),
-  pdcurrent 895 (689), current 769 (567), ramp 687 (440) and noise 233
-  (153); pdpulse, with its two more cases a run, took 3385 s (1735). One
-  gate input of the logic is the only change of the circuit, and no other
-  bench simulates more, so the longer times are taken to come from the
-  machine; no single run was repeated to show it. Taking time out of the
-  simulations, so that CI fits its budget with margin on a slower machine,
-  is the next step.
+  at ss_cold and signoff refused the code_legs_swapped_model fault, since
+  its row failed without the fault too; and the steering fault had started
+  only 13 of its 16 hysteresis runs when signoff's 60-minute time-out for a
+  fault ended it. Every other row passed or was a pending miss. The worst
+  figures compared with the CI of f7fd41b were the same: the code-7 and
+  code-0 delays, both supply rows, the three power-down rows, the wake-up
+  time, the core's delay, the offset sigma, the HYST 3 supply, the two
+  pending rows and the 5 mV stretch row; the hysteresis widths and centres,
+  the HYST 0 width, the delay step and the model rows at the other corners
+  were not compared. thurcmp_analog and thurcmp_core passed. The spec check
+  took 3981 s and the faults 3608 s. Every bench ran 1.2 to 1.6 times as
+  long as in the CI of f7fd41b on the same analog netlist, summed over its
+  runs: function 4477 s (2949 s then), codes 3581 (2717), wake 3286 (2303),
+  delay 3234 (2183), hysteresis 1663 (1038), offset 1372 (954), pdcurrent
+  895 (689), current 769 (567), ramp 687 (440) and noise 233 (153); pdpulse,
+  with its two more cases a run, took 3385 s (1735). One gate input of the
+  logic is the only change of the circuit, and no other bench simulates
+  more, so the longer times are taken to come from the machine; no single
+  run was repeated to show it. Taking time out of the simulations, so that
+  CI fits its budget with margin on a slower machine, is the next step.
 
 Records
 -------

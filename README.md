@@ -107,10 +107,12 @@ runs passed their time-outs. The model bench at ss_cold was still running
 after its 20 minutes, so model_delay7, model_monotonic and model_width3
 gave no value there and the code_legs_swapped_model fault could not be
 judged, and the steering fault was still running after signoff's 60
-minutes. Every other row of that run gave the worst figures in the table
-below, the PD-pulse and ramp rows among them, and thurcmp_analog and
-thurcmp_core passed. Every bench ran 1.2 to 1.6 times as long as in the CI
-of f7fd41b; CI time is the open problem.
+minutes. Every other row of that run passed or was a pending miss, the
+PD-pulse and ramp rows among them, and thurcmp_analog and thurcmp_core
+passed. Its delay, supply, power-down, wake-up, offset and pending-row
+figures equal those of the table below; its hysteresis width, centre and
+delay-step figures were not compared. Every bench ran 1.2 to 1.6 times as
+long as in the CI of f7fd41b; CI time is the open problem.
 Every
 row of signoff/thurcmp.toml simulates the extracted analog path, the whole
 drawn macro as one flat netlist from its layout, with the sequencer as its
