@@ -39,6 +39,9 @@ xload out vbench bench_load
 set num_threads=1
 save v(ready) v(out) i(vdd) i(viref)
 let b_end = b_start + 200n
+* A truncation tolerance of 20 (ngspice's default is 7) moved the code-0 current at tt by 0.3%
+* and took 30% less time.
+option trtol=20
 tran 100p $&b_end 0 500p uic
 let supply = -i(vdd) + i(viref)
 meas tran ready_at when v(ready)=$&mid rise=1

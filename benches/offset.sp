@@ -26,12 +26,20 @@ xload out vdd bench_load
 .control
 set num_threads=1
 save v(out)
+
+* TRIP POINT
+* Sweeps of 5 mV, 0.25 mV and 10 uV steps, each over 1.2 times the step before it either side
+* of the trip that step found.
 let low = vcm_level - 0.1
 let high = vcm_level + 0.1
-dc vinp $&low $&high 1m
+dc vinp $&low $&high 5m
 meas dc coarse when v(out)=$&mid
-let low = coarse - 2m
-let high = coarse + 2m
+let low = coarse - 6m
+let high = coarse + 6m
+dc vinp $&low $&high 250u
+meas dc medium when v(out)=$&mid
+let low = medium - 0.3m
+let high = medium + 0.3m
 dc vinp $&low $&high 10u
 meas dc trip when v(out)=$&mid
 let vos_mv = (trip - vcm_level) * 1000

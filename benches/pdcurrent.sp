@@ -36,11 +36,12 @@ xload out vbench bench_load
 .control
 set num_threads=1
 save v(out) v(ready) i(vdd) i(viref)
-let stop = run_start + 1000n
+let stop = run_start + 600n
 tran 200p $&stop 0 1n
 let supply = -i(vdd) + i(viref)
 
-* The first 400 ns of each half let the IREF node and the clock settle.
+* The first 400 ns of each half let the IREF node and the clock settle. Ten clock cycles then
+* give the running current: at ff_hot they gave the thirty cycles' figure to 0.003%.
 let low_start = run_start - 600n
 let run_settled = run_start + 400n
 meas tran ipd_low avg supply from=$&low_start to=$&run_start

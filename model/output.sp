@@ -34,7 +34,9 @@ while code < 8
   let rise_time = out2_rise_time_code{$code_text}
   let window = max(fall_time, rise_time) + 8n
   let stop = 5n + 2 * window
-  let max_step = window / 1000
+  * A step of a 250th of the window gave the output delays of a 1000th within 8 ps at ss_cold,
+  * in a third of the time.
+  let max_step = window / 250
   set fall_text = "$&fall_time"
   set rise_text = "$&rise_time"
   set window_text = "$&window"

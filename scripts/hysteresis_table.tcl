@@ -87,9 +87,10 @@ proc hysteresis::document {cells netlists label names codes vcms} {
   append text "Hysteresis at every code\n========================\n\n"
   set netlist [expr {$netlists eq "extracted" ? "the extracted analog path" : "the schematic"}]
   append text [records::fill "The hysteresis bench sweeps INP up and down through the band of\
-    thurcmp_analog in DC, in 0.1 mV steps, with INN at vcm, at HYST 0 to 3. We ran it at the\
-    codes [join $codes {, }], at vcm = [join $vcms {, }] V and at the corners [join $names {, }],\
-    on $netlist. This is a record outside CI, made by signoff sim on records/thurcmp.toml."] \n
+    thurcmp_analog in DC, resolving each trip to 0.1 mV, with INN at vcm, at HYST 0 to 3. We\
+    ran it at the codes [join $codes {, }], at vcm = [join $vcms {, }] V and at the corners\
+    [join $names {, }], on $netlist. This is a record outside CI, made by signoff sim on\
+    records/thurcmp.toml."] \n
   append text [records::fill "The runs are those of $label."] \n
   foreach item {
     "Trip is the HYST 0 trip less INN. Width is the rising less the falling trip at HYST 1, 2
