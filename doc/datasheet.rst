@@ -495,14 +495,15 @@ model reads at start (+thurcmp_params=FILE).
 ===========  ==================  ==================  =====
 corner       model, vcm 0.1 V    model, vcm 0.35 V   error
 ===========  ==================  ==================  =====
-tt           3.45 (3.61) ns      3.99 (4.10) ns      4.4%
-ss_cold      3.41 (3.72) ns      3.76 (3.98) ns      8.3%
-ss_hot       4.62 (4.83) ns      4.54 (4.74) ns      4.4%
-ff_hot       4.32 (4.30) ns      4.36 (4.49) ns      3.0%
+tt           3.44 (3.60) ns      3.99 (4.10) ns      4.5%
+ss_cold      3.41 (3.72) ns      3.76 (3.98) ns      8.4%
+ss_hot       4.62 (4.83) ns      4.53 (4.74) ns      4.4%
+ff_hot       4.32 (4.30) ns      4.36 (4.50) ns      3.1%
 ===========  ==================  ==================  =====
 
 Each cell gives the model's code-7 delay at 10 mV, worse edge, with the
-transistors' in parentheses (model bench in CI, extracted analog path). The model
+transistors' in parentheses (model bench in the fresh-clone CI of 32d10a4,
+extracted analog path). The model
 releases OUT t_out after HOLD falls, as the output stage does.
 
 Plots

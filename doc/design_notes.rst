@@ -694,7 +694,8 @@ CI time of the second release
     most 15 ps. The whole function bench then runs in 317 s at ss_cold
     with no decision error at any corner. The same tolerance stopped the
     wake bench at ss_cold on "timestep too small" at the gate of the bench
-    reference 3 ns after a release, so the wake bench keeps the default.
+    reference 3 ns after a release, so the wake bench kept the default
+    until commit dbd5aa4 (CI time: cuts inside the simulations).
   - A reltol of 5e-4 in the function bench stopped on "timestep too small"
     at IREF at 81 ns.
   - Waits a quarter of the former length in the delay deck moved the code-0
@@ -1122,6 +1123,133 @@ CI time with the hysteresis circuit
   more, so the longer times are taken to come from the machine; no single
   run was repeated to show it. Taking time out of the simulations, so that
   CI fits its budget with margin on a slower machine, is the next step.
+
+CI time: cuts inside the simulations
+  The CI of f8ce26e ran out of time, so every long bench was cut again,
+  keeping every row, case, corner and fault. Each cut was checked against
+  the former deck by signoff sim on the extracted macro, at the corners
+  named; the times are user time of one run on a machine shared with up to
+  ten other simulations.
+
+  - The delay and codes benches take each edge without hysteresis as its
+    own transient from the operating point of the input before it, 10 ns
+    long at code 7 and 10 ns more for each slower code, and find the trip
+    by sweeps of 5 mV, 0.25 mV and 20 uV steps. The delay deck's transients
+    at code 7 cover twice 15 ns in place of 135 ns, and the codes bench's
+    twice 15 ns at code 7 and twice 85 ns at code 0 in place of 70 and
+    525 ns. At ss_cold, code 7, vcm = 0.1 V the delay deck gave 3.6499 and
+    3.7186 ns against 3.6484 and 3.7185 ns, and the codes bench at ss_cold
+    moved no code by more than 8 ps (30.646 against 30.638 ns at code 0).
+    The codes bench's falls now start settled, so its smallest step at
+    ss_hot, vcm = 0.1 V reads 298.0 ps against 294.1 ps.
+  - The same split at HYST 3 took the fall at ss_hot, vcm = 0.35 V from an
+    operating point 0.8 ns faster than 60 ns after the rising decision
+    (5.376 against 6.194 ns), so the band has not settled in that time.
+    That would have met the pending HYST 3 row by changing what it
+    measures, and was not taken: with hysteresis the delay deck keeps one
+    transient for both edges, as before (6.1943 ns again).
+  - The offset bench uses the same three sweeps, with 10 uV steps last: the
+    same offsets to within 5 uV in about half the time.
+  - The hysteresis bench runs its four levels in one DC sweep of an index
+    through a piecewise-linear path, with 0.1 mV steps only near each trip.
+    Each sweep start and each fold crossed costs an operating point with
+    gmin stepping, which is most of the run. It gave the same widths,
+    centres, supplies and input currents at ss_cold (code 7, vcm = 0.1 V)
+    and tt (code 0, vcm = 0.35 V), and the same extremes at the four
+    corners, in 812 s for the 16 runs.
+  - The function bench drops 390 ns of idle pattern after 1460 ns and after
+    2400 ns and keeps every strobe, sign change, code change and power-down
+    (2670 ns). It made no decision error at the four corners.
+  - The wake bench takes a truncation tolerance of 20. Over its first case
+    at ss_cold READY and OUT moved by 17 ps and the run took 31% less time,
+    and the whole bench gave the same wake-up at the four corners (163.2 to
+    164.8 ns) with no glitch. The current bench takes the same tolerance:
+    the code-0 current at tt moved by 0.3% (11.038 against 11.005 uA) and
+    the runs took 30% less time.
+  - The power-down current bench averages ten running clock cycles instead
+    of thirty: at ff_hot both gave 763.17 nA.
+  - The model bench's output deck takes a step of a 250th of its window
+    instead of a 1000th. The output delays moved by at most 8 ps at ss_cold
+    (2.2048 against 2.2131 ns at code 0), in 47 s against 148 s.
+  - The steering fault is aimed at noise_down_edges. With the steering
+    swapped OUT chatters on the noisy ramp, 29 to 157 edges on its falling
+    half at tt and ss_hot, HYST 1 to 3, and its six runs took 96 to 308 s
+    each, where its 16 DC runs of the width rows had taken 182 to 617 s.
+
+  The model bench's bias deck was tried as one DC sweep of an index that
+  drives the code pins, INP and PDI through behavioural sources, in place of
+  its 17 operating points, most of which at ss_cold only converge in
+  ngspice's transient fallback. It ran in 16 s at ss_cold, where the
+  operating points had taken 195 s on a busier machine, with the supply
+  currents within 1e-5 and PBIAS within 2e-6 of the former figures, but in
+  the fresh-clone CI of bdd6445 its ramp of PDI stopped on "timestep too
+  small" at the gate of the bias-alone block's reference at ss_cold with the
+  code legs swapped, so the model bench crashed and the code_legs_swapped_model
+  fault was not caught. A separate power-down operating point gave NaN on
+  the unpatched circuit, and the deck went back to its operating points
+  (32d10a4). The sweep showed a fault of that deck which stays open: in its
+  bias-alone copy of the core both stages are switched off and OUT2 floats,
+  so DEC floats and the inverter on DEC in the hysteresis leaf draws a
+  crowbar current set only by where the solver stops (0.80, 2.69 or
+  3.17 uA at code 0, ss_cold, by the order of solution; 12 to 13 uA at tt,
+  where the bias current read more than the whole path's supply at code 0).
+  The bias current ib of the model's parameter file carries that current.
+  The model does not read ib, so no model row moves, but the figure is
+  wrong until the deck holds OUT1 and OUT2 of that copy.
+
+  Tried and not taken: sweeps of 1 mV that find each fold first, followed by
+  a sweep through a piecewise-linear path with 0.1 mV steps near the fold,
+  ran the hysteresis bench in 141 s against 84 s and the model's hysteresis
+  deck in 144 s against 107 s, since every further sweep start and fold
+  crossing costs an operating point with gmin stepping. The model's
+  hysteresis deck with the Newton limit at its default of 100 ran in 66 s
+  against 107 s at ss_cold but failed every fallback at tt inside the HYST 2
+  band, so that deck stays as it was. A truncation tolerance of 20 in the
+  PD-pulse bench stopped the seven-case run at ss_cold on "timestep too
+  small" at the gate of the bench reference, 42 ns after the 0.3 ns pulse. A
+  maximum step of 100, 200 and 500 ps in the delay deck's transients, with
+  or without a truncation tolerance of 1 or 0.5, moved the code-7 delay by
+  34 to 199 ps.
+
+  The fresh-clone CI of bdd6445 took 78.5 minutes wall and 424
+  processor-minutes (user plus system from /usr/bin/time -v), against 127.0
+  and 643 for f8ce26e, and failed only on the bias deck's crash above. The
+  fresh-clone CI of 32d10a4, with the former bias deck, took 77.5 minutes
+  wall and 407 processor-minutes and passed, with SIGNOFF OPEN on
+  signoff/thurcmp.toml for the two pending hysteresis rows and SIGNOFF PASS
+  on the other two. Each row's worst figure equalled the README table's
+  figure from the CI of f7fd41b to its printed digits, or the pending
+  figure, except the smallest code step (293.4 ps at tt, vcm = 0.1 V,
+  against 294.1 ps at ss_hot), the supply at code 0 (11.04 against
+  11.00 uA) and the model's code-7 delay error at ss_cold (8.35 against
+  8.3%). The spec check took 2797 s and the faults 1827 s, the steering
+  fault six noise runs. The run-folder times of 32d10a4, summed over the
+  runs of each bench:
+
+  ==========  ====  =======  ===========  ==============
+  bench       runs  all (s)  bdd6445 (s)  f8ce26e (s)
+  ==========  ====  =======  ===========  ==============
+  function    4     3377     3478         4477
+  model       4     3122     3248         not summed
+  pdpulse     3     2593     2940         3385
+  wake        4     2127     2327         3286
+  codes       8     1904     1957         3581
+  delay       32    1436     1648         3234
+  offset      160   931      1113         1372
+  hysteresis  16    825      946          1663
+  pdcurrent   5     573      652          895
+  current     2     542      588          769
+  ramp        1     505      563          687
+  noise       6     168      212          233
+  ==========  ====  =======  ===========  ==============
+
+  The whole-circuit transients (function, pdpulse, wake) and the model bench
+  are now most of the time. Each CLK edge costs 45 to 60 time points of
+  10 to 30 ps while the sequencer's 664 transistors switch, against 326 in
+  the analog path, and the one PD-pulse run at ff_hot (ten cases) took
+  1142 s in the CI of 32d10a4, the longest of the run. The budget of 30
+  minutes and 200 processor-minutes is still missed by about two times, and
+  those benches are where time must come out next.
 
 Records
 -------

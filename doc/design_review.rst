@@ -390,8 +390,9 @@ for the stage-1 rework.
      - binding
      - A budget of 200 processor-minutes, with the cuts made inside the
        simulations and listed per bench.
-     - the bench table of the design notes; the processor time of the
-       fresh-clone CI in the README
+     - the bench tables of the design notes; the fresh-clone CI of 32d10a4
+       in the README, 77.5 minutes wall and 407 processor-minutes, so the
+       budget is not met since the hysteresis circuit
      - yes
    * - D1
      - READY made a runt after PD pulses of 0.33 to 0.37 ns at ff_hot.

@@ -93,26 +93,17 @@ positions from the LEF and the rules for VDDC and READY.
 Worst case over the four corners of the configuration (tt; ss_cold at 1.08 V,
 -40 C; ss_hot at 1.08 V, 125 C; ff_hot at 1.32 V, 125 C), from `signoff run`
 on the three configurations as `make test` ran it in a fresh clone of commit
-f7fd41b (.ci/run, 98.3 minutes wall and 453 processor-minutes, user plus
+32d10a4 (.ci/run, 77.5 minutes wall and 407 processor-minutes, user plus
 system from /usr/bin/time -v, on 8 cores; SIGNOFF OPEN on
 signoff/thurcmp.toml for two pending hysteresis rows, SIGNOFF PASS on the
-other two). That is far over the CI budget of 30 minutes and 200
-processor-minutes and within 22 minutes of CI's hard limit of 120; the
-planted steering fault alone took 56 minutes. Before the hysteresis
-circuit, the CI of 2ba98fa took 25.6 minutes and 164 processor-minutes.
-The fresh-clone CI of f8ce26e, which takes HOLD from the first synchroniser
-stage, failed: .ci/run ended with exit 2 after 127.0 minutes wall and 643
-processor-minutes, with SIGNOFF FAIL on signoff/thurcmp.toml because two
-runs passed their time-outs. The model bench at ss_cold was still running
-after its 20 minutes, so model_delay7, model_monotonic and model_width3
-gave no value there and the code_legs_swapped_model fault could not be
-judged, and the steering fault was still running after signoff's 60
-minutes. Every other row of that run passed or was a pending miss, the
-PD-pulse and ramp rows among them, and thurcmp_analog and thurcmp_core
-passed. Its delay, supply, power-down, wake-up, offset and pending-row
-figures equal those of the table below; its hysteresis width, centre and
-delay-step figures were not compared. Every bench ran 1.2 to 1.6 times as
-long as in the CI of f7fd41b; CI time is the open problem.
+other two). That is still over the CI budget of 30 minutes and 200
+processor-minutes, though inside CI's hard limit of 120 minutes on this
+machine; two cores would need about 200 minutes. The cuts of dbd5aa4,
+every row, case, corner and fault kept, brought it down from the 127.0
+minutes and 643 processor-minutes of f8ce26e, whose CI failed on two
+time-outs; doc/design_notes.rst gives each cut and the time of each bench.
+Before the hysteresis circuit, the CI of 2ba98fa took 25.6 minutes and 164
+processor-minutes.
 Every
 row of signoff/thurcmp.toml simulates the extracted analog path, the whole
 drawn macro as one flat netlist from its layout, with the sequencer as its
@@ -129,7 +120,7 @@ extremes of the last crossings record.
 | delay, code 7, 10 mV overdrive | 6 ns | 4.83 ns | ss_hot, vcm 0.1 V | extracted analog path |
 | delay, code 7, core alone (thurcmp_core) | 6 ns | 4.41 ns | ss_hot, vcm 0.1 V | extracted core, rest schematic |
 | delay, code 0, 10 mV overdrive | 60 ns | 40.6 ns | ss_hot, vcm 0.35 V | extracted analog path |
-| smallest delay step between codes | 1 ps | 294.1 ps | ss_hot, vcm 0.1 V | extracted analog path |
+| smallest delay step between codes | 1 ps | 293.4 ps | tt, vcm 0.1 V | extracted analog path |
 | delay, code 7, 5 mV overdrive (stretch) | 4 ns | 6.35 ns, missed | ss_hot, vcm 0.1 V | extracted analog path |
 | supply current, code 7 | 150 uA | 119.9 uA | tt | extracted analog path |
 | supply current, code 0 | 12 uA | 11.0 uA | tt | extracted analog path |
@@ -148,7 +139,7 @@ extremes of the last crossings record.
 | own row: supply at HYST 3 less HYST 0, code 0 | 0.5 uA | 0.38 uA | tt | extracted analog path |
 | own row: code-7 delay with HYST 3, 10 mV past the band edge | 6 ns | 6.19 ns, missed | ss_hot, vcm 0.35 V | extracted analog path |
 | own rows: OUT edges per crossing of a noisy ramp, HYST 1 to 3 | 1 | 3 on the rising ramp at ss_hot, HYST 1, missed; 1 elsewhere | tt, ss_hot | extracted analog path |
-| model's code-7 delay against the transistors | 15% | 8.3% | ss_cold | model, extracted analog path |
+| model's code-7 delay against the transistors | 15% | 8.4% | ss_cold | model, extracted analog path |
 | own row: smallest delay step between codes in the model | 1 ps | 251 ps | ss_hot | model |
 | own row: model's HYST 3 width against the transistors | 15% | 0.5% | ff_hot | model, extracted analog path |
 | failed checks of the bench around the model | 0 | 0 | RTL and model | model |
@@ -165,8 +156,9 @@ carries 13.3 fF of wiring on OUT1 and 16.7 fF on OUT2, against 10.6 and
 before it). signoff/pending lists
 what is not met or not built: the stretch row at 5 mV, the
 specification's own script for two kit rules, which signoff's DRC holds,
-and two hysteresis rows of the extracted macro (the delay with HYST 3 and
-one noisy-ramp case).
+two hysteresis rows of the extracted macro (the delay with HYST 3 and one
+noisy-ramp case), and the model bench's bias-current figure, which a
+floating node of its bias deck spoils and which the model does not read.
 doc/design_notes.rst keeps the per-corner figures, the mismatch runs, the
 processor time of each bench and the recorded attempts at each missed
 budget. doc/datasheet.rst is the integrator's datasheet, with the macro's
