@@ -140,8 +140,8 @@ end
 * The maximum step only binds while the clock is stopped. With 1 or 2 ns this bench stopped on
 * a time step too small at IREF, at the bench reference or in the clock buffer, at some corner,
 * with and without 1 pF on the gate of the bench reference. A truncation tolerance of 20
-* (ngspice's default is 7) moved READY and OUT edges by 17 ps at ss_cold and took a third less
-* time.
+* (ngspice's default is 7) moved READY and OUT edges of the first case by 17 ps at ss_cold and
+* took a third less time over that case.
 option trtol=20
 tran 100p $&stop 0 500p uic
 if reference
